@@ -1,0 +1,36 @@
+PYTHON ?= python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG = signoff/quickstart_xo.toml
+
+.PHONY: all build netlists layout signoff unit test clean
+
+all: build
+
+build: netlists layout
+
+# NETLISTS AND SIZES
+netlists: build/spice/xo_core.spice
+
+build/spice/xo_core.spice: design/sizing.toml cells/xo_core.spice.in $(wildcard spawn_kick/*.py)
+	$(PYTHON) -m spawn_kick netlist
+
+# LAYOUT AND LEF
+layout: build/gds/xo_core.gds
+
+build/gds/xo_core.gds: build/spice/xo_core.spice layout/xo_core.tcl
+	mkdir -p build/gds build/lef build/magic
+	$(MAGIC) layout/xo_core.tcl </dev/null > build/magic/xo_core.log 2>&1 || { tail -n 30 build/magic/xo_core.log; exit 1; }
+	test -s build/gds/xo_core.gds && test -s build/lef/xo_core.lef
+
+# SIGN-OFF
+signoff: build
+	signoff run $(CONFIG)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit build
+	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+Design review table
+==================
+
+The plan was reviewed before any design work by three reviewers who worked through ordinary operation, limits and mode changes, and the budgets, with hand calculations and short ngspice decks of their own. A second review of the plan found five more cases by reading it. This table carries every finding in our words, with the test or run that must show it closed. Where that test or run does not exist yet, the row says so.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - CI overruns its 60 minutes on two cores
+     - Spread at every corner and a chirp bench that simulated 40 us of a running ring came to 109 to 200 CPU-minutes.
+     - serious
+     - Spread runs at tt alone in CI, Monte Carlo at the typical corner, the chirp and start-up benches take short forms, and transients stop at the 90% crossing.
+     - ``.ci/run`` timed on all cores and on two (``taskset -c 0,1``), figures in ``doc/budget.md``. Only xo_core's part of the budget exists so far.
+   * - 2
+     - the chirp bench cannot run the sweep without the ring
+     - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
+     - serious
+     - Short transients started with ``.ic`` on V_CNT give the frequency and dV_CNT/dt, and the crossing time is integrated over V_CNT.
+     - Not built yet. The long-form comparison in pytest comes with chirp_gen.
+   * - 3
+     - the ring runs whenever ``ci_en`` is low
+     - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.
+     - serious
+     - A NAND stage gated by ``ci_en`` stops the ring, the driver inputs are held, the power bench holds both cells, and our own row chirp_standby bounds the standby current.
+     - Not built yet. It is listed in ``signoff/pending`` as ``chirp_gen:spec:chirp_standby``.
+   * - 4
+     - driver leakage removes the allowance at ff, 1.8 V, 125 C
+     - A 160 um lvt driver pfet leaks about 330 nA/um there, which through R1 pulled ``xin`` to 1.77 V and the allowance from 28.5 to -9.
+     - serious
+     - The supply-side driver switches are pfet_01v8_hvt, and the rn bench holds chirp_gen with ``ci_en`` low.
+     - Not built yet. The rn bench holds xo_core alone until chirp_gen exists. The comparison with and without chirp_gen at all twelve points comes with it.
+   * - 5
+     - start-up detected inside the chirp window
+     - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
+     - serious
+     - The 90% search and the ``nrb_en`` drop start after t_CI, and t_start is also taken from i_M through ``vim``.
+     - Not built yet. The startup bench will print t_start_us above 40 and t_start_im_us within 5% of it.
+   * - 6
+     - equation (2) against the .ac impedance misses 10%
+     - With the op-point gm, equation (2) read 13% high at ss, 1.2 V, -30 C and 31% high at tt, since the switches degenerate the segment and (2) has no output conductance.
+     - serious
+     - gm = Re(Y21) and the capacitances come from a two-port .ac of the enabled bank with its switches and R2, and the op-point figure is printed with its error.
+     - Not built yet. The two-port check comes with the start-up analysis. ``tests/test_rn_bench.py`` already holds the rn bench to equation (2) on an ideal 1 mS transconductor, where the hand calculation gives -64.11 Ohm.
+   * - 7
+     - a stopped VCO makes chirp_end unmeasurable
+     - At ss, 1.2 V the ring runs three decades below 1 MHz at V_CNT(40 us), so no cycle fits a short window and a correct design fails.
+     - serious
+     - f_end is taken over a fixed 2 us window, and where no cycle fits, the lowest V_CNT at which one fits is bisected and its frequency printed as an upper bound.
+     - Not built yet. The chirp bench's tests come with chirp_gen.
+   * - 8
+     - the Inv1-narrowed fault cannot be planted
+     - Narrowing the 0.42 um unit stops ngspice with no valid model, which is a crash and no catch, and no build step remade the views.
+     - serious
+     - The patch takes fingers from the segment that the default code selects and keeps every device at 0.42 um or more. Each fault's build remakes the netlist and the layout.
+     - ``tests/faults/inv1_narrowed.patch`` as the ``[[fault]]`` inv1_narrowed with ``make -B build``, which must fail spec:allowance in ``signoff run``.
+   * - 9
+     - the C_CNT-halved fault survives
+     - Halving C_CNT doubles the sweep rate, so the crossing comes earlier and the sweep ends lower, and no locked chirp row fails.
+     - serious
+     - Our own binding row chirp_rate bounds the sweep rate at 39.25 MHz from the \|i_M\|_CI of equation (11). If the design still passes at twice the rate, the fault stays listed as a miss.
+     - Not built yet. It is listed in ``signoff/pending`` as ``chirp_gen:fault:c_cnt_halved``.
+   * - 10
+     - drivers drain the crystal between the crossing and t_CI
+     - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.
+     - moderate
+     - R_on is sized so that at most 20% is lost at the earliest crossing, or the window ends when the sweep reaches f_L.
+     - Not built yet. The startup bench will print im_cross_ua and im_window_ua, whose ratio must be 0.8 or more at every point.
+   * - 11
+     - the optimiser's budget is far too large
+     - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.
+     - moderate
+     - The blocks are sized apart on cheap benches, and the startup bench runs only on the last candidates.
+     - Not built yet. ``make size`` on 8 cores must end within 15 minutes, logged in ``runs/``.
+   * - 12
+     - a longer unit L costs power
+     - 255 units at L = 1.3 um put about 4 pF on ``xin`` and cut \|R_N\| per mS by 20%.
+     - moderate
+     - The unit stays at L = 0.35 um with the kit's narrowest lvt width, and the top codes are headroom.
+     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the ``xin`` capacitance and the code for each supply.
+
+Cases of the second review
+--------------------------
+
+Each case was tried with the shortest simulation that could show it, where its part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 18 18
+
+   * - #
+     - case
+     - what we found
+     - state
+     - test or run
+   * - 1
+     - no row holds the allowance at the code a product uses
+     - It holds. On the schematic the smallest code that keeps an allowance of 5 at 1.5 V over process and temperature is 14, at 5.044 (ss, 1.5 V, 125 C). With 0.1 pF more between ``xin`` and ``xout`` it falls to 4.922 while the default code still passes. We publish a code for each supply in ``design/sizing.toml``, and our own binding row allowance_supply holds each one at its supply on the extracted core.
+     - fixed
+     - The row allowance_supply in ``signoff/quickstart_xo.toml``, on the rn bench.
+   * - 2
+     - the sleep state and the precharge before ``ci_en`` are undefined
+     - xo_core sleeps with every trim bit and ``nrb_en`` low, where it draws leakage only. The precharge of C_CNT belongs to chirp_gen, which is not built.
+     - not built yet
+     - ``doc/xo_core.md`` states the sleep state and its current. ``chirp_gen:spec:precharge`` in ``signoff/pending``.
+   * - 3
+     - the bench drops ``nrb_en`` at a moment the chip cannot know
+     - The startup bench is not built.
+     - not built yet
+     - ``startup:nrb_en_delay`` in ``signoff/pending``.
+   * - 4
+     - the chirp's third harmonic drives the crystal again at 13.1 MHz
+     - chirp_gen is not built.
+     - not built yet
+     - ``chirp_gen:spec:driver_window`` in ``signoff/pending``.
+   * - 5
+     - a mismatch sample may see a different ring after each reset
+     - The chirp bench is not built. The sign-off command states that a run keeps its mismatch across alterparam and reset, and the bench will carry a test that repeats one V_CNT point within a sample.
+     - not built yet
+     - ``chirp_gen:bench:mismatch_repeat`` in ``signoff/pending``.

@@ -1,0 +1,1 @@
+"""Sizing tool for the quick-start Pierce crystal oscillator on SKY130."""

@@ -1,0 +1,56 @@
+from pathlib import Path
+from string import Template
+
+from .sizing import BITS
+
+GENERATED = "Written by spawn-kick netlist from {template} and {sizes}; do not edit."
+
+
+def core_values(sizes):
+    values = {}
+    for name, device in sizes.devices.items():
+        values[f"{name}_model"] = device.model
+        values[f"{name}_w"] = _um(device.w)
+        values[f"{name}_l"] = _um(device.l)
+    for bit, count in enumerate(sizes.fingers):
+        values[f"fingers{bit}"] = str(count)
+    values["nrb_fingers"] = str(sizes.nrb_fingers)
+    r1 = sizes.devices["r1"]
+    ends = ["xin", *(f"r1_{index}" for index in range(1, sizes.r1_segments)), "drv"]
+    values["r1_segments"] = "\n".join(
+        f"XR1_{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{r1.model} l={_um(r1.l)}"
+        for index in range(sizes.r1_segments))
+    return values
+
+
+def write_core(sizes, template, sizes_path, out):
+    text = Template(Path(template).read_text())
+    values = core_values(sizes) | {"generated": GENERATED.format(template=template, sizes=sizes_path)}
+    try:
+        netlist = text.substitute(values)
+    except KeyError as error:
+        raise KeyError(f"{template} asks for {error.args[0]}, which the sizes do not give") from None
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(netlist)
+
+
+def write_code(sizes, sizes_path, out):
+    """The default code and the per-supply code as one parameter a bit, for the benches."""
+    lines = [f"* {GENERATED.format(template='the trim codes', sizes=sizes_path)}"]
+    lines += [f".param trim_default{bit}={sizes.default_code >> bit & 1}" for bit in range(BITS)]
+    lines += [f".param trim_supply{bit}={{{supply_choice(sizes.supply_codes, bit)}}}" for bit in range(BITS)]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def supply_choice(codes, bit):
+    """An ngspice expression for one bit of the code at the listed supply nearest to vdd."""
+    supplies = list(codes)
+    expression = str(codes[supplies[-1]] >> bit & 1)
+    for low, high in reversed(list(zip(supplies, supplies[1:]))):
+        expression = f"vdd < {(low + high) / 2:.6g} ? {codes[low] >> bit & 1} : {expression}"
+    return expression
+
+
+def _um(value):
+    return f"{value:.6g}"

@@ -1,0 +1,130 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# KIT LIMITS
+# Smallest drawn width and length, in um, that the kit's models and device generators accept.
+KITS = {
+    "sky130A": {
+        "nfet_01v8": (0.42, 0.15),
+        "pfet_01v8": (0.42, 0.15),
+        "nfet_01v8_lvt": (0.42, 0.15),
+        "pfet_01v8_lvt": (0.42, 0.35),
+        "pfet_01v8_hvt": (0.42, 0.15),
+        "res_xhigh_po_0p35": (0.35, 0.50),
+        "res_generic_po": (0.33, 1.65),
+    },
+}
+
+# Fixed-width resistors take no other width.
+FIXED_WIDTH = {"res_xhigh_po_0p35": 0.35}
+
+DEVICES = ("inverter_n", "inverter_p", "switch_n", "switch_p", "logic_n", "logic_p", "r1", "r2")
+BITS = 8
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    model: str
+    w: float
+    l: float
+
+
+@dataclass
+class CoreSizes:
+    kit: str
+    devices: dict
+    fingers: list
+    nrb_fingers: int
+    default_code: int
+    r1_segments: int
+    supply_codes: dict
+
+    def code_fingers(self, code):
+        return sum(count for bit, count in enumerate(self.fingers) if code >> bit & 1)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizes ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    return core_sizes(table, path)
+
+
+def core_sizes(table, path):
+    kit = _need(table, "kit", str, path)
+    if kit not in KITS:
+        raise SizingError(f"{path}: kit {kit!r} is not one this tool knows ({', '.join(KITS)})")
+    core = _need(table, "xo_core", dict, path)
+    devices = {}
+    for name in DEVICES:
+        entry = _need(core, name, dict, path, f"xo_core.{name}")
+        model = _need(entry, "model", str, path, f"xo_core.{name}.model")
+        width = _number(entry, "w", path, f"xo_core.{name}")
+        length = _number(entry, "l", path, f"xo_core.{name}")
+        if model not in KITS[kit]:
+            raise SizingError(f"{path}: xo_core.{name} names {model!r}, which is no device of {kit}")
+        least_w, least_l = KITS[kit][model]
+        if width < least_w - 1e-9:
+            raise SizingError(f"{path}: xo_core.{name} is {width} um wide, under the {least_w} um that {model} needs")
+        if length < least_l - 1e-9:
+            raise SizingError(f"{path}: xo_core.{name} is {length} um long, under the {least_l} um that {model} needs")
+        if model in FIXED_WIDTH and abs(width - FIXED_WIDTH[model]) > 1e-9:
+            raise SizingError(f"{path}: xo_core.{name} must be {FIXED_WIDTH[model]} um wide, as {model} is")
+        devices[name] = Device(model, width, length)
+    bank = _need(core, "bank", dict, path, "xo_core.bank")
+    fingers = _need(bank, "fingers", list, path, "xo_core.bank.fingers")
+    if len(fingers) != BITS or not all(_whole(count) and count >= 1 for count in fingers):
+        raise SizingError(f"{path}: xo_core.bank.fingers needs {BITS} whole numbers of 1 or more, one per trim bit")
+    nrb = _need(core, "nrb_fingers", int, path, "xo_core.nrb_fingers")
+    code = _need(core, "default_code", int, path, "xo_core.default_code")
+    segments = _need(core["r1"], "segments", int, path, "xo_core.r1.segments")
+    if nrb < 1 or segments < 1:
+        raise SizingError(f"{path}: xo_core.nrb_fingers and xo_core.r1.segments need 1 or more")
+    if not 1 <= code < 2**BITS:
+        raise SizingError(f"{path}: xo_core.default_code {code} is outside 1 to {2**BITS - 1}")
+    supply_codes = {}
+    for supply, value in _need(core, "supply_codes", dict, path, "xo_core.supply_codes").items():
+        try:
+            volts = float(supply)
+        except ValueError:
+            raise SizingError(f"{path}: xo_core.supply_codes names {supply!r}, which is no supply in volts") from None
+        if not _whole(value) or not 1 <= value < 2**BITS:
+            raise SizingError(f"{path}: xo_core.supply_codes at {supply} V is {value!r}, not a code from 1 to {2**BITS - 1}")
+        supply_codes[volts] = value
+    if not supply_codes:
+        raise SizingError(f"{path}: xo_core.supply_codes lists no supply")
+    return CoreSizes(kit, devices, fingers, nrb, code, segments, dict(sorted(supply_codes.items())))
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _need(table, key, kind, path, where=None):
+    where = where or key
+    if key not in table:
+        raise SizingError(f"{path}: {where} is missing")
+    value = table[key]
+    if kind is int and not _whole(value) or kind is not int and not isinstance(value, kind):
+        raise SizingError(f"{path}: {where} should be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _number(table, key, path, where):
+    if key not in table:
+        raise SizingError(f"{path}: {where}.{key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizingError(f"{path}: {where}.{key} should be a positive number of um, not {value!r}")
+    return float(value)

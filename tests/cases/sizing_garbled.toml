@@ -1,0 +1,4 @@
+kit = "sky130A"
+
+[xo_core
+default_code = 64

@@ -1,0 +1,166 @@
+import copy
+import re
+
+import pytest
+
+from spawn_kick import cli, netlist, sizing
+
+
+def test_design_sizes_load(root):
+    sizes = sizing.load(root / "design/sizing.toml")
+    assert sizes.kit == "sky130A"
+    assert sizes.fingers == [1, 2, 4, 8, 16, 32, 64, 128]
+    assert sizes.code_fingers(sizes.default_code) >= 1
+
+
+@pytest.mark.parametrize("section, key", [("inverter_n", "w"), ("switch_p", "l"), ("r1", "model")])
+def test_missing_size_fails(sizing_table, section, key):
+    del sizing_table["xo_core"][section][key]
+    with pytest.raises(sizing.SizingError, match=f"xo_core.{section}.{key} is missing"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_missing_section_fails(sizing_table):
+    del sizing_table["xo_core"]["logic_p"]
+    with pytest.raises(sizing.SizingError, match="xo_core.logic_p is missing"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_garbled_file_fails(root):
+    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+        sizing.load(root / "tests/cases/sizing_garbled.toml")
+
+
+def test_absent_file_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.load(tmp_path / "absent.toml")
+
+
+def test_wrong_kit_fails(sizing_table):
+    sizing_table["kit"] = "nokit"
+    with pytest.raises(sizing.SizingError, match="'nokit' is not one"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_device_of_no_kit_fails(sizing_table):
+    sizing_table["xo_core"]["inverter_n"]["model"] = "nokit_nfet"
+    with pytest.raises(sizing.SizingError, match="no device of sky130A"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+# KIT MINIMUMS
+@pytest.mark.parametrize("section, key, least", [
+    ("inverter_n", "w", 0.42), ("switch_n", "w", 0.42), ("inverter_p", "l", 0.35), ("switch_n", "l", 0.15),
+    ("logic_p", "w", 0.42), ("r2", "l", 1.65),
+])
+def test_kit_minimum_holds_at_the_limit_and_fails_past_it(sizing_table, section, key, least):
+    at_limit = copy.deepcopy(sizing_table)
+    at_limit["xo_core"][section][key] = least
+    sizing.core_sizes(at_limit, "sizing.toml")
+    sizing_table["xo_core"][section][key] = round(least - 0.005, 3)
+    with pytest.raises(sizing.SizingError, match=f"xo_core.{section} is .* under the {least} um"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_fixed_width_resistor_takes_no_other_width(sizing_table):
+    sizing_table["xo_core"]["r1"]["w"] = 0.69
+    with pytest.raises(sizing.SizingError, match="must be 0.35 um wide"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+@pytest.mark.parametrize("value", ["wide", -1.0, 0, True])
+def test_size_that_is_no_positive_number_fails(sizing_table, value):
+    sizing_table["xo_core"]["inverter_p"]["w"] = value
+    with pytest.raises(sizing.SizingError, match="positive number"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+@pytest.mark.parametrize("fingers", [[1, 2, 4, 8, 16, 32, 64], [1, 2, 4, 8, 16, 32, 64, 0], [1, 2, 4, 8, 16, 32, 64, 1.5]])
+def test_bank_needs_eight_whole_finger_counts(sizing_table, fingers):
+    sizing_table["xo_core"]["bank"]["fingers"] = fingers
+    with pytest.raises(sizing.SizingError, match="8 whole numbers"):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+@pytest.mark.parametrize("code, good", [(0, False), (1, True), (255, True), (256, False)])
+def test_default_code_range(sizing_table, code, good):
+    sizing_table["xo_core"]["default_code"] = code
+    if good:
+        assert sizing.core_sizes(sizing_table, "sizing.toml").default_code == code
+    else:
+        with pytest.raises(sizing.SizingError, match="outside 1 to 255"):
+            sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_code_fingers_counts_only_set_bits(root):
+    sizes = sizing.load(root / "design/sizing.toml")
+    assert sizes.code_fingers(0b1000_0001) == sizes.fingers[0] + sizes.fingers[7]
+
+
+# NETLIST
+def test_netlist_holds_every_device_and_finger(root, tmp_path):
+    sizes = sizing.load(root / "design/sizing.toml")
+    out = tmp_path / "xo_core.spice"
+    netlist.write_core(sizes, root / "cells/xo_core.spice.in", "design/sizing.toml", out)
+    text = out.read_text()
+    assert "${" not in text
+    assert re.search(r"(?m)^\.subckt xo_core xin xout trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 nrb_en vdd vss$", text)
+    for bit, count in enumerate(sizes.fingers):
+        assert len(re.findall(rf"(?m)^XM[NP][SI]{bit} .* m={count}$", text)) == 4
+    assert len(re.findall(rf"(?m)^XM[NP][SI]8 .* m={sizes.nrb_fingers}$", text)) == 4
+    assert len(re.findall(r"(?m)^XML[NP]\d ", text)) == 18
+    assert len(re.findall(r"(?m)^XR1_\d ", text)) == sizes.r1_segments
+    assert all(line.split()[5].startswith("sky130_fd_pr__") for line in text.splitlines() if line.startswith("XM"))
+
+
+def test_code_file_spells_the_default_code(root, tmp_path):
+    sizes = sizing.load(root / "design/sizing.toml")
+    out = tmp_path / "code.spice"
+    netlist.write_code(sizes, "design/sizing.toml", out)
+    bits = dict(re.findall(r"trim_default(\d)=(\d)", out.read_text()))
+    assert sum(int(bits[str(bit)]) << bit for bit in range(8)) == sizes.default_code
+
+
+def test_template_asking_for_an_unknown_size_fails(root, tmp_path):
+    template = tmp_path / "core.spice.in"
+    template.write_text("XM1 a b c d sky130_fd_pr__${buffer_model} w=1\n")
+    sizes = sizing.load(root / "design/sizing.toml")
+    with pytest.raises(KeyError, match="buffer_model"):
+        netlist.write_core(sizes, template, "design/sizing.toml", tmp_path / "out.spice")
+
+
+def test_command_line_reports_bad_sizes_and_fails(root, tmp_path, capsys):
+    code = cli.main(["netlist", "--sizes", str(root / "tests/cases/sizing_garbled.toml"), "--out", str(tmp_path)])
+    assert code == 2
+    assert "not valid TOML" in capsys.readouterr().err
+    assert not (tmp_path / "spice").exists()
+
+
+# PER-SUPPLY CODES
+def choose(expression, vdd):
+    """Evaluates the nested 'vdd < T ? BIT : ...' form that supply_choice writes."""
+    for threshold, bit in re.findall(r"vdd < ([\d.]+) \? (\d) : ", expression):
+        if vdd < float(threshold):
+            return int(bit)
+    return int(expression.rsplit(":", 1)[-1])
+
+
+@pytest.mark.parametrize("codes", [{1.2: 40, 1.5: 14, 1.8: 12}, {1.2: 12, 1.5: 14, 1.8: 40}])
+def test_supply_choice_picks_the_nearest_listed_supply(codes):
+    for vdd, wanted in [(1.2, codes[1.2]), (1.3, codes[1.2]), (1.4, codes[1.5]), (1.5, codes[1.5]), (1.7, codes[1.8]), (1.8, codes[1.8])]:
+        assert sum(choose(netlist.supply_choice(codes, bit), vdd) << bit for bit in range(8)) == wanted
+
+
+def test_supply_codes_load_in_order_of_supply(sizing_table):
+    sizing_table["xo_core"]["supply_codes"] = {"1.8": 12, "1.2": 40}
+    assert list(sizing.core_sizes(sizing_table, "sizing.toml").supply_codes) == [1.2, 1.8]
+
+
+@pytest.mark.parametrize("codes, words", [
+    ({"low": 14}, "no supply in volts"), ({"1.5": 0}, "not a code"), ({"1.5": 256}, "not a code"),
+    ({"1.5": 14.5}, "not a code"), ({}, "lists no supply"),
+])
+def test_bad_supply_codes_fail(sizing_table, codes, words):
+    sizing_table["xo_core"]["supply_codes"] = codes
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.core_sizes(sizing_table, "sizing.toml")

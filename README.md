@@ -1,0 +1,37 @@
+# spawn-kick
+
+spawn-kick sizes a Pierce crystal oscillator with chirp injection and a negative-resistance booster on SKY130, and this repository holds the oscillator it sizes. The design follows the chirp-injection paper (Variation-Tolerant Quick-Start-Up CMOS Crystal Oscillator With Chirp Injection and Negative Resistance Booster, sections II and III) for a 39.25 MHz crystal. The block wakes duty-cycled radios faster than a plain Pierce oscillator can.
+
+Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with its trimmed inverter bank and booster, and `chirp_gen` is the chirp injector. Every size lives in `design/sizing.toml`.
+
+## What it needs
+
+- The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
+- `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+- Python 3.11 or later. `pip install -e '.[test]'` installs the tool and pytest.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make test` | the test command: unit tests, the build, `signoff run` whole, then prints `signoff/pending` |
+| `make build` | writes every netlist, layout and LEF into `build/` |
+| `make unit` | the unit tests alone |
+| `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
+| `spawn-kick netlist` | writes the schematic netlist and the layout sizes from `design/sizing.toml` |
+
+CI runs `.ci/run`, which installs what it uses into a fresh virtual environment and then calls `make test`.
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| `spawn_kick/` | the Python tool |
+| `design/` | `sizing.toml`, the single source of every size |
+| `cells/` | schematic netlist templates |
+| `layout/` | Magic scripts that draw the cells |
+| `benches/` | ngspice decks, one a bench |
+| `signoff/` | the locked specification, our configuration and the pending list |
+| `lef/` | committed LEF views, which must equal the built ones |
+| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
+| `doc/` | datasheets, the design review table and the budget |
