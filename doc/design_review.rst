@@ -1,7 +1,7 @@
 Design review table
 ==================
 
-The plan was reviewed before any design work by three reviewers who worked through ordinary operation, limits and mode changes, and the budgets, with hand calculations and short ngspice decks of their own. A second review of the plan found five more cases by reading it. This table carries every finding in our words, with the test or run that must show it closed. Where that test or run does not exist yet, the row says so.
+Before any design work, three reviewers worked through the plan, one through ordinary operation, one through limits and mode changes and one through the budgets, with hand calculations and short ngspice decks of their own. A second review of the plan found five more cases by reading it. This table carries every finding in our words, with the test or run that must show it closed. Where that test or run does not exist yet, the row says so.
 
 Findings of the first review
 ----------------------------
@@ -87,7 +87,7 @@ Findings of the first review
      - 255 units at L = 1.3 um put about 4 pF on ``xin`` and cut \|R_N\| per mS by 20%.
      - moderate
      - The unit stays at L = 0.35 um with the kit's narrowest lvt width, and the top codes are headroom.
-     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the ``xin`` capacitance and the code for each supply.
+     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the code for each supply and the wiring capacitance on ``xin``. The bank's gate capacitance on ``xin`` comes with the two-port check of equation (2).
 
 Cases of the second review
 --------------------------
