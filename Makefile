@@ -2,11 +2,11 @@ PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/quickstart_xo.toml
 
-.PHONY: all build netlists layout signoff unit test clean
+.PHONY: all build netlists layout extraction signoff unit test clean
 
 all: build
 
-build: netlists layout
+build: netlists layout extraction
 
 # NETLISTS AND SIZES
 netlists: build/spice/xo_core.spice
@@ -22,14 +22,21 @@ build/gds/xo_core.gds: build/spice/xo_core.spice layout/xo_core.tcl
 	$(MAGIC) layout/xo_core.tcl </dev/null > build/magic/xo_core.log 2>&1 || { tail -n 30 build/magic/xo_core.log; exit 1; }
 	test -s build/gds/xo_core.gds && test -s build/lef/xo_core.lef
 
+# EXTRACTION FOR SIMULATION
+extraction: build/pex/xo_core.spice
+
+build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py)
+	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
+	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice $@
+
 # SIGN-OFF
 signoff: build
 	signoff run $(CONFIG)
 
-unit:
+unit: build
 	$(PYTHON) -m pytest -q tests
 
-test: unit build
+test: build unit
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

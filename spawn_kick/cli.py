@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import layout, netlist, sizing
+from . import extraction, layout, netlist, sizing
 
 
 def build(arguments):
@@ -14,6 +14,11 @@ def build(arguments):
           f"netlist and layout sizes in {out}/")
 
 
+def merge(arguments):
+    extraction.write_merged(arguments.source, arguments.cell, arguments.out)
+    print(f"{arguments.cell}: parallel fingers merged into {arguments.out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="spawn-kick")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -22,10 +27,15 @@ def main(argv=None):
     command.add_argument("--template", default="cells/xo_core.spice.in")
     command.add_argument("--out", default="build")
     command.set_defaults(run=build)
+    command = commands.add_parser("merge", help="merge the parallel fingers of a flat extracted netlist")
+    command.add_argument("source")
+    command.add_argument("out")
+    command.add_argument("--cell", default="xo_core")
+    command.set_defaults(run=merge)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (sizing.SizingError, KeyError) as error:
+    except (sizing.SizingError, extraction.ExtractionError, KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -7,20 +8,22 @@ import pytest
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
-def run_bench(root, folder, core, code_bits=None):
+def run_bench(root, folder, core, code_bits=None, header=()):
     # Copies keep ngspice from finding the project's own build/ through the folder of an included file.
     for folder_name in ("benches", "models"):
         (folder / folder_name).mkdir()
     shutil.copy(root / "signoff/crystal.spice", folder / "models")
     shutil.copy(core, folder / "models/core.spice")
     deck = (root / "benches/rn.sp").read_text().splitlines()
-    header = [deck[0], ".param vdd=1.5", ".include ../models/crystal.spice", ".include ../models/core.spice"]
-    (folder / "benches/rn.sp").write_text("\n".join(header + deck[1:]) + "\n")
+    lines = [deck[0], *header, ".param vdd=1.5", ".include ../models/crystal.spice", ".include ../models/core.spice"]
+    (folder / "benches/rn.sp").write_text("\n".join(lines + deck[1:]) + "\n")
+    # Without the HSPICE-compatible mode ngspice takes minutes over the kit's parameterised subcircuits.
+    (folder / "benches/.spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     if code_bits is not None:
         (folder / "build/spice").mkdir(parents=True)
         (folder / "build/spice/xo_core_code.spice").write_text(
             "".join(f".param trim_default{bit}={value}\n.param trim_supply{bit}={value}\n" for bit, value in enumerate(code_bits)))
-    done = subprocess.run(["ngspice", "-b", "rn.sp"], cwd=folder / "benches", capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "rn.sp"], cwd=folder / "benches", capture_output=True, text=True, timeout=600)
     return done.stdout + done.stderr
 
 
@@ -43,3 +46,17 @@ def test_rn_bench_without_the_code_file_prints_no_allowance(root, tmp_path):
     out = run_bench(root, tmp_path, root / "tests/cases/xo_core_linear.spice")
     assert re.search(r"(?i)error|can't|cannot|not found", out)
     assert "allowance" not in figures(out)
+
+
+def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
+    # Both netlists come from the same Magic extraction of the built layout, one with every finger a device.
+    flat, merged = root / "build/pex/xo_core.flat.spice", root / "build/pex/xo_core.spice"
+    assert flat.exists() and merged.exists(), "run make build first"
+    models = [f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss", ".option klu", ".temp -30"]
+    bits = [0, 0, 0, 0, 0, 0, 1, 0]
+    results = []
+    for name, core in (("flat", flat), ("merged", merged)):
+        (tmp_path / name).mkdir()
+        results.append(figures(run_bench(root, tmp_path / name, core, bits, models)))
+    for figure in ("rn_ohm", "rn_nrb_ohm", "rn_supply_ohm"):
+        assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)

@@ -1,0 +1,16 @@
+file mkdir build/pex
+gds read build/gds/xo_core.gds
+load xo_core
+select top cell
+
+# FLAT EXTRACTION
+# Every finger stays a device of its own here; spawn-kick merge joins the parallel ones.
+extract do local
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o build/pex/xo_core.flat.spice
+quit -noprompt

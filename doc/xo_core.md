@@ -44,7 +44,7 @@ R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of
 
 The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point has 57% in hand on the extracted core.
 
-A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the extracted core by stepping the code in the rn bench. Our own row allowance_supply holds each one at its supply, so a change that takes away the margin fails CI.
+A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the extracted core by stepping the code in the rn bench with `signoff sim signoff/quickstart_xo.toml rn --at vdd=V` and taking the first that held. Our own row allowance_supply holds each one at its supply, so a change that takes away the margin fails CI.
 
 | supply | code | worst allowance | at |
 | --- | --- | --- | --- |
@@ -52,7 +52,7 @@ A product runs from one known supply, so it uses the smallest code that holds an
 | 1.5 V | 14 | 5.028 | ss, 125 C |
 | 1.8 V | 11 | 5.016 | ss, 125 C |
 
-One code step is worth about 0.36 in allowance at 1.5 V, so the margin at each supply is under a step. These figures and those below come from the signoff run in `.ci/run` on commit c16ccfb, on the extracted netlist.
+One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps), so the margin at each supply is under a step. These figures and those below come from the signoff run in `.ci/run` on commit bd590c6 on two cores, on the extracted netlist.
 
 ## Allowance at the twelve points
 
