@@ -15,10 +15,11 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 | command | does |
 | --- | --- |
 | `make test` | the test command: unit tests, the build, `signoff run` whole, then prints `signoff/pending` |
-| `make build` | writes every netlist, layout and LEF into `build/` |
+| `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
 | `spawn-kick netlist` | writes the schematic netlist and the layout sizes from `design/sizing.toml` |
+| `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction, for the benches |
 
 CI runs `.ci/run`, which installs what it uses into a fresh virtual environment and then calls `make test`.
 

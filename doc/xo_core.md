@@ -42,17 +42,17 @@ R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of
 
 ## Trim codes
 
-The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point has 57% in hand on the extracted core.
+The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point has 56% in hand on the extracted core.
 
 A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the extracted core by stepping the code in the rn bench with `signoff sim signoff/quickstart_xo.toml rn --at vdd=V` and taking the first that held. Our own row allowance_supply holds each one at its supply, so a change that takes away the margin fails CI.
 
 | supply | code | worst allowance | at |
 | --- | --- | --- | --- |
-| 1.2 V | 41 | 5.029 | ss, -30 C |
-| 1.5 V | 14 | 5.028 | ss, 125 C |
-| 1.8 V | 11 | 5.016 | ss, 125 C |
+| 1.2 V | 41 | 5.005 | ss, -30 C |
+| 1.5 V | 14 | 5.024 | ss, 125 C |
+| 1.8 V | 11 | 5.018 | ss, 125 C |
 
-One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps), so the margin at each supply is under a step. These figures and those below come from the signoff run in `.ci/run` on commit bd590c6 on two cores, on the extracted netlist.
+One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps, on Magic's netlist before the fingers were merged), so the margin at each supply is under a step. The table above and the figures below come from the signoff run in `.ci/run` on commit 3b7ae83 on two cores, on the extracted netlist.
 
 ## Allowance at the twelve points
 
@@ -60,24 +60,24 @@ The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` a
 
 | corner | vdd | temp | allowance | rn_ohm | rn_nrb_ohm |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.2 V | -30 C | 16.01 | -160.1 | -405.8 |
-| tt | 1.2 V | 125 C | 18.56 | -185.6 | -408.3 |
-| tt | 1.8 V | -30 C | 38.62 | -386.2 | -495.1 |
-| tt | 1.8 V | 125 C | 29.64 | -296.4 | -444.6 |
-| ss | 1.2 V | -30 C | 7.84 | -78.4 | -225.4 |
-| ss | 1.2 V | 125 C | 14.60 | -146.0 | -366.6 |
-| ss | 1.8 V | -30 C | 32.79 | -327.9 | -517.9 |
-| ss | 1.8 V | 125 C | 25.84 | -258.4 | -467.0 |
-| ff | 1.2 V | -30 C | 24.23 | -242.3 | -500.6 |
-| ff | 1.2 V | 125 C | 21.10 | -211.0 | -376.7 |
-| ff | 1.8 V | -30 C | 42.68 | -426.8 | -444.0 |
-| ff | 1.8 V | 125 C | 31.64 | -316.4 | -380.7 |
+| tt | 1.2 V | -30 C | 15.95 | -159.5 | -404.9 |
+| tt | 1.2 V | 125 C | 18.48 | -184.8 | -407.9 |
+| tt | 1.8 V | -30 C | 38.54 | -385.4 | -496.6 |
+| tt | 1.8 V | 125 C | 29.55 | -295.5 | -445.5 |
+| ss | 1.2 V | -30 C | 7.81 | -78.1 | -224.5 |
+| ss | 1.2 V | 125 C | 14.54 | -145.4 | -365.6 |
+| ss | 1.8 V | -30 C | 32.70 | -327.0 | -518.9 |
+| ss | 1.8 V | 125 C | 25.76 | -257.6 | -467.3 |
+| ff | 1.2 V | -30 C | 24.15 | -241.5 | -500.5 |
+| ff | 1.2 V | 125 C | 21.03 | -210.3 | -377.0 |
+| ff | 1.8 V | -30 C | 42.64 | -426.4 | -445.5 |
+| ff | 1.8 V | 125 C | 31.57 | -315.7 | -381.9 |
 
 We sized the NRB bank for the largest |R_N| at tt, 1.5 V on the schematic. In the signoff run named above, its 128 fingers give 529 Ohm at tt, 1.5 V, -30 C, against the peak of 760 Ohm that equation (2) allows with the stated loads. At ff, 1.8 V the NRB adds little, because the combined gm is already past the peak of equation (2).
 
 ## Sleep
 
-The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` low, where every segment's switches are open and only leakage flows. The sleep bench (`benches/sleep.sp`) prints that current as the stretch row sleep_current. It lies between 0.6 nA (ss, 1.2 V, -30 C) and 132 nA (ff, 1.8 V, 125 C) on the extracted core. Asleep, `xin` and `xout` drift to vdd, so on waking R1 must first pull `xin` back to the trip point. The precharge of the chirp injector before `ci_en` rises, and the wake-up time from sleep, belong to chirp_gen.
+The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` low, where every segment's switches are open and only leakage flows. The sleep bench (`benches/sleep.sp`) prints that current as the stretch row sleep_current. It lies between 0.6 nA (ss, 1.2 V, -30 C) and 134 nA (ff, 1.8 V, 125 C) on the extracted core. Asleep, `xin` and `xout` drift to vdd, so on waking R1 must first pull `xin` back to the trip point. The precharge of the chirp injector before `ci_en` rises, and the wake-up time from sleep, belong to chirp_gen.
 
 ## Layout
 
@@ -92,12 +92,18 @@ The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` lo
 | --- | --- |
 | size | 303.3 um by 8.2 um |
 | area (xo_core.area_um2) | 2512.3 um² |
-| wiring capacitance (xo_core.wiring_fF) | 824.3 fF |
-| wiring on `xin` | 192.6 fF |
+| wiring capacitance (xo_core.wiring_fF) | 824.4 fF |
+| wiring on `xin` | 192.5 fF |
 | wiring on `xout` | 4.3 fF |
-| wiring on `drv` | 213.7 fF |
+| wiring on `drv` | 213.8 fF |
 
-The per-net figures are sums of the capacitors on each net in signoff's extracted netlist of the same run. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
+The per-net figures are sums of the capacitors on each net in the extracted netlist of the same run. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
+
+## Extracted netlist
+
+The benches run on our own extraction, which signoff takes in place of its own through the cell's `extracted` key. `layout/extract_xo_core.tcl` has Magic extract the GDS flat with every coupling capacitance, as signoff does, and `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. signoff still checks that this netlist matches the schematic and holds Magic's wiring capacitance. Magic's flat netlist holds 1557 transistors, one a finger, which made an rn run cost about 20 s of CPU. The merged one holds 54.
+
+`tests/test_rn_bench.py` runs the rn bench at ss, 1.5 V, -30 C on both netlists and requires rn_ohm, rn_nrb_ohm and rn_supply_ohm to agree within 1%. In the signoff runs the worst allowance moved from 7.844 on the flat netlist to 7.809 on the merged one.
 
 ## Sign-off
 
@@ -105,7 +111,7 @@ The per-net figures are sums of the capacitors on each net in signoff's extracte
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 61 devices and 13 ports match |
-| pex | 824.3 fF of wiring, capacitance only |
+| pex | 824.4 fF of wiring, capacitance only, in our own extraction |
 | lef | 13 pins, all metal under a PIN or OBS |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
 
@@ -113,7 +119,7 @@ The per-net figures are sums of the capacitors on each net in signoff's extracte
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.94 (ss, 1.2 V, -30 C) |
+| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.93 (ss, 1.2 V, -30 C) |
 | Out shorted to X1 | `tests/faults/xin_short_xout.patch` adds a metal1 strap from R2's `xout` plate to the `xin` wire | lvs | caught, the ports xin and xout are shorted |
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
 
