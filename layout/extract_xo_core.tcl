@@ -1,5 +1,7 @@
+# Magic writes an .ext file for every cell into the working folder, so work inside build/pex.
 file mkdir build/pex
-gds read build/gds/xo_core.gds
+cd build/pex
+gds read ../gds/xo_core.gds
 load xo_core
 select top cell
 
@@ -12,5 +14,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o build/pex/xo_core.flat.spice
+ext2spice -o xo_core.flat.spice
 quit -noprompt
