@@ -4,7 +4,7 @@ CI must end within 60 minutes on a machine with two cores. These are the measure
 
 ## Whole runs
 
-We ran `.ci/run` on commit 3b7ae83 in a fresh clone beside the locked files, with an empty HOME and CI=true, timed by `/usr/bin/time -v`.
+We ran `.ci/run` on commit 4801095 in a fresh clone beside the locked files, with an empty HOME and CI=true, timed by `/usr/bin/time -v`.
 
 | machine | command | wall | CPU (user and system) | verdict |
 | --- | --- | --- | --- | --- |
