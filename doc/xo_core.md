@@ -52,7 +52,7 @@ A product runs from one known supply, so it uses the smallest code that holds an
 | 1.5 V | 14 | 5.024 | ss, 125 C |
 | 1.8 V | 11 | 5.018 | ss, 125 C |
 
-One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps, on Magic's netlist before the fingers were merged), so the margin at each supply is under a step. The table above and the figures below come from the signoff run in `.ci/run` on commit 4801095 on two cores, on the extracted netlist.
+One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps, on Magic's netlist before the fingers were merged), so the margin at each supply is under a step. The table above and the figures below come from the signoff run in `.ci/run` on commit eb4182b on two cores, on the extracted netlist.
 
 ## Allowance at the twelve points
 
