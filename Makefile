@@ -15,10 +15,13 @@ build/spice/xo_core.spice: design/sizing.toml cells/xo_core.spice.in $(wildcard 
 	$(PYTHON) -m spawn_kick netlist
 
 # LAYOUT AND LEF
+# Old views are removed first, since Magic can exit 0 without writing, and a fault's build
+# must never be judged on the views of the clean design.
 layout: build/gds/xo_core.gds
 
 build/gds/xo_core.gds: build/spice/xo_core.spice layout/xo_core.tcl
 	mkdir -p build/gds build/lef build/magic
+	rm -f build/gds/xo_core.gds build/lef/xo_core.lef
 	$(MAGIC) layout/xo_core.tcl </dev/null > build/magic/xo_core.log 2>&1 || { tail -n 30 build/magic/xo_core.log; exit 1; }
 	test -s build/gds/xo_core.gds && test -s build/lef/xo_core.lef
 
@@ -26,6 +29,7 @@ build/gds/xo_core.gds: build/spice/xo_core.spice layout/xo_core.tcl
 extraction: build/pex/xo_core.spice
 
 build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py)
+	rm -f build/pex/xo_core.flat.spice $@
 	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
 	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice $@
 

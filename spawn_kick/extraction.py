@@ -42,14 +42,14 @@ def merge_fingers(text, cell):
 
     devices = []
     for index, ((model, drain, gate, source, bulk, sizes), fingers) in enumerate(groups.items()):
-        counts = [int(values.get("m", 1)) for values in fingers]
+        counts = [_count(values.get("m", "1")) for values in fingers]
         count = sum(counts)
         areas = {name: sum(float(values[name]) * each for values, each in zip(fingers, counts)) / count
                  for name in DIFFUSION if name in fingers[0]}
         parts = [f"{name}={value:.6g}" for name, value in areas.items()] + [f"{name}={value}" for name, value in sizes]
         devices.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {' '.join(parts)} m={count}")
 
-    on_devices = {word for line in devices + kept for word in line.split()[1:-1]}
+    on_devices = {word for line in devices + kept for word in _nodes(line.split())}
     ports = [_clean(word) for word in header.split()[2:]]
     loose = sorted({node for capacitor in capacitors for node in capacitor[1:3]} - on_devices - set(ports) - {"0"})
     body = devices + kept + [" ".join(capacitor) for capacitor in capacitors]
@@ -72,6 +72,21 @@ def _finger(words):
         values = {DIFFUSION.get(name, name): value for name, value in values.items()}
     sizes = tuple(sorted((name, value) for name, value in values.items() if name not in DIFFUSION and name != "m"))
     return (words[5], drain, gate, source, bulk, sizes), values
+
+
+def _count(word):
+    try:
+        count = float(word)
+    except ValueError:
+        count = 0
+    if count < 1 or count != int(count):
+        raise ExtractionError(f"cannot read the multiplier m={word}")
+    return int(count)
+
+
+def _nodes(words):
+    """The nodes of an element line: the words between its name and its model."""
+    return [word for word in words[1:] if "=" not in word and not word.startswith("sky130_fd_pr__")]
 
 
 def _joined(text):

@@ -68,6 +68,8 @@ def test_cell_without_transistors_fails():
 @pytest.mark.parametrize("line, words", [
     ("X9 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l", "cannot read the parameter 'l'"),
     ("V1 a 0 1", "cannot read the netlist line"),
+    ("X9 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 M=two", "cannot read the multiplier"),
+    ("X9 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 M=1.5", "cannot read the multiplier"),
 ])
 def test_garbled_line_fails(line, words):
     text = f".subckt cell a y vss\nX0 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35\n{line}\n.ends\n"
