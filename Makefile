@@ -1,8 +1,10 @@
 PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/quickstart_xo.toml
+# ngspice runs at once for the supply currents; empty means one a processor.
+JOBS ?=
 
-.PHONY: all build netlists layout extraction signoff unit test clean
+.PHONY: all build netlists layout extraction supply signoff unit test clean
 
 all: build
 
@@ -31,7 +33,13 @@ extraction: build/pex/xo_core.spice
 build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py)
 	rm -f build/pex/xo_core.flat.spice $@
 	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
-	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice $@
+	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice $@ --cell xo_core_flat --name xo_core
+
+# SUPPLY RAILS
+# Segment currents at every point of the limits, then current density and IR drop on the built layout.
+supply: build
+	$(PYTHON) -m spawn_kick currents $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m spawn_kick supply
 
 # SIGN-OFF
 signoff: build
@@ -40,7 +48,7 @@ signoff: build
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-test: build unit
+test: build unit supply
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -128,3 +128,21 @@ Each case was tried with the shortest simulation that could show it, where its p
      - The chirp bench is not built. The sign-off command states that a run keeps its mismatch across alterparam and reset, and the bench will carry a test that repeats one V_CNT point within a sample.
      - not built yet
      - ``chirp_gen:bench:mismatch_repeat`` in ``signoff/pending``.
+
+Cases found after the first layout
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 18 18
+
+   * - #
+     - case
+     - what we found
+     - state
+     - test or run
+   * - 1
+     - the benches signed off on an extraction without wire resistance
+     - On the first layout the vdd and vss rails were metal1 strips 0.4 um wide and 303 um long, fed from the left end, about 95 Ohm each. With wire resistance extracted, allowance_supply fell to 4.52 at four points and the allowance at the default code fell by 6% to 19%. Shorting each net's wiring in that extraction in turn showed the rails to be the largest part. The rest is the contact resistance of the fingers, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion, which no extraction without resistance holds. The redrawn cell carries vss, drv and vdd on metal4 and vss and vdd on metal5 over the row, with the supply pins on metal5 at its middle, and splits each nfet switch into pieces under its inverter. The benches now sign off on our own extraction with wire resistance, fingers merged, and the per-supply codes were chosen again on it.
+     - fixed
+     - ``make supply`` (current density and IR drop at 27 points, held against the layout of commit 2da0034 in ``tests/test_supply.py``), ``tests/test_rn_bench.py`` (our extraction within 2% of signoff's own extraction with resistance at ss, 1.2 V, -30 C) and the row allowance_supply in ``signoff run``.

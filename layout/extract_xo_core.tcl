@@ -3,16 +3,24 @@ file mkdir build/pex
 cd build/pex
 gds read ../gds/xo_core.gds
 load xo_core
+
+# FLAT COPY
+# Wire resistance is extracted on a flat copy of the cell.
+flatten xo_core_flat
+load xo_core_flat
 select top cell
 
-# FLAT EXTRACTION
-# Every finger stays a device of its own here; spawn-kick merge joins the parallel ones.
+# EXTRACTION WITH WIRE RESISTANCE
+# Every finger stays a device of its own here; spawn-kick merge joins the parallel ones
+# and ties the pieces of net at their terminals.
 extract do local
+extresist simplify off
 extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
 ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice merge none
+ext2spice extresist on
 ext2spice -o xo_core.flat.spice
 quit -noprompt

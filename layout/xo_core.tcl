@@ -203,10 +203,44 @@ proc place_at {device x_left y_bottom} {
     return [place $device [expr {$x_left - $x0}] [expr {$y_bottom - $y0}]]
 }
 
+# The nfet switch is shorter than the inverter above it, finger for finger, so one long
+# switch would leave the inverter's far sources tens of um from their switch along the
+# internal bus. Pieces of a few fingers, each centred under its share of the inverter's
+# fingers, keep that current path short.
+set switch_piece 8
+
+proc place_under {inverter fingers y_bottom} {
+    set contacts [dict get $inverter contacts]
+    set pieces {}
+    for {set first 0} {$first < $fingers} {incr first $::switch_piece} {
+        set count [expr {min($::switch_piece, $fingers - $first)}]
+        set device [mos switch_n $count]
+        set own [bounds [dict get $device contacts]]
+        set share [bounds [lrange $contacts $first [expr {$first + $count}]]]
+        set x [expr {[center_x $share] - [center_x $own]}]
+        lappend pieces [place $device $x [expr {$y_bottom - [lindex [dict get $device bbox] 1]}]]
+    }
+    set merged [dict create]
+    foreach key {bbox diff} {
+        dict set merged $key [bounds [lmap piece $pieces {dict get $piece $key}]]
+    }
+    foreach key {top bottom} {
+        dict set merged $key [concat {*}[lmap piece $pieces {dict get $piece $key}]]
+    }
+    foreach parity {0 1} {
+        dict set merged parity$parity [concat {*}[lmap piece $pieces {contacts_of $piece $parity}]]
+    }
+    return $merged
+}
+
 # WIRING HELPERS
 
 # Contacts alternate between the two nets of a device, the even ones first.
+# A device placed in pieces carries the lists of its pieces' contacts by parity.
 proc contacts_of {placed parity} {
+    if {[dict exists $placed parity$parity]} {
+        return [dict get $placed parity$parity]
+    }
     set result {}
     set index 0
     foreach r [dict get $placed contacts] {
@@ -277,7 +311,7 @@ foreach segment $segments {
     set x_inverse [expr {$x_trim + 0.8}]
     set column [dict create gate $gate x_trim $x_trim x_inverse $x_inverse]
 
-    set switch_n [mos switch_n $fingers]
+    set switch_n [mos switch_n [expr {min($fingers, $switch_piece)}]]
     set switch_p [mos switch_p $fingers]
     set level(logic_n) [expr {$base(switch_n) - [lindex [dict get $switch_n bbox] 1] \
         + [lindex [dict get $switch_n diff] 1]}]
@@ -294,11 +328,13 @@ foreach segment $segments {
     }
 
     set right $left
-    foreach role {switch_n inverter_n inverter_p switch_p} {
+    foreach role {inverter_n inverter_p switch_p} {
         set placed [place_at [mos $role $fingers] $left $base($role)]
         dict set column $role $placed
         set right [expr {max($right, [lindex [dict get $placed bbox] 2])}]
     }
+    dict set column switch_n [place_under [dict get $column inverter_n] $fingers $base(switch_n)]
+    dict set column span [list $left $right]
     lappend columns $column
     set x [expr {$right + 0.4}]
 }
@@ -375,9 +411,74 @@ foreach column $columns {
 
 # ROW BUSES
 
+# The drv bus over the nfet drains is wider than its vias, so that the strap
+# stacks below can land on it.
+set drv_n_bus [list [expr {[lindex $drv_n 0] - 0.16}] [expr {[lindex $drv_n 1] + 0.16}]]
 rect metal1 -1.2 $xin_bottom $row_right $xin_top
-rect metal2 -2.0 [lindex $drv_n 0] $row_right [lindex $drv_n 1]
+rect metal2 -2.0 [lindex $drv_n_bus 0] $row_right [lindex $drv_n_bus 1]
 rect metal2 -2.0 [lindex $drv_p 0] $row_right [lindex $drv_p 1]
+
+# SUPPLY AND DRV STRAPS
+
+# metal4 carries vss, drv and vdd side by side over the row, and metal5 carries
+# vss and vdd again. The supply pins sit on metal5 at the middle of the row, so no
+# segment is more than half a row from its feed.
+set m4_vss {0 1.9}
+set m4_drv {2.3 5.1}
+set m4_vdd [list 5.5 $top_y]
+set m5_vss {0 3.0}
+set m5_vdd [list 4.6 $top_y]
+rect metal4 0 [lindex $m4_vss 0] $row_right [lindex $m4_vss 1]
+rect metal4 0 [lindex $m4_drv 0] $row_right [lindex $m4_drv 1]
+rect metal4 0 [lindex $m4_vdd 0] $row_right [lindex $m4_vdd 1]
+rect metal5 0 [lindex $m5_vss 0] $row_right [lindex $m5_vss 1]
+rect metal5 0 [lindex $m5_vdd 0] $row_right [lindex $m5_vdd 1]
+
+# vss rail to metal4
+# Nothing else runs on metal2 or metal3 along the vss rail, so its via rows are unbroken.
+set rail_bottom [expr {$vss_y - $rail_half}]
+set rail_top [expr {$vss_y + $rail_half}]
+rect via1 0.2 [expr {$vss_y - 0.13}] [expr {$row_right - 0.2}] [expr {$vss_y + 0.13}]
+rect metal2 0 $rail_bottom $row_right $rail_top
+rect via2 0.2 [expr {$vss_y - 0.14}] [expr {$row_right - 0.2}] [expr {$vss_y + 0.14}]
+rect metal3 0 $rail_bottom $row_right $rail_top
+rect via3 0.2 [expr {$vss_y - 0.16}] [expr {$row_right - 0.2}] [expr {$vss_y + 0.16}]
+
+# vdd rail to metal4
+# The trim lines cross the vdd rail on metal3 in the gaps, so the upper vias stop
+# short of each gap.
+set rail_bottom [expr {$vdd_y - $rail_half}]
+set rail_top [expr {$vdd_y + $rail_half}]
+rect via1 0.2 [expr {$vdd_y - 0.13}] [expr {$row_right - 0.2}] [expr {$vdd_y + 0.13}]
+rect metal2 0 $rail_bottom $row_right $rail_top
+foreach column $columns {
+    lassign [dict get $column span] x0 x1
+    set x0 [expr {$x0 + 0.3}]
+    set x1 [expr {$x1 - 0.3}]
+    rect metal3 $x0 $rail_bottom $x1 $rail_top
+    rect via2 [expr {$x0 + 0.1}] [expr {$vdd_y - 0.14}] [expr {$x1 - 0.1}] [expr {$vdd_y + 0.14}]
+    rect via3 [expr {$x0 + 0.1}] [expr {$vdd_y - 0.16}] [expr {$x1 - 0.1}] [expr {$vdd_y + 0.16}]
+}
+
+# drv buses to metal4
+set drv_n_y [expr {([lindex $drv_n 0] + [lindex $drv_n 1]) / 2.0}]
+set drv_p_y [expr {([lindex $drv_p 0] + [lindex $drv_p 1]) / 2.0}]
+foreach column $columns {
+    lassign [dict get $column span] x0 x1
+    for {set stack_x [expr {$x0 + 0.6}]} {$stack_x < $x1 - 0.5} {set stack_x [expr {$stack_x + 2.0}]} {
+        rect metal3 [expr {$stack_x - 0.2}] [lindex $drv_n_bus 0] [expr {$stack_x + 0.2}] [lindex $drv_p 1]
+        foreach y [list $drv_n_y $drv_p_y] {
+            rect_at via2 $stack_x $y 0.28 0.28
+            rect_at via3 $stack_x $y 0.32 0.32
+        }
+    }
+}
+
+# metal5 to metal4
+for {set via_x 1.0} {$via_x < $row_right - 1.0} {set via_x [expr {$via_x + 1.6}]} {
+    rect_at via4 $via_x [expr {([lindex $m4_vss 0] + [lindex $m4_vss 1]) / 2.0}] 1.18 1.18
+    rect_at via4 $via_x [expr {([lindex $m4_vdd 0] + [lindex $m4_vdd 1]) / 2.0}] 1.18 1.18
+}
 
 # R1, FOLDED
 
@@ -480,9 +581,10 @@ foreach gate [concat $gates nrb_en] {
     pin $gate $index [expr {$x_trim - 0.15}] [expr {$top_y - 0.3}] [expr {$x_trim + 0.15}] $top_y metal3
     incr index
 }
-pin vdd $index 0 [expr {$vdd_y - $rail_half}] 1 [expr {$vdd_y + $rail_half}] metal1 power
+set middle [expr {$row_right / 2.0}]
+pin vdd $index [expr {$middle - 1.0}] [lindex $m5_vdd 0] [expr {$middle + 1.0}] [lindex $m5_vdd 1] metal5 power
 incr index
-pin vss $index 0 [expr {$vss_y - $rail_half}] 1 [expr {$vss_y + $rail_half}] metal1 ground
+pin vss $index [expr {$middle - 1.0}] [lindex $m5_vss 0] [expr {$middle + 1.0}] [lindex $m5_vss 1] metal5 ground
 
 # OUTPUT
 

@@ -5,17 +5,26 @@ import subprocess
 
 import pytest
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+# WORST POINT
+# The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far.
+WORST = ("ss", 1.2, -30)
 
 
-def run_bench(root, folder, core, code_bits=None, header=()):
+def kit_header(process, vdd, temp):
+    library = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
+    return [f".lib {library} {process}", ".option klu", f".temp {temp}", f".param vdd={vdd}"]
+
+
+def run_bench(root, folder, core, code_bits=None, header=(), code_file=None):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     # Copies keep ngspice from finding the project's own build/ through the folder of an included file.
     for folder_name in ("benches", "models"):
         (folder / folder_name).mkdir()
     shutil.copy(root / "signoff/crystal.spice", folder / "models")
     shutil.copy(core, folder / "models/core.spice")
     deck = (root / "benches/rn.sp").read_text().splitlines()
-    lines = [deck[0], *header, ".param vdd=1.5", ".include ../models/crystal.spice", ".include ../models/core.spice"]
+    supply = [] if any(line.startswith(".param vdd=") for line in header) else [".param vdd=1.5"]
+    lines = [deck[0], *header, *supply, ".include ../models/crystal.spice", ".include ../models/core.spice"]
     (folder / "benches/rn.sp").write_text("\n".join(lines + deck[1:]) + "\n")
     # Without the HSPICE-compatible mode ngspice takes minutes over the kit's parameterised subcircuits.
     (folder / "benches/.spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -23,7 +32,10 @@ def run_bench(root, folder, core, code_bits=None, header=()):
         (folder / "build/spice").mkdir(parents=True)
         (folder / "build/spice/xo_core_code.spice").write_text(
             "".join(f".param trim_default{bit}={value}\n.param trim_supply{bit}={value}\n" for bit, value in enumerate(code_bits)))
-    done = subprocess.run(["ngspice", "-b", "rn.sp"], cwd=folder / "benches", capture_output=True, text=True, timeout=600)
+    elif code_file is not None:
+        (folder / "build/spice").mkdir(parents=True)
+        shutil.copy(code_file, folder / "build/spice/xo_core_code.spice")
+    done = subprocess.run(["ngspice", "-b", "rn.sp"], cwd=folder / "benches", capture_output=True, text=True)
     return done.stdout + done.stderr
 
 
@@ -52,11 +64,36 @@ def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
     # Both netlists come from the same Magic extraction of the built layout, one with every finger a device.
     flat, merged = root / "build/pex/xo_core.flat.spice", root / "build/pex/xo_core.spice"
     assert flat.exists() and merged.exists(), "run make build first"
-    models = [f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice ss", ".option klu", ".temp -30"]
+    (tmp_path / "flat.spice").write_text(
+        re.sub(r"(?m)^(\.subckt|\.ends) xo_core_flat\b", r"\1 xo_core", flat.read_text()))
     bits = [0, 0, 0, 0, 0, 0, 1, 0]
     results = []
-    for name, core in (("flat", flat), ("merged", merged)):
+    for name, core in (("flat", tmp_path / "flat.spice"), ("merged", merged)):
         (tmp_path / name).mkdir()
-        results.append(figures(run_bench(root, tmp_path / name, core, bits, models)))
+        results.append(figures(run_bench(root, tmp_path / name, core, bits, kit_header("ss", 1.5, -30))))
     for figure in ("rn_ohm", "rn_nrb_ohm", "rn_supply_ohm"):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
+
+
+def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_point(root, tmp_path):
+    # signoff extracts the layout with wire resistance when the cell has no netlist of the project's own.
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    merged = root / "build/pex/xo_core.spice"
+    assert merged.exists(), "run make build first"
+    config = (root / "signoff/quickstart_xo.toml").read_text()
+    own = 'extracted = "build/pex/xo_core.spice"'
+    assert own in config
+    (tmp_path / "rc.toml").write_text(config.replace(own, 'parasitics = "rc"'))
+    done = subprocess.run(["signoff", "extract", str(tmp_path / "rc.toml"), "xo_core"], cwd=root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    theirs = root / "build/extracted/xo_core.spice"
+    assert "Rw" in theirs.read_text(), "signoff's netlist holds no wire resistance"
+
+    results = []
+    for name, core in (("signoff", theirs), ("merged", merged)):
+        (tmp_path / name).mkdir()
+        results.append(figures(run_bench(root, tmp_path / name, core, header=kit_header(*WORST),
+                                         code_file=root / "build/spice/xo_core_code.spice")))
+    for figure in ("allowance", "allowance_supply", "rn_nrb_ohm"):
+        assert results[1][figure] == pytest.approx(results[0][figure], rel=0.02), figure

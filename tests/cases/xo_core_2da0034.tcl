@@ -1,0 +1,494 @@
+source build/tcl/xo_core_sizes.tcl
+
+file mkdir build/magic build/gds build/lef
+load xo_core
+set grid 0.005
+
+# GEOMETRY HELPERS
+
+proc um {value} {
+    return [format %.3fum [expr {round($value / $::grid) * $::grid}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc rect_at {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc bounds {rects} {
+    if {[llength $rects] == 0} {
+        return {}
+    }
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach r $rects {
+        lassign $r left bottom right top
+        set x0 [expr {min($x0, $left)}]
+        set y0 [expr {min($y0, $bottom)}]
+        set x1 [expr {max($x1, $right)}]
+        set y1 [expr {max($y1, $top)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc center_x {r} {
+    return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+}
+
+proc center_y {r} {
+    return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+}
+
+# CONTACTS AND VIAS
+
+proc mcon_at {x y} {
+    rect_at viali $x $y 0.17 0.17
+    rect_at metal1 $x $y 0.23 0.29
+}
+
+# Via pads carry their wider enclosure along y on the lower metal and along
+# x on the upper one, to suit vertical stripes under horizontal buses.
+proc via1_at {x y {height 0.26}} {
+    rect_at via1 $x $y 0.26 $height
+    rect_at metal1 $x $y 0.26 [expr {$height + 0.1}]
+    rect_at metal2 $x $y 0.36 $height
+}
+
+proc via2_at {x y} {
+    rect_at via2 $x $y 0.28 0.28
+    rect_at metal2 $x $y 0.28 0.38
+    rect_at metal3 $x $y 0.38 0.33
+}
+
+proc stack_to_metal3 {x y} {
+    mcon_at $x $y
+    via1_at $x $y
+    via2_at $x $y
+}
+
+proc tap_strip {kind x0 x1 y} {
+    if {$kind eq "p"} {
+        set diff psubdiff
+        set contact psubdiffcont
+    } else {
+        set diff nsubdiff
+        set contact nsubdiffcont
+    }
+    rect $diff $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect locali [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    rect viali [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    rect metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+}
+
+# DEVICE CELLS
+
+# Each generated cell is written out and read back, so that the wiring
+# follows the generator's own contact and pad positions.
+proc shapes {cell} {
+    cellname filepath $cell build/magic
+    writeall force $cell
+    set file [open build/magic/$cell.mag]
+    set text [read $file]
+    close $file
+    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    set unit [expr {0.01 * $numerator / $denominator}]
+    set result [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            dict lappend result $layer [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
+                [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
+        }
+    }
+    return $result
+}
+
+proc layer_rects {geometry layers} {
+    set rects {}
+    foreach layer $layers {
+        if {[dict exists $geometry $layer]} {
+            lappend rects {*}[dict get $geometry $layer]
+        }
+    }
+    return $rects
+}
+
+proc device {model params} {
+    global devices
+    set key [list $model $params]
+    if {[info exists devices($key)]} {
+        return $devices($key)
+    }
+    set generator sky130_fd_pr__$model
+    set values [dict merge [sky130::${generator}_defaults] $params]
+    set cell [magic::gencell_makecell sky130::$generator {*}$values]
+    set geometry [shapes $cell]
+    set diff [bounds [layer_rects $geometry {ndiff pdiff ndiffc pdiffc}]]
+    set top {}
+    set bottom {}
+    foreach r [layer_rects $geometry polycont] {
+        if {[lindex $r 1] > [lindex $diff 3]} {
+            lappend top $r
+        } else {
+            lappend bottom $r
+        }
+    }
+    set devices($key) [dict create cell $cell geometry $geometry \
+        bbox [bounds [concat {*}[dict values $geometry]]] diff $diff \
+        contacts [lsort -real -index 0 [layer_rects $geometry {ndiffc pdiffc}]] \
+        top [lsort -real -index 0 $top] bottom [lsort -real -index 0 $bottom]]
+    return $devices($key)
+}
+
+# Switches take their gates on li straps, which the supply stubs cross in
+# metal1; the inverters take theirs on metal1 facing the input bus.
+proc mos {role fingers} {
+    global sizes
+    set params [list w $sizes($role,w) l $sizes($role,l) nf $fingers guard 0]
+    switch $role {
+        switch_p {lappend params botc 0 viagate 0}
+        inverter_p {lappend params topc 0}
+        inverter_n {lappend params botc 0}
+        switch_n - logic_n {lappend params viagate 0}
+        logic_p {lappend params topc 0 viagate 0}
+    }
+    return [device $sizes($role,model) $params]
+}
+
+proc shift {r x y orient} {
+    lassign $r x0 y0 x1 y1
+    if {$orient eq "90"} {
+        lassign [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]] x0 y0 x1 y1
+    }
+    return [list [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+}
+
+proc shift_all {rects x y orient} {
+    set moved {}
+    foreach r $rects {
+        lappend moved [shift $r $x $y $orient]
+    }
+    return $moved
+}
+
+# Select the top cell before each getcell: with no window, the box stays in
+# the cell generated last, and getcell would place nothing.
+proc place {device x y {orient 0}} {
+    select top cell
+    box values 0 0 0 0
+    getcell [dict get $device cell] $orient child 0 0 parent [um $x] [um $y]
+    select clear
+    set placed [dict create]
+    foreach key {bbox diff} {
+        if {[llength [dict get $device $key]]} {
+            dict set placed $key [shift [dict get $device $key] $x $y $orient]
+        }
+    }
+    foreach key {contacts top bottom} {
+        dict set placed $key [shift_all [dict get $device $key] $x $y $orient]
+    }
+    return $placed
+}
+
+proc place_at {device x_left y_bottom} {
+    lassign [dict get $device bbox] x0 y0
+    return [place $device [expr {$x_left - $x0}] [expr {$y_bottom - $y0}]]
+}
+
+# WIRING HELPERS
+
+# Contacts alternate between the two nets of a device, the even ones first.
+proc contacts_of {placed parity} {
+    set result {}
+    set index 0
+    foreach r [dict get $placed contacts] {
+        if {$index % 2 == $parity} {
+            lappend result $r
+        }
+        incr index
+    }
+    return $result
+}
+
+proc stubs {contacts y} {
+    foreach r $contacts {
+        lassign $r x0 y0 x1 y1
+        rect metal1 [expr {$x0 - 0.03}] [expr {min($y, $y0)}] [expr {$x1 + 0.03}] [expr {max($y, $y1)}]
+    }
+}
+
+proc bus {contacts y} {
+    lassign [bounds $contacts] x0 - x1 -
+    rect metal1 [expr {$x0 - 0.03}] [expr {$y - 0.15}] [expr {$x1 + 0.03}] [expr {$y + 0.15}]
+}
+
+proc via_column {contacts y0 y1} {
+    foreach r $contacts {
+        via1_at [center_x $r] [expr {($y0 + $y1) / 2.0}] [expr {$y1 - $y0}]
+    }
+}
+
+proc gate_strap {pads x_start} {
+    lassign [bounds $pads] x0 y0 x1 y1
+    rect locali [expr {min($x_start - 0.085, $x0 - 0.08)}] $y0 [expr {$x1 + 0.08}] $y1
+}
+
+# ROW HEIGHTS
+
+set segments {}
+for {set bit [expr {[llength $sizes(fingers)] - 1}]} {$bit >= 0} {incr bit -1} {
+    lappend segments [list trim$bit [lindex $sizes(fingers) $bit]]
+}
+lappend segments [list nrb_en $sizes(nrb_fingers)]
+
+foreach role {switch_n inverter_n inverter_p switch_p logic_n logic_p} {
+    lassign [dict get [mos $role 1] bbox] - y0 - y1
+    set height($role) [expr {$y1 - $y0}]
+}
+
+set rail_half 0.2
+set rail_gap 0.3
+set vss_y $rail_half
+set base(switch_n) [expr {2 * $rail_half + $rail_gap}]
+set base(inverter_n) [expr {$base(switch_n) + $height(switch_n) + 0.25}]
+set base(inverter_p) [expr {$base(inverter_n) + $height(inverter_n) + 0.3}]
+set base(switch_p) [expr {$base(inverter_p) + $height(inverter_p)}]
+set vdd_y [expr {$base(switch_p) + $height(switch_p) + $rail_gap + $rail_half}]
+set top_y [expr {$vdd_y + $rail_half + 0.2}]
+
+# COLUMNS
+
+# Each segment is a column of the four bank devices, with its control
+# inverter in the gap on its left: the nfet level with the nfet switch, the
+# pfet level with the pfet switch.
+set x 0.0
+set columns {}
+foreach segment $segments {
+    lassign $segment gate fingers
+    set x_trim [expr {$x + 0.3}]
+    set x_inverse [expr {$x_trim + 0.8}]
+    set column [dict create gate $gate x_trim $x_trim x_inverse $x_inverse]
+
+    set switch_n [mos switch_n $fingers]
+    set switch_p [mos switch_p $fingers]
+    set level(logic_n) [expr {$base(switch_n) - [lindex [dict get $switch_n bbox] 1] \
+        + [lindex [dict get $switch_n diff] 1]}]
+    set level(logic_p) [expr {$base(switch_p) - [lindex [dict get $switch_p bbox] 1] \
+        + [lindex [dict get $switch_p diff] 3]}]
+    set left 0.0
+    foreach role {logic_n logic_p} edge {1 3} {
+        set device [mos $role 1]
+        set origin_x [expr {$x_inverse - [center_x [lindex [dict get $device contacts] 0]]}]
+        set origin_y [expr {$level($role) - [lindex [dict get $device diff] $edge]}]
+        set placed [place $device $origin_x $origin_y]
+        dict set column $role $placed
+        set left [expr {max($left, [lindex [dict get $placed bbox] 2] + 0.3)}]
+    }
+
+    set right $left
+    foreach role {switch_n inverter_n inverter_p switch_p} {
+        set placed [place_at [mos $role $fingers] $left $base($role)]
+        dict set column $role $placed
+        set right [expr {max($right, [lindex [dict get $placed bbox] 2])}]
+    }
+    lappend columns $column
+    set x [expr {$right + 0.4}]
+}
+set row_right [expr {$x - 0.4}]
+
+# SUPPLY RAILS
+
+tap_strip p 0 $row_right $vss_y
+tap_strip n 0 $row_right $vdd_y
+rect nwell -0.3 $base(inverter_p) [expr {$row_right + 0.3}] $top_y
+
+# BANK WIRING
+
+set first [lindex $columns 0]
+lassign [dict get $first inverter_n diff] - y0 - y1
+set inset [expr {($y1 - $y0 - 0.26) / 2.0}]
+set drv_n [list [expr {$y0 + $inset}] [expr {$y1 - $inset}]]
+lassign [dict get $first inverter_p diff] - y0 - y1
+set drv_p [list [expr {$y0 + 0.1}] [expr {$y1 - 0.1}]]
+set xin_bottom [expr {[lindex [bounds [dict get $first inverter_n top]] 1] - 0.03}]
+set xin_top [expr {[lindex [bounds [dict get $first inverter_p bottom]] 3] + 0.03}]
+
+set port_x [dict create]
+foreach column $columns {
+    dict with column {}
+
+    # supply stubs
+    stubs [contacts_of $switch_n 1] $vss_y
+    stubs [contacts_of $logic_n 1] $vss_y
+    stubs [contacts_of $switch_p 1] $vdd_y
+    stubs [contacts_of $logic_p 1] $vdd_y
+
+    # switch to inverter nodes
+    set nsk_y [expr {([lindex [dict get $switch_n diff] 3] + [lindex [dict get $inverter_n diff] 1]) / 2.0}]
+    set psk_y [expr {([lindex [dict get $inverter_p diff] 3] + [lindex [dict get $switch_p diff] 1]) / 2.0}]
+    set nsk [concat [contacts_of $switch_n 0] [contacts_of $inverter_n 1]]
+    set psk [concat [contacts_of $inverter_p 1] [contacts_of $switch_p 0]]
+    stubs $nsk $nsk_y
+    stubs $psk $psk_y
+    bus $nsk $nsk_y
+    bus $psk $psk_y
+
+    # output vias
+    via_column [contacts_of $inverter_n 0] {*}$drv_n
+    via_column [contacts_of $inverter_p 0] {*}$drv_p
+    rect metal2 [expr {$x_inverse + 0.24}] [lindex $drv_n 0] [expr {$x_inverse + 0.64}] [lindex $drv_p 1]
+
+    # trim gates
+    set pads_top [concat [dict get $logic_n top] [dict get $switch_n top]]
+    set pads_bottom [concat [dict get $logic_n bottom] [dict get $switch_n bottom]]
+    gate_strap $pads_top $x_trim
+    gate_strap $pads_bottom $x_trim
+    lassign [bounds [concat $pads_top $pads_bottom]] - y0 - y1
+    rect locali [expr {$x_trim - 0.085}] $y0 [expr {$x_trim + 0.085}] $y1
+    set trim_y [center_y [dict get $switch_n diff]]
+    stack_to_metal3 $x_trim $trim_y
+    set pad [lindex [dict get $logic_p bottom] 0]
+    rect locali [expr {$x_trim - 0.085}] [lindex $pad 1] [expr {[lindex $pad 2] + 0.08}] [lindex $pad 3]
+    stack_to_metal3 $x_trim [center_y $pad]
+    rect metal3 [expr {$x_trim - 0.15}] $trim_y [expr {$x_trim + 0.15}] $top_y
+    dict set port_x $gate $x_trim
+
+    # inverted trim
+    set drain_y [center_y [lindex [dict get $logic_n contacts] 0]]
+    via1_at $x_inverse $drain_y
+    via2_at $x_inverse $drain_y
+    gate_strap [dict get $switch_p top] $x_inverse
+    set strap_y [center_y [lindex [dict get $switch_p top] 0]]
+    stack_to_metal3 $x_inverse $strap_y
+    set drain_p [lindex [dict get $logic_p contacts] 0]
+    rect metal1 [expr {$x_inverse - 0.115}] [lindex $drain_p 3] [expr {$x_inverse + 0.115}] $strap_y
+    rect metal3 [expr {$x_inverse - 0.15}] $drain_y [expr {$x_inverse + 0.15}] $strap_y
+}
+
+# ROW BUSES
+
+rect metal1 -1.2 $xin_bottom $row_right $xin_top
+rect metal2 -2.0 [lindex $drv_n 0] $row_right [lindex $drv_n 1]
+rect metal2 -2.0 [lindex $drv_p 0] $row_right [lindex $drv_p 1]
+
+# R1, FOLDED
+
+# Turned a quarter, the bars lie along the row and the pads that the
+# generator puts at the top come to the right, next to the bank.
+set r1 [device $sizes(r1,model) [list w $sizes(r1,w) l $sizes(r1,l) nx $sizes(r1,segments)]]
+set r1_geometry [dict get $r1 geometry]
+set r1_ring [bounds [layer_rects $r1_geometry psubdiffcont]]
+set r1_x [expr {-2.5 - [lindex $r1_ring 3]}]
+set r1_y [expr {$vss_y + [lindex $r1_ring 2] - 0.085}]
+place $r1 $r1_x $r1_y 90
+set left_pads {}
+set right_pads {}
+foreach r [shift_all [layer_rects $r1_geometry viali] $r1_x $r1_y 90] {
+    if {[center_x $r] > $r1_x} {
+        lappend right_pads $r
+    } else {
+        lappend left_pads $r
+    }
+}
+set left_pads [lsort -real -decreasing -index 1 $left_pads]
+set right_pads [lsort -real -decreasing -index 1 $right_pads]
+set bars [llength $right_pads]
+for {set bar 0} {$bar < $bars - 1} {incr bar} {
+    if {$bar % 2 == 0} {
+        set side $left_pads
+    } else {
+        set side $right_pads
+    }
+    lassign [lindex $side $bar] x0 - x1 top
+    lassign [lindex $side [expr {$bar + 1}]] next_x0 bottom next_x1 -
+    rect metal1 [expr {min($x0, $next_x0)}] $bottom [expr {max($x1, $next_x1)}] $top
+}
+if {$bars % 2 == 0} {
+    set drv_pad [lindex $right_pads end]
+} else {
+    set drv_pad [lindex $left_pads end]
+}
+set xin_pad [lindex $right_pads 0]
+set r1_left [expr {$r1_x - [lindex $r1_ring 3]}]
+
+# R2
+
+set r2 [device $sizes(r2,model) [list w $sizes(r2,w) l $sizes(r2,l)]]
+set r2_geometry [dict get $r2 geometry]
+set r2_ring [bounds [layer_rects $r2_geometry psubdiffcont]]
+set r2_x [expr {$r1_left - 0.6 - [lindex $r2_ring 2]}]
+set r2_y [expr {$vss_y - [lindex $r2_ring 1] - 0.085}]
+place $r2 $r2_x $r2_y
+set r2_plates [lsort -real -index 1 [shift_all [layer_rects $r2_geometry viali] $r2_x $r2_y 0]]
+set drv_plate [bounds [lrange $r2_plates 0 1]]
+set xout_plate [bounds [lrange $r2_plates end-1 end]]
+
+# ring ties
+foreach ring [list [list $r1_geometry $r1_x $r1_y 90] [list $r2_geometry $r2_x $r2_y 0]] {
+    foreach r [shift_all [layer_rects [lindex $ring 0] psubdiffcont] {*}[lrange $ring 1 3]] {
+        if {abs([center_y $r] - $vss_y) < 0.01} {
+            rect viali {*}$r
+        }
+    }
+}
+rect metal1 [expr {$r2_x + [lindex $r2_ring 0] - 0.06}] [expr {$vss_y - $rail_half}] 0 \
+    [expr {$vss_y + $rail_half}]
+
+# INPUT AND OUTPUT WIRING
+
+lassign $xin_pad x0 y0 x1 y1
+rect metal1 [expr {$x1 - 0.6}] [expr {$y0 - 0.06}] -0.8 [expr {$y1 + 0.06}]
+rect metal1 -1.2 $xin_bottom -0.8 [expr {$y1 + 0.06}]
+
+set drv_y [center_y $drv_pad]
+via1_at [expr {[lindex $drv_pad 2] - 0.2}] $drv_y
+lassign $drv_plate x0 y0 x1 y1
+rect metal2 [expr {$x0 + 0.2}] [expr {$drv_y - 0.13}] -1.6 [expr {$drv_y + 0.13}]
+rect metal2 -2.0 [expr {$drv_y - 0.13}] -1.6 [lindex $drv_p 1]
+for {set via_x [expr {$x0 + 0.4}]} {$via_x < $x1 - 0.3} {set via_x [expr {$via_x + 0.6}]} {
+    via1_at $via_x [expr {max($drv_y, $y0 + 0.2)}]
+}
+
+# PORTS
+
+proc pin {name index x0 y0 x1 y1 layer {use signal}} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+    port use $use
+    port class inout
+}
+
+lassign $xin_pad x0 y0 x1 y1
+pin xin 1 -1.2 $y0 -0.8 $y1 metal1
+pin xout 2 {*}$xout_plate metal1
+set index 3
+set gates {}
+for {set bit 0} {$bit < [llength $sizes(fingers)]} {incr bit} {
+    lappend gates trim$bit
+}
+foreach gate [concat $gates nrb_en] {
+    set x_trim [dict get $port_x $gate]
+    pin $gate $index [expr {$x_trim - 0.15}] [expr {$top_y - 0.3}] [expr {$x_trim + 0.15}] $top_y metal3
+    incr index
+}
+pin vdd $index 0 [expr {$vdd_y - $rail_half}] 1 [expr {$vdd_y + $rail_half}] metal1 power
+incr index
+pin vss $index 0 [expr {$vss_y - $rail_half}] 1 [expr {$vss_y + $rail_half}] metal1 ground
+
+# OUTPUT
+
+select top cell
+cellname filepath xo_core build/magic
+writeall force xo_core
+gds write build/gds/xo_core.gds
+lef write build/lef/xo_core.lef
+quit -noprompt

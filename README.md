@@ -8,18 +8,21 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 - The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
 - `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 or later. `pip install -e '.[test]'` installs the tool and pytest.
+- Python 3.11 or later. `pip install -e '.[test]'` installs the tool with NumPy and KLayout's Python module, and pytest.
 
 ## Commands
 
 | command | does |
 | --- | --- |
-| `make test` | the test command: unit tests, the build, `signoff run` whole, then prints `signoff/pending` |
+| `make test` | the test command: the build, unit tests, the supply-rail check, `signoff run` whole, then prints `signoff/pending` |
 | `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
+| `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
 | `spawn-kick netlist` | writes the schematic netlist and the layout sizes from `design/sizing.toml` |
-| `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction, for the benches |
+| `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
+| `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
+| `spawn-kick supply` | checks current density and IR drop on the vdd and vss rails of the built layout, and writes a report |
 
 CI runs `.ci/run`, which installs what it uses into a fresh virtual environment and then calls `make test`.
 
