@@ -426,11 +426,25 @@ rect metal2 -2.0 [lindex $drv_p 0] $row_right [lindex $drv_p 1]
 set m4_vss {0 1.9}
 set m4_drv {2.3 5.1}
 set m4_vdd [list 5.5 $top_y]
-set m5_vss {0 3.0}
-set m5_vdd [list 4.6 $top_y]
+set m5_vss {0 3.02}
+set m5_vdd [list 4.62 $top_y]
+set middle [expr {$row_right / 2.0}]
+
+# Under the pins metal4 takes the share of the supply current that it carries along
+# the row, so there the supply straps widen to two rows of via4 and drv narrows.
+set feed_left [expr {$middle - 6.4}]
+set feed_right [expr {$middle + 6.4}]
+set feed_vss {0 2.95}
+set feed_drv {3.25 4.96}
+set feed_vdd [list 5.26 $top_y]
+
 rect metal4 0 [lindex $m4_vss 0] $row_right [lindex $m4_vss 1]
-rect metal4 0 [lindex $m4_drv 0] $row_right [lindex $m4_drv 1]
+rect metal4 0 [lindex $m4_drv 0] [expr {$feed_left - 0.3}] [lindex $m4_drv 1]
+rect metal4 [expr {$feed_right + 0.3}] [lindex $m4_drv 0] $row_right [lindex $m4_drv 1]
 rect metal4 0 [lindex $m4_vdd 0] $row_right [lindex $m4_vdd 1]
+rect metal4 $feed_left [lindex $feed_vss 0] $feed_right [lindex $feed_vss 1]
+rect metal4 [expr {$feed_left - 0.3}] [lindex $feed_drv 0] [expr {$feed_right + 0.3}] [lindex $feed_drv 1]
+rect metal4 $feed_left [lindex $feed_vdd 0] $feed_right [lindex $feed_vdd 1]
 rect metal5 0 [lindex $m5_vss 0] $row_right [lindex $m5_vss 1]
 rect metal5 0 [lindex $m5_vdd 0] $row_right [lindex $m5_vdd 1]
 
@@ -469,15 +483,28 @@ foreach column $columns {
         rect metal3 [expr {$stack_x - 0.2}] [lindex $drv_n_bus 0] [expr {$stack_x + 0.2}] [lindex $drv_p 1]
         foreach y [list $drv_n_y $drv_p_y] {
             rect_at via2 $stack_x $y 0.28 0.28
-            rect_at via3 $stack_x $y 0.32 0.32
         }
+        # Under the pins the nfet drain row lies below metal4 vss, so drv goes up at the pfet row alone.
+        if {$stack_x < $feed_left - 0.5 || $stack_x > $feed_right + 0.5} {
+            rect_at via3 $stack_x $drv_n_y 0.32 0.32
+        }
+        rect_at via3 $stack_x $drv_p_y 0.32 0.32
     }
 }
 
 # metal5 to metal4
 for {set via_x 1.0} {$via_x < $row_right - 1.0} {set via_x [expr {$via_x + 1.6}]} {
-    rect_at via4 $via_x [expr {([lindex $m4_vss 0] + [lindex $m4_vss 1]) / 2.0}] 1.18 1.18
-    rect_at via4 $via_x [expr {([lindex $m4_vdd 0] + [lindex $m4_vdd 1]) / 2.0}] 1.18 1.18
+    if {$via_x - 0.59 > $feed_left && $via_x + 0.59 < $feed_right} {
+        foreach y {0.71 2.31} {
+            rect_at via4 $via_x $y 1.18 1.18
+        }
+        foreach y [list 5.85 [expr {$top_y - 0.71}]] {
+            rect_at via4 $via_x $y 1.18 1.18
+        }
+    } elseif {$via_x + 0.59 < $feed_left - 0.42 || $via_x - 0.59 > $feed_right + 0.42} {
+        rect_at via4 $via_x [expr {([lindex $m4_vss 0] + [lindex $m4_vss 1]) / 2.0}] 1.18 1.18
+        rect_at via4 $via_x [expr {([lindex $m4_vdd 0] + [lindex $m4_vdd 1]) / 2.0}] 1.18 1.18
+    }
 }
 
 # R1, FOLDED
@@ -581,7 +608,6 @@ foreach gate [concat $gates nrb_en] {
     pin $gate $index [expr {$x_trim - 0.15}] [expr {$top_y - 0.3}] [expr {$x_trim + 0.15}] $top_y metal3
     incr index
 }
-set middle [expr {$row_right / 2.0}]
 pin vdd $index [expr {$middle - 1.0}] [lindex $m5_vdd 0] [expr {$middle + 1.0}] [lindex $m5_vdd 1] metal5 power
 incr index
 pin vss $index [expr {$middle - 1.0}] [lindex $m5_vss 0] [expr {$middle + 1.0}] [lindex $m5_vss 1] metal5 ground
@@ -592,5 +618,5 @@ select top cell
 cellname filepath xo_core build/magic
 writeall force xo_core
 gds write build/gds/xo_core.gds
-lef write build/lef/xo_core.lef
+lef write build/lef/xo_core.lef -pinonly
 quit -noprompt

@@ -43,7 +43,7 @@ def run(decks, folder, jobs=None):
     """Runs every deck with ngspice -b, at most jobs at once, and returns their figures in deck order."""
     decks = list(decks)
     if jobs is None:
-        jobs = os.cpu_count() or 1
+        jobs = len(os.sched_getaffinity(0))
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise SpiceError(f"the number of ngspice workers must be a whole number of 1 or more, not {jobs!r}")
     names = [_file_name(deck.name) for deck in decks]
