@@ -2,12 +2,15 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-# WORST POINT
-# The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far.
+# WORST POINTS
+# The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far, and the allowance
+# at the codes of 1.5 V and 1.8 V at ss and 125 C.
 WORST = ("ss", 1.2, -30)
+WORST_AT_SUPPLY = (WORST, ("ss", 1.5, 125), ("ss", 1.8, 125))
 
 
 def kit_header(process, vdd, temp):
@@ -75,7 +78,7 @@ def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
 
 
-def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_point(root, tmp_path):
+def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_points(root, tmp_path):
     # signoff extracts the layout with wire resistance when the cell has no netlist of the project's own.
     assert shutil.which("signoff"), "signoff is not on PATH"
     merged = root / "build/pex/xo_core.spice"
@@ -90,10 +93,19 @@ def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_point(root,
     theirs = root / "build/extracted/xo_core.spice"
     assert "Rw" in theirs.read_text(), "signoff's netlist holds no wire resistance"
 
-    results = []
-    for name, core in (("signoff", theirs), ("merged", merged)):
-        (tmp_path / name).mkdir()
-        results.append(figures(run_bench(root, tmp_path / name, core, header=kit_header(*WORST),
-                                         code_file=root / "build/spice/xo_core_code.spice")))
+    def run(job):
+        (name, core), point = job
+        folder = tmp_path / f"{name}_{point[0]}_{point[1]}_{point[2]}"
+        folder.mkdir()
+        return figures(run_bench(root, folder, core, header=kit_header(*point),
+                                 code_file=root / "build/spice/xo_core_code.spice"))
+
+    jobs = [(netlist, point) for point in WORST_AT_SUPPLY for netlist in (("signoff", theirs), ("merged", merged))]
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        results = {(netlist[0], point): found for (netlist, point), found in zip(jobs, pool.map(run, jobs))}
     for figure in ("allowance", "allowance_supply", "rn_nrb_ohm"):
-        assert results[1][figure] == pytest.approx(results[0][figure], rel=0.02), figure
+        assert results["merged", WORST][figure] == pytest.approx(results["signoff", WORST][figure], rel=0.02), figure
+
+    # The published codes hold on signoff's extraction too, at each supply's worst point.
+    for point in WORST_AT_SUPPLY:
+        assert results["signoff", point]["allowance_supply"] >= 5, point

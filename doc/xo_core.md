@@ -42,38 +42,65 @@ R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of
 
 ## Trim codes
 
-The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point has 56% in hand on the extracted core.
+The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 52% in hand on the extraction with wire resistance.
 
-A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the extracted core by stepping the code in the rn bench with `signoff sim signoff/quickstart_xo.toml rn --at vdd=V` and taking the first that held. Our own row allowance_supply holds each one at its supply, so a change that takes away the margin fails CI.
+A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the layout of commit 35e8c46 by stepping the code in the rn bench at the six process and temperature points of each supply, first on our extraction and then on signoff's own extraction with wire resistance, which reads up to 1.6% lower. Each code is the smallest that holds on both. Our own row allowance_supply holds each one at its supply in `signoff run`, so a change that takes away the margin fails CI.
 
-| supply | code | worst allowance | at |
-| --- | --- | --- | --- |
-| 1.2 V | 41 | 5.005 | ss, -30 C |
-| 1.5 V | 14 | 5.024 | ss, 125 C |
-| 1.8 V | 11 | 5.018 | ss, 125 C |
+| supply | code | worst allowance, ours | worst allowance, signoff's extraction | at |
+| --- | --- | --- | --- | --- |
+| 1.2 V | 43 | 5.098 | 5.026 | ss, -30 C |
+| 1.5 V | 16 | 5.306 | 5.271 | ss, 125 C |
+| 1.8 V | 13 | 5.417 | 5.381 | ss, 125 C |
 
-One code step is worth about 0.34 in allowance at 1.5 V (codes 13 and 14 gave 4.685 and 5.028 in those steps, on Magic's netlist before the fingers were merged), so the margin at each supply is under a step. The table above and the figures below come from the signoff run in `.ci/run` on commit eb4182b on two cores, on the extracted netlist.
+The next lower codes, 42, 15 and 12, gave 4.977, 5.007 and 5.007 on our extraction and 4.974 and 4.974 at 1.5 V and 1.8 V on signoff's. One code step is worth about 0.3 in allowance at 1.5 V and 0.4 at 1.8 V. The figures in the table come from the comparison run in the next section, on commit 88fd1ba.
 
 ## Allowance at the twelve points
 
 The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` at xtal_fosc with C1, C2 and C3 in place, and reads -Re(Z)/R_M. It runs the default code with NRB off (allowance, rn_ohm) and on (rn_nrb_ohm), and the per-supply code with NRB off (allowance_supply).
 
-| corner | vdd | temp | allowance | rn_ohm | rn_nrb_ohm |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1.2 V | -30 C | 15.95 | -159.5 | -404.9 |
-| tt | 1.2 V | 125 C | 18.48 | -184.8 | -407.9 |
-| tt | 1.8 V | -30 C | 38.54 | -385.4 | -496.6 |
-| tt | 1.8 V | 125 C | 29.55 | -295.5 | -445.5 |
-| ss | 1.2 V | -30 C | 7.81 | -78.1 | -224.5 |
-| ss | 1.2 V | 125 C | 14.54 | -145.4 | -365.6 |
-| ss | 1.8 V | -30 C | 32.70 | -327.0 | -518.9 |
-| ss | 1.8 V | 125 C | 25.76 | -257.6 | -467.3 |
-| ff | 1.2 V | -30 C | 24.15 | -241.5 | -500.5 |
-| ff | 1.2 V | 125 C | 21.03 | -210.3 | -377.0 |
-| ff | 1.8 V | -30 C | 42.64 | -426.4 | -445.5 |
-| ff | 1.8 V | 125 C | 31.57 | -315.7 | -381.9 |
+The table holds three extractions of the same layout, commit 88fd1ba. "Ours" is the netlist that the benches sign off on. "signoff's" is `signoff extract` with `parasitics = "rc"`. "Without resistance" is the capacitance-only extraction that the benches signed off on before, made with the extraction script of commit 2da0034 and merged the same way. We ran the rn deck with ngspice and the kit's combined models at each point, outside CI. Our allowance figures equal the ones that `signoff run` printed for the same commit.
 
-We sized the NRB bank for the largest |R_N| at tt, 1.5 V on the schematic. In the signoff run named above, its 128 fingers give 529 Ohm at tt, 1.5 V, -30 C, against the peak of 760 Ohm that equation (2) allows with the stated loads. At ff, 1.8 V the NRB adds little, because the combined gm is already past the peak of equation (2).
+| corner | vdd | temp | allowance, ours | signoff's | without resistance | ours against without | NRB-on \|R_N\| (Ohm), ours | signoff's | without resistance |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.2 V | -30 C | 15.11 | 14.89 | 15.73 | -4.0% | 391 | 383 | 400 |
+| tt | 1.2 V | 125 C | 17.27 | 17.11 | 18.24 | -5.3% | 396 | 387 | 404 |
+| tt | 1.8 V | -30 C | 35.38 | 34.61 | 38.08 | -7.1% | 537 | 516 | 493 |
+| tt | 1.8 V | 125 C | 27.13 | 26.75 | 29.20 | -7.1% | 462 | 447 | 443 |
+| ss | 1.2 V | -30 C | 7.58 | 7.47 | 7.70 | -1.6% | 218 | 215 | 222 |
+| ss | 1.2 V | 125 C | 13.80 | 13.67 | 14.35 | -3.8% | 353 | 347 | 361 |
+| ss | 1.8 V | -30 C | 30.16 | 29.59 | 32.29 | -6.6% | 537 | 518 | 515 |
+| ss | 1.8 V | 125 C | 23.87 | 23.58 | 25.44 | -6.1% | 469 | 456 | 463 |
+| ff | 1.2 V | -30 C | 22.41 | 22.04 | 23.83 | -6.0% | 492 | 478 | 496 |
+| ff | 1.2 V | 125 C | 19.35 | 19.08 | 20.77 | -6.8% | 374 | 364 | 374 |
+| ff | 1.8 V | -30 C | 39.22 | 38.27 | 42.17 | -7.0% | 507 | 486 | 443 |
+| ff | 1.8 V | 125 C | 28.83 | 28.29 | 31.22 | -7.7% | 412 | 398 | 380 |
+
+Wire resistance takes 1.6% of the allowance at ss, 1.2 V, -30 C and up to 7.7% at ff, 1.8 V, 125 C, where the bank's gm is largest. Our extraction lies 1.0% to 2.5% above signoff's on the allowance and 1.5% to 4.3% on the NRB-on |R_N|, with the largest gaps at ff, 1.8 V, -30 C. With the NRB on at 1.8 V, the gm of both banks lies past the peak of equation (2), so the resistance that lowers it raises |R_N|.
+
+At the code of each supply:
+
+| corner | vdd | temp | code | ours | signoff's | without resistance | ours against without |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.2 V | -30 C | 43 | 10.282 | 10.136 | 10.700 | -3.9% |
+| tt | 1.2 V | 125 C | 43 | 11.965 | 11.874 | 12.648 | -5.4% |
+| tt | 1.5 V | -30 C | 16 | 7.521 | 7.409 | 8.161 | -7.8% |
+| tt | 1.5 V | 125 C | 16 | 6.317 | 6.283 | 6.819 | -7.4% |
+| tt | 1.8 V | -30 C | 13 | 8.325 | 8.196 | 9.218 | -9.7% |
+| tt | 1.8 V | 125 C | 13 | 6.325 | 6.288 | 6.890 | -8.2% |
+| ss | 1.2 V | -30 C | 43 | 5.098 | 5.026 | 5.178 | -1.5% |
+| ss | 1.2 V | 125 C | 43 | 9.462 | 9.381 | 9.838 | -3.8% |
+| ss | 1.5 V | -30 C | 16 | 5.584 | 5.501 | 5.923 | -5.7% |
+| ss | 1.5 V | 125 C | 16 | 5.306 | 5.271 | 5.631 | -5.8% |
+| ss | 1.8 V | -30 C | 13 | 6.773 | 6.670 | 7.340 | -7.7% |
+| ss | 1.8 V | 125 C | 13 | 5.417 | 5.381 | 5.806 | -6.7% |
+| ff | 1.2 V | -30 C | 43 | 15.517 | 15.285 | 16.537 | -6.2% |
+| ff | 1.2 V | 125 C | 43 | 13.730 | 13.569 | 14.788 | -7.2% |
+| ff | 1.5 V | -30 C | 16 | 9.364 | 9.225 | 10.399 | -10.0% |
+| ff | 1.5 V | 125 C | 16 | 7.195 | 7.136 | 7.930 | -9.3% |
+| ff | 1.8 V | -30 C | 13 | 9.834 | 9.682 | 11.129 | -11.6% |
+| ff | 1.8 V | 125 C | 13 | 7.205 | 7.146 | 7.998 | -9.9% |
+
+We sized the NRB bank for the largest |R_N| at tt, 1.5 V on the schematic. Its 128 fingers give 537 Ohm at tt, 1.8 V, -30 C on our extraction, against the peak of 760 Ohm that equation (2) allows with the stated loads.
 
 ## Sleep
 
@@ -84,26 +111,97 @@ The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` lo
 `layout/xo_core.tcl` draws the cell in Magic from the kit's device generators and writes `build/gds/xo_core.gds` and `build/lef/xo_core.lef`. It reads every size and finger count from `build/tcl/xo_core_sizes.tcl`, which `spawn-kick netlist` writes.
 
 - The segments stand in one row, largest first, then the NRB bank. Each segment is a column with, from bottom to top, the vss rail and its substrate taps, the nfet switch, the nfet inverter, a metal1 `xin` bus, the pfet inverter, the pfet switch, and the vdd rail with its n-well taps.
+- The nfet switch is shorter than its inverter finger for finger, since its L is 0.15 um against 0.35 um. Each switch is therefore drawn in pieces of up to eight fingers, each centred under its share of the inverter's fingers, so the source current of an inverter finger reaches its switch over a short stretch of the internal bus.
 - Each control inverter sits in the gap to the left of its column. `trimk` runs up on metal3 to its pin on the top edge.
-- `drv` runs on two metal2 buses, one over the nfet drains and one over the pfet drains, strapped in each gap.
+- `drv` runs on two metal2 buses, one over the nfet drains and one over the pfet drains, strapped in each gap, and up through stacks every 2 um to a metal4 strap over the middle of the row.
 - R1 is six bars folded in series inside a substrate guard ring tied to vss. R2 and the `xin` and `xout` pins are at the left end.
+- The supply pins `vdd` and `vss` are 2 um wide on metal5, at the middle of the row. The LEF gives each pin as its label's rectangle alone and the rest of its net as obstruction, so the chip's grid meets the cell there.
+
+### Supply straps
+
+Each supply runs on every metal over the whole row, joined by continuous via rows. metal4 and metal5 carry almost all of the current along the row, and metal1 to metal3 take it down to the devices.
+
+| layer | vss | drv | vdd |
+| --- | --- | --- | --- |
+| metal1 | rail, 0.4 um | two buses in the bank | rail, 0.4 um |
+| metal2 | 0.4 um over the rail | buses, 0.58 um and 0.85 um | 0.4 um over the rail |
+| metal3 | 0.4 um over the rail | 0.4 um stacks every 2 um | 0.4 um over the rail, broken at each gap for the trim lines |
+| metal4 | 1.9 um, 2.95 um under the pins | 2.8 um, 1.71 um under the pins | 2.66 um, 2.9 um under the pins |
+| metal5 | 3.02 um | none | 3.54 um |
+
+via1, via2 and via3 run in unbroken rows along each rail, at the kit's least pitch, and via4 stands every 1.6 um, in two rows over the 12.8 um under the pins.
+
+### Current density and IR drop
+
+`make supply` holds the rails to the kit's average current limits and to 10 mV of drop. `spawn-kick currents` simulates each segment's supply current at code 255 with the NRB on, on the schematic, at 27 points: tt, ss and ff at 1.2, 1.5 and 1.8 V and -30, 27 and 125 C. `spawn-kick supply` then reads the vdd and vss nets from the GDS, traced from their pin labels through every via layer, and solves the straps as a resistor network along the row, with each segment's current spread over its column.
+
+- The limits are the kit's technology LEF figures at Tj = 90 C (metal1 and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um, via 0.29 mA and via4 2.49 mA a cut).
+- Above 90 C we derate them by Black's equation (J. R. Black, Electromigration, a brief survey and some recent results, IEEE Transactions on Electron Devices, vol. 16, no. 4, 1969), with a current exponent of 2 and an activation energy of 0.9 eV, at the top of the range for aluminium-copper. The lifetime then stays that of the 90 C rating. At 125 C this leaves 28.2% of the rating.
+- A section or via may use 75% of its derated limit, which is our margin.
+- The drop to a segment is the largest sum of the vdd and vss drops over its column.
+
+The current peaks at ff, 1.8 V, 125 C, at 9.39 mA. There, in the run of `make supply` on commit 88fd1ba, the most loaded section of each layer is:
+
+| net | layer | width (um) | current (mA) | density (mA/um) | share of limit |
+| --- | --- | --- | --- | --- | --- |
+| vss | metal1 | 0.4 | 0.105 | 0.263 | 44% |
+| vss | metal2 | 0.4 | 0.089 | 0.222 | 37% |
+| vss | metal3 | 0.4 | 0.219 | 0.548 | 38% |
+| vss | metal4 | 1.9 | 1.200 | 0.632 | 44% |
+| vss | metal5 | 3.02 | 4.812 | 1.593 | 74% |
+| vdd | metal1 | 0.4 | 0.085 | 0.213 | 36% |
+| vdd | metal2 | 0.4 | 0.122 | 0.306 | 52% |
+| vdd | metal3 | 0.4 | 0.172 | 0.430 | 30% |
+| vdd | metal4 | 2.66 | 1.367 | 0.514 | 36% |
+| vdd | metal5 | 3.54 | 4.779 | 1.350 | 63% |
+
+The most loaded via4 carries 0.388 mA a cut on vss, 74% of its limit, under the pins. The drop to each segment at the same point is:
+
+| segment | current (mA) | vdd drop (mV) | vss drop (mV) | drop (mV) |
+| --- | --- | --- | --- | --- |
+| trim7 | 3.136 | 2.02 | 2.32 | 4.33 |
+| trim6 | 1.568 | 1.32 | 1.49 | 2.81 |
+| trim5 | 0.784 | 0.59 | 0.63 | 1.22 |
+| trim4 | 0.392 | 0.83 | 0.91 | 1.74 |
+| trim3 | 0.196 | 0.97 | 1.06 | 2.03 |
+| trim2 | 0.098 | 1.08 | 1.16 | 2.24 |
+| trim1 | 0.049 | 1.18 | 1.25 | 2.43 |
+| trim0 | 0.025 | 1.26 | 1.34 | 2.60 |
+| nrb_en | 3.136 | 1.91 | 2.23 | 4.14 |
+
+The worst drop at the other points ranges from 0.12 mV (ss, 1.2 V, -30 C) to 4.16 mV (ff, 1.8 V, 27 C). The report in `build/reports/xo_core_supply.md` holds every point.
+
+The model leaves out the resistance across a strap and the contacts of each finger, and takes the currents from the schematic with an ideal supply. Two tests hold it to other figures. A metal1 strap with a uniform load drops I R / 2 from one end and I R / 8 from the middle, within 1%. On the built layout at ff, 1.8 V, -30 C, the spread of the vss drop along the row, from the segment nearest the pins to the farthest, is 1.46 mV in the model and 1.29 mV at the nfet switch sources in an op run of our flat extraction, which the test holds within 25%. The layout of commit 2da0034 fails the check, with 21.8 mA/um on its vdd metal1 rail against a limit of 2.10, and 734 mV of drop to the NRB bank at ff, 1.8 V, -30 C.
+
+### Size
 
 | figure | value |
 | --- | --- |
-| size | 303.3 um by 8.2 um |
+| size | 303.2 um by 8.3 um |
 | area (xo_core.area_um2) | 2512.3 um² |
-| wiring capacitance (xo_core.wiring_fF) | 824.4 fF |
-| wiring on `xin` | 192.5 fF |
+| wiring capacitance (xo_core.wiring_fF) | 1626 fF |
+| wiring on `xin` | 259.7 fF |
 | wiring on `xout` | 4.3 fF |
-| wiring on `drv` | 213.8 fF |
+| wiring on `drv` | 300.6 fF |
 
-The per-net figures are sums of the capacitors on each net in the extracted netlist of the same run. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
+The straps lie over the row, so the area is that of the first layout. The per-net figures are sums of the capacitors on each net's pieces in our extraction of commit 35e8c46, whose wiring signoff measured at 1626 fF. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
 
 ## Extracted netlist
 
-The benches run on our own extraction, which signoff takes in place of its own through the cell's `extracted` key. `layout/extract_xo_core.tcl` has Magic extract the GDS flat with every coupling capacitance, as signoff does, and `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. signoff still checks that this netlist matches the schematic and holds Magic's wiring capacitance. Magic's flat netlist holds 1557 transistors, one a finger, which made an rn run cost about 20 s of CPU. The merged one holds 54.
+The benches run on our own extraction with wire resistance, which signoff takes in place of its own through the cell's `extracted` key.
 
-`tests/test_rn_bench.py` runs the rn bench at ss, 1.5 V, -30 C on both netlists and requires rn_ohm, rn_nrb_ohm and rn_supply_ohm to agree within 1%. In the signoff runs the worst allowance moved from 7.844 on the flat netlist to 7.809 on the merged one.
+- `layout/extract_xo_core.tcl` has Magic extract a flat copy of the GDS with every coupling capacitance and with resistance, through `extresist`.
+- `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. The fingers of a set end on different pieces of their nets, so the merge ties the terminal pieces of each set into one node and keeps all the wiring between them.
+- signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
+
+Magic's flat netlist holds 1557 transistors and 39487 resistors. The merged one holds 61 transistors and the same resistors, and an rn run on it takes about 8 s of CPU.
+
+Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side.
+
+Two tests in `tests/test_rn_bench.py` hold the netlist.
+
+- At ss, 1.2 V, -30 C, where the allowance is least, the rn bench on our netlist lies within 2% of signoff's own extraction with resistance, on the allowance, allowance_supply and the NRB-on |R_N|. It reads 1.4% to 1.5% above.
+- At ss, 1.5 V, -30 C, the merged netlist gives the flat one's figures within 1%.
 
 ## Sign-off
 
