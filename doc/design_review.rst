@@ -21,7 +21,7 @@ Findings of the first review
      - Spread at every corner and a chirp bench that simulated 40 us of a running ring came to 109 to 200 CPU-minutes.
      - serious
      - Spread runs at tt alone in CI, Monte Carlo at the typical corner, the chirp and start-up benches take short forms, and transients stop at the 90% crossing.
-     - ``.ci/run`` timed on all cores and on two (``taskset -c 0,1``), figures in ``doc/budget.md``. Only xo_core's part of the budget exists so far. It takes 2 min 44 s on two cores.
+     - ``.ci/run`` timed on all cores and on two (``taskset -c 0,1``), figures in ``doc/budget.md``. Only xo_core's part of the budget exists so far. It takes 8 min 16 s on two cores, on commit d1ec7f6.
    * - 2
      - the chirp bench cannot run the sweep without the ring
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.

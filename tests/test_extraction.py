@@ -81,3 +81,40 @@ def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
     assert cli.main(["merge", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 2
     assert "cannot read the extracted netlist" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+# WITH WIRE RESISTANCE
+def merged_rc(root):
+    return extraction.merge_fingers((root / "tests/cases/flat_fingers_rc.spice").read_text(), "cell_flat", "cell")
+
+
+def test_fingers_on_pieces_of_their_nets_become_one_device(root):
+    text = merged_rc(root)
+    devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
+    assert len(devices) == 1
+    drain, gate, source, bulk = devices[0][1:5]
+    assert (drain, gate, source, bulk) == ("vss.t0", "a.t0", "y.t0", "vss.t1")
+    assert "m=2" in devices[0]
+    assert ".subckt cell a y vss" in text and ".ends cell" in text
+
+
+def test_wiring_between_tied_pieces_drops_and_the_rest_stays(root):
+    wires = {line.split()[0]: line.split()[1:] for line in merged_rc(root).splitlines() if line.startswith("R")}
+    # R3 and R7 join pieces that the merge ties, and R5 lands on the tied drain piece of the second finger.
+    assert "R3" not in wires and "R7" not in wires
+    assert wires["R2"] == ["vss.n0", "vss.t0", "185"]
+    assert wires["R5"] == ["y", "y.t0", "12.8"]
+    assert wires["R0"] == ["vss", "vss.n0", "0.5"]
+    assert len(wires) == 8
+
+
+def test_capacitors_follow_the_tied_pieces(root):
+    text = merged_rc(root)
+    assert "C0 y.t0 vss 0.2f" in text
+    assert "C1 a.t0 y.t0 0.1f" in text
+
+
+def test_resistor_line_without_a_value_fails():
+    text = ".subckt cell a y vss\nX0 y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35\nR0 y vss\n.ends\n"
+    with pytest.raises(extraction.ExtractionError, match="cannot read the netlist line 'R0 y vss'"):
+        extraction.merge_fingers(text, "cell")

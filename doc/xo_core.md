@@ -177,14 +177,14 @@ The model leaves out the resistance across a strap and the contacts of each fing
 
 | figure | value |
 | --- | --- |
-| size | 303.2 um by 8.3 um |
+| size | 303.3 um by 8.2 um |
 | area (xo_core.area_um2) | 2512.3 um² |
-| wiring capacitance (xo_core.wiring_fF) | 1626 fF |
-| wiring on `xin` | 259.7 fF |
+| wiring capacitance (xo_core.wiring_fF) | 1625 fF |
+| wiring on `xin` | 259.8 fF |
 | wiring on `xout` | 4.3 fF |
-| wiring on `drv` | 300.6 fF |
+| wiring on `drv` | 300.0 fF |
 
-The straps lie over the row, so the area is that of the first layout. The per-net figures are sums of the capacitors on each net's pieces in our extraction of commit 35e8c46, whose wiring signoff measured at 1626 fF. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
+The straps lie over the row, so the area is that of the first layout. The figures come from the CI run on commit d1ec7f6, whose layout is that of 88fd1ba. The per-net figures are sums of the capacitors on each net's pieces in our extraction. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
 
 ## Extracted netlist
 
@@ -194,9 +194,9 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 - `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. The fingers of a set end on different pieces of their nets, so the merge ties the terminal pieces of each set into one node and keeps all the wiring between them.
 - signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
 
-Magic's flat netlist holds 1557 transistors and 39487 resistors. The merged one holds 61 transistors and the same resistors, and an rn run on it takes about 8 s of CPU.
+Magic's flat netlist holds 1557 transistors and 39439 wire resistors. The merged one holds 54 transistors and the same wiring, and an rn run on it takes 10 to 12 s of CPU (`doc/budget.md`).
 
-Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side.
+Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side. Shorting the wiring of `drv` raised it by 0.3% and that of `xin` by under 0.1%, so `xin` stays on its metal1 bus.
 
 Two tests in `tests/test_rn_bench.py` hold the netlist.
 
@@ -209,19 +209,27 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 61 devices and 13 ports match |
-| pex | 824.4 fF of wiring, capacitance only, in our own extraction |
-| lef | 13 pins, all metal under a PIN or OBS |
+| pex | 1625 fF and 39439 resistors of wiring in our own extraction |
+| lef | 13 pins, all metal under a PIN or OBS, 303.295 by 8.225 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
+| spec | allowance 7.578 and allowance_supply 5.098 at worst, both at ss, 1.2 V, -30 C |
+| `make supply` | current density and IR drop pass at all 27 points |
+
+These are the results of the CI run on commit d1ec7f6, on two cores.
 
 ## Faults
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.93 (ss, 1.2 V, -30 C) |
+| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.81 (ss, 1.2 V, -30 C) |
 | Out shorted to X1 | `tests/faults/xin_short_xout.patch` adds a metal1 strap from R2's `xout` plate to the `xin` wire | lvs | caught, the ports xin and xout are shorted |
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
+
+The results are from the CI run on commit d1ec7f6. The Inv1 fault's build remakes every view. The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
 
 ## Not yet done
 
 - The power bench is not built, so the steady-state power at the 1.5 V code is not measured.
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
+- The supply-rail check takes its currents from the bias point with an ideal supply. The average current while the core oscillates, and the NRB's share during start-up, come with the power and startup benches.
+- An rn run costs 10 to 12 s of CPU on the extraction with wire resistance, against the plan's 5 s. Most of it is ngspice reading the 39439 wire resistors of each of the bench's three instances. A reduction of the wiring network that keeps the figures within 1% would win it back before the longer benches come.
