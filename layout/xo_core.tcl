@@ -493,12 +493,12 @@ foreach column $columns {
 }
 
 # metal5 to metal4
+# Under the pins each supply takes two rows of via4 at their least spacing.
+set vss_rows [list [expr {[lindex $m5_vss 0] + 0.71}] [expr {[lindex $m5_vss 1] - 0.71}]]
+set vdd_rows [list [expr {[lindex $feed_vdd 0] + 0.59}] [expr {[lindex $m5_vdd 1] - 0.71}]]
 for {set via_x 1.0} {$via_x < $row_right - 1.0} {set via_x [expr {$via_x + 1.6}]} {
     if {$via_x - 0.59 > $feed_left && $via_x + 0.59 < $feed_right} {
-        foreach y {0.71 2.31} {
-            rect_at via4 $via_x $y 1.18 1.18
-        }
-        foreach y [list 5.85 [expr {$top_y - 0.71}]] {
+        foreach y [concat $vss_rows $vdd_rows] {
             rect_at via4 $via_x $y 1.18 1.18
         }
     } elseif {$via_x + 0.59 < $feed_left - 0.42 || $via_x - 0.59 > $feed_right + 0.42} {
