@@ -6,6 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from spawn_kick import currents, ngspice
+
 # WORST POINTS
 # The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far, and the allowance
 # at the codes of 1.5 V and 1.8 V at ss and 125 C.
@@ -14,8 +16,7 @@ WORST_AT_SUPPLY = (WORST, ("ss", 1.5, 125), ("ss", 1.8, 125))
 
 
 def kit_header(process, vdd, temp):
-    library = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
-    return [f".lib {library} {process}", ".option klu", f".temp {temp}", f".param vdd={vdd}"]
+    return [f".lib {currents.model_library('sky130A')} {process}", ".option klu", f".temp {temp}", f".param vdd={vdd}"]
 
 
 def run_bench(root, folder, core, code_bits=None, header=(), code_file=None):
@@ -30,7 +31,7 @@ def run_bench(root, folder, core, code_bits=None, header=(), code_file=None):
     lines = [deck[0], *header, *supply, ".include ../models/crystal.spice", ".include ../models/core.spice"]
     (folder / "benches/rn.sp").write_text("\n".join(lines + deck[1:]) + "\n")
     # Without the HSPICE-compatible mode ngspice takes minutes over the kit's parameterised subcircuits.
-    (folder / "benches/.spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / "benches/.spiceinit").write_text(ngspice.SPICEINIT)
     if code_bits is not None:
         (folder / "build/spice").mkdir(parents=True)
         (folder / "build/spice/xo_core_code.spice").write_text(

@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from spawn_kick import cli, currents, supply
+from spawn_kick import cli, currents, ngspice, supply
 
 MET1, MET2, MET3, MET4, MET5 = (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)
 VIA1, VIA2, VIA3, VIA4 = (68, 44), (69, 44), (70, 44), (71, 44)
@@ -355,8 +355,8 @@ def test_drop_along_vss_agrees_with_the_extraction_with_resistance(root, tmp_pat
 
     # op on the flat extraction at the same point
     sources = switch_sources(flat.read_text())
-    library = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    library = currents.model_library("sky130A")
+    (tmp_path / ".spiceinit").write_text(ngspice.SPICEINIT)
     (tmp_path / "op.sp").write_text("\n".join([
         "vss drop on the extraction with wire resistance", f".lib {library} ff", ".temp -30", ".option klu",
         f".include {flat}", "xdut xin xout vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 xo_core_flat", "vdd vdd 0 1.8",
