@@ -4,7 +4,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply signoff unit test clean
+.PHONY: all build netlists layout extraction supply analyse twoport plot-rn signoff unit test clean
 
 all: build
 
@@ -41,6 +41,19 @@ supply: build
 	$(PYTHON) -m spawn_kick currents $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) -m spawn_kick supply
 
+# START-UP ANALYSIS
+# The analysis of the stated crystal, then equation (2) against the rn bench on the schematic.
+analyse: netlists
+	$(PYTHON) -m spawn_kick analyse
+	$(PYTHON) -m spawn_kick twoport $(if $(JOBS),--jobs $(JOBS))
+
+twoport: netlists
+	$(PYTHON) -m spawn_kick twoport $(if $(JOBS),--jobs $(JOBS))
+
+# The plot of |R_N| against gm in doc/, which needs matplotlib (pip install -e '.[plot]').
+plot-rn: netlists
+	$(PYTHON) -m spawn_kick plot-rn $(if $(JOBS),--jobs $(JOBS))
+
 # SIGN-OFF
 signoff: build
 	signoff run $(CONFIG)
@@ -48,7 +61,7 @@ signoff: build
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-test: build unit supply
+test: build unit supply analyse
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

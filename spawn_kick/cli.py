@@ -3,7 +3,11 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import currents, extraction, layout, netlist, ngspice, sizing, supply
+from . import analysis, currents, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
+
+
+# Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
+PLOT_CODES = (4, 8, 16, 32, 128, 255)
 
 
 def build(arguments):
@@ -50,6 +54,71 @@ def check_supply(arguments):
     return 0 if result.passed else 1
 
 
+def analyse(arguments):
+    crystal = spec.load_crystal(arguments.crystal)
+    limits = spec.load_limits(arguments.limits)
+    typical = _corner(limits, arguments.corner)
+    vdd = typical.vdd if arguments.vdd is None else arguments.vdd
+    try:
+        chirp = analysis.chirp_from_limits(limits)
+        figures = analysis.table(crystal, vdd, chirp, arguments.rn, typical.temp, arguments.gamma, arguments.im0)
+    except ValueError as error:
+        raise spec.SpecError(str(error)) from None
+    print(analysis.format_table(crystal, vdd, figures))
+
+
+def check_twoport(arguments):
+    csv = Path(arguments.csv)
+    # A stale file must never be read after a failed run.
+    csv.unlink(missing_ok=True)
+    sizes = sizing.load(arguments.sizes)
+    crystal = spec.load_crystal(arguments.crystal)
+    limits = spec.load_limits(arguments.limits)
+    corners = [_corner(limits, name) for name in arguments.corner or ("tt", "ss")]
+    codes = arguments.code or [sizes.default_code]
+    found, batch = twoport.measure(corners, codes, sizes, currents.model_library(sizes.kit), arguments.crystal,
+                                   arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
+    results = [twoport.compare(item, crystal) for item in found]
+    verdict = twoport.judge(results)
+    twoport.write_csv(results, crystal, csv, arguments.command_line)
+    print(twoport.format_table(results, crystal, verdict))
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+          f"figures in {csv}")
+    return 0 if verdict.passed else 1
+
+
+def plot_rn(arguments):
+    from . import plots
+
+    sizes = sizing.load(arguments.sizes)
+    crystal = spec.load_crystal(arguments.crystal)
+    limits = spec.load_limits(arguments.limits)
+    library = currents.model_library(sizes.kit)
+    typical = _corner(limits, "tt")
+    codes = sorted({*PLOT_CODES, sizes.default_code})
+    others = [corner for corner in limits.corners if corner is not typical]
+    found, batch = twoport.measure([typical], codes, sizes, library, arguments.crystal, arguments.netlist,
+                                   arguments.runs, arguments.jobs, arguments.benches)
+    more, more_batch = twoport.measure(others, [sizes.default_code], sizes, library, arguments.crystal,
+                                       arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
+    results = [twoport.compare(item, crystal) for item in found + more]
+    reference = next(item for item in results if item.measurement.corner == "tt"
+                     and item.measurement.code == sizes.default_code)
+    plots.rn_against_gm(results, reference, crystal, arguments.out,
+                        f"written by {arguments.command_line}; schematic of xo_core, NRB off")
+    twoport.write_csv(results, crystal, arguments.csv, arguments.command_line)
+    print(twoport.format_table(results, crystal))
+    print(f"{_count(len(batch.figures) + len(more_batch.figures), 'ngspice run')}, "
+          f"{batch.cpu_s + more_batch.cpu_s:.1f} s of CPU; plot in {arguments.out}, figures in {arguments.csv}")
+
+
+def _corner(limits, name):
+    for corner in limits.corners:
+        if corner.name == name:
+            return corner
+    raise spec.SpecError(f"{limits.path}: no corner named {name!r}")
+
+
 def _count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
@@ -87,12 +156,46 @@ def main(argv=None):
     command.add_argument("--report", default="build/reports/xo_core_supply.md")
     command.add_argument("--lef", help="technology LEF (default: the kit's sky130_fd_sc_hd nominal one)")
     command.set_defaults(run=check_supply)
+    command = commands.add_parser("analyse", help="print the start-up analysis of a crystal and its loads")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--corner", default="tt", help="corner whose supply and temperature are used")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--rn", action="append", type=float, default=[],
+                         help="|R_N| in Ohm for the plain Pierce start-up of equation (1) (repeatable)")
+    command.add_argument("--gamma", type=float, default=1.0, help="noise factor of the core's channel")
+    command.add_argument("--im0", action="append", type=float, default=[],
+                         help="initial motional current in A for equation (1), beside the noise figure (repeatable)")
+    command.set_defaults(run=analyse)
+    command = commands.add_parser("twoport", help="check equation (2) against the rn bench through a two-port .ac")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
+    command.add_argument("--benches", default="benches")
+    command.add_argument("--corner", action="append", help="corner of the limits (repeatable; default tt and ss)")
+    command.add_argument("--code", action="append", type=int, help="trim code (repeatable; default the default code)")
+    command.add_argument("--csv", default="build/reports/twoport.csv")
+    command.add_argument("--runs", default="build/runs/twoport", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=check_twoport)
+    command = commands.add_parser("plot-rn", help="plot |R_N| against gm, equation (2) with the rn bench's points")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
+    command.add_argument("--benches", default="benches")
+    command.add_argument("--out", default="doc/analysis_rn.png")
+    command.add_argument("--csv", default="doc/analysis_rn.csv")
+    command.add_argument("--runs", default="build/runs/plot_rn", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=plot_rn)
     arguments = parser.parse_args(argv)
     arguments.command_line = shlex.join(["spawn-kick", *argv])
     try:
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
-            supply.SupplyError, KeyError) as error:
+            spec.SpecError, supply.SupplyError, twoport.TwoPortError, KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

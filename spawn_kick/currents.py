@@ -1,11 +1,10 @@
 import math
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from . import ngspice
+from . import ngspice, spec
 from .netlist import core_values
 from .sizing import BITS
 
@@ -38,35 +37,16 @@ class Point:
 # POINTS FROM THE LIMITS
 def load_points(path):
     """Every corner's process at every supply and temperature that the limits file names."""
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CurrentsError(f"{path}: cannot read the limits ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CurrentsError(f"{path}: not valid TOML ({error})") from None
-    corners = table.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise CurrentsError(f"{path}: no [[corner]] table")
-    processes, supplies, temps = [], set(), set()
-    for index, corner in enumerate(corners):
-        where = f"{path}: corner {corner.get('name', index + 1)!s}"
-        process = corner.get("process")
-        if not isinstance(process, str) or not process:
-            raise CurrentsError(f"{where} names no process")
-        if process not in processes:
-            processes.append(process)
-        supplies.add(_figure(corner.get("vdd"), f"{where}, vdd"))
-        temps.add(_figure(corner.get("temp"), f"{where}, temp"))
-    for row in table.get("spec", []):
-        at = row.get("at", {})
-        if not isinstance(at, dict):
-            raise CurrentsError(f"{path}: row {row.get('name', '?')}, at is no table")
-        for key, found in (("vdd", supplies), ("temp", temps)):
-            values = at.get(key, [])
-            if not isinstance(values, list):
-                raise CurrentsError(f"{path}: row {row.get('name', '?')}, at.{key} is no list")
-            found.update(_figure(value, f"{path}: row {row.get('name', '?')}, at.{key}") for value in values)
+        limits = spec.load_limits(path)
+    except spec.SpecError as error:
+        raise CurrentsError(str(error)) from None
+    processes = list(dict.fromkeys(corner.process for corner in limits.corners))
+    supplies = {corner.vdd for corner in limits.corners}
+    temps = {corner.temp for corner in limits.corners}
+    for row in limits.rows.values():
+        supplies.update(row.at.get("vdd", ()))
+        temps.update(row.at.get("temp", ()))
     return [Point(process, vdd, temp) for process in processes for vdd in sorted(supplies) for temp in sorted(temps)]
 
 
