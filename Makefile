@@ -4,7 +4,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply analyse twoport plot-rn signoff unit test clean
+.PHONY: all build netlists layout extraction supply analyse plot-rn signoff unit test clean
 
 all: build
 
@@ -45,9 +45,6 @@ supply: build
 # The analysis of the stated crystal, then equation (2) against the rn bench on the schematic.
 analyse: netlists
 	$(PYTHON) -m spawn_kick analyse
-	$(PYTHON) -m spawn_kick twoport $(if $(JOBS),--jobs $(JOBS))
-
-twoport: netlists
 	$(PYTHON) -m spawn_kick twoport $(if $(JOBS),--jobs $(JOBS))
 
 # The plot of |R_N| against gm in doc/, which needs matplotlib (pip install -e '.[plot]').

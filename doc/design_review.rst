@@ -51,7 +51,7 @@ Findings of the first review
      - With the op-point gm, equation (2) read 13% high at ss, 1.2 V, -30 C and 31% high at tt, since the switches degenerate the segment and (2) has no output conductance.
      - serious
      - gm = Re(Y21) and the capacitances come from a two-port .ac of the enabled bank with its switches and R2, and the op-point figure is printed with its error.
-     - Not built yet. The two-port check comes with the start-up analysis. ``tests/test_rn_bench.py`` already holds the rn bench to equation (2) on an ideal 1 mS transconductor, where the hand calculation gives -64.11 Ohm.
+     - ``tests/test_twoport.py::test_equation_2_holds_against_the_rn_bench`` in pytest and ``spawn-kick twoport`` in ``make analyse``, at tt and at ss, 1.2 V, -30 C on the schematic. On commit be7b511 equation (2) read 9.26% and 5.02% high, the full two-port 0.000%, and the op-point figure 33.7% and 13.9% high. ``doc/analysis.md`` gives the table.
    * - 7
      - a stopped VCO makes chirp_end unmeasurable
      - At ss, 1.2 V the ring runs three decades below 1 MHz at V_CNT(40 us), so no cycle fits a short window and a correct design fails.

@@ -8,17 +8,23 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 - The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
 - `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 or later. `pip install -e '.[test]'` installs the tool with NumPy and KLayout's Python module, and pytest.
+- Python 3.11 or later. `pip install -e '.[test,plot]'` installs the tool with NumPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`.
 
 ## Commands
 
+The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`. `doc/analysis.md` gives the figures. The test command is `make test`.
+
 | command | does |
 | --- | --- |
-| `make test` | the test command: the build, unit tests, the supply-rail check, `signoff run` whole, then prints `signoff/pending` |
+| `make analyse` | `spawn-kick analyse` and `spawn-kick twoport` on the stated crystal |
+| `make test` | the test command: the build, unit tests, the supply-rail check, `make analyse`, `signoff run` whole, then prints `signoff/pending` |
 | `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
 | `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
+| `make plot-rn` | the plot of \|R_N\| against gm in `doc/`, with its figures |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
+| `spawn-kick analyse` | prints the start-up analysis of a crystal and its loads, from the equations of the paper's sections II and III-B |
+| `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core, at tt and at ss |
 | `spawn-kick netlist` | writes the schematic netlist and the layout sizes from `design/sizing.toml` |
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
 | `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
@@ -38,4 +44,4 @@ CI runs `.ci/run`, which installs what it uses into a fresh virtual environment 
 | `signoff/` | the locked specification, our configuration and the pending list |
 | `lef/` | committed LEF views, which must equal the built ones |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | datasheets, the design review table and the budget |
+| `doc/` | datasheets, the start-up analysis, the design review table and the budget |

@@ -184,7 +184,7 @@ The model leaves out the resistance across a strap and the contacts of each fing
 | wiring on `xout` | 4.3 fF |
 | wiring on `drv` | 300.0 fF |
 
-The straps lie over the row, so the area is that of the first layout. The figures come from the CI run on commit d1ec7f6, whose layout is that of 88fd1ba. The per-net figures are sums of the capacitors on each net's pieces in our extraction. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The gate capacitance that the bank puts on `xin` is not given yet; it comes with the two-port check of equation (2).
+The straps lie over the row, so the area is that of the first layout. The figures come from the CI run on commit d1ec7f6, whose layout is that of 88fd1ba. The per-net figures are sums of the capacitors on each net's pieces in our extraction. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The capacitance that the core puts on `xin` comes from the two-port check of equation (2) on the schematic, so it holds the devices but not the wiring. At xtal_fosc, with NRB off and the core self-biased, it is 442.5 fF at tt, 1.5 V, 27 C and 416.0 fF at ss, 1.2 V, -30 C for code 64, and it rises from 348 fF at code 4 to 745 fF at code 255 at tt, since an enabled segment's gates sit over a conducting channel. These figures come from `make analyse` and `make plot-rn` on commit be7b511, and `doc/analysis.md` gives the rest.
 
 ## Extracted netlist
 
