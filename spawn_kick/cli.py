@@ -123,6 +123,16 @@ def _count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
+def _twoport_options(command, runs):
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
+    command.add_argument("--benches", default="benches")
+    command.add_argument("--runs", default=runs, help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="spawn-kick")
@@ -168,27 +178,15 @@ def main(argv=None):
                          help="initial motional current in A for equation (1), beside the noise figure (repeatable)")
     command.set_defaults(run=analyse)
     command = commands.add_parser("twoport", help="check equation (2) against the rn bench through a two-port .ac")
-    command.add_argument("--crystal", default="signoff/crystal.spice")
-    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
-    command.add_argument("--sizes", default="design/sizing.toml")
-    command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
-    command.add_argument("--benches", default="benches")
+    _twoport_options(command, "build/runs/twoport")
     command.add_argument("--corner", action="append", help="corner of the limits (repeatable; default tt and ss)")
     command.add_argument("--code", action="append", type=int, help="trim code (repeatable; default the default code)")
     command.add_argument("--csv", default="build/reports/twoport.csv")
-    command.add_argument("--runs", default="build/runs/twoport", help="folder of the ngspice workers")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
     command.set_defaults(run=check_twoport)
     command = commands.add_parser("plot-rn", help="plot |R_N| against gm, equation (2) with the rn bench's points")
-    command.add_argument("--crystal", default="signoff/crystal.spice")
-    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
-    command.add_argument("--sizes", default="design/sizing.toml")
-    command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
-    command.add_argument("--benches", default="benches")
+    _twoport_options(command, "build/runs/plot_rn")
     command.add_argument("--out", default="doc/analysis_rn.png")
     command.add_argument("--csv", default="doc/analysis_rn.csv")
-    command.add_argument("--runs", default="build/runs/plot_rn", help="folder of the ngspice workers")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
     command.set_defaults(run=plot_rn)
     arguments = parser.parse_args(argv)
     arguments.command_line = shlex.join(["spawn-kick", *argv])
