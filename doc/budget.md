@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn and sleep benches, the supply-rail check and three faults. The chirp, power, startup and spread benches are not built yet, so their lines in the plan's budget are still estimates.
+CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn and sleep benches, the supply-rail check, the start-up analysis with its equation (2) check, and three faults. The chirp, power, startup and spread benches are not built yet, so their lines in the plan's budget are still estimates.
 
 ## Whole runs
 
@@ -9,6 +9,8 @@ We ran `.ci/run` on commit d1ec7f6 in a fresh clone beside the locked files, wit
 | machine | command | wall | CPU (user and system) | verdict |
 | --- | --- | --- | --- | --- |
 | two cores | `taskset -c 0,1 bash .ci/run` | 8 min 16 s | 12.7 min | SIGNOFF OPEN, exit 0 |
+
+On commit 0ff061c, which adds the start-up analysis, the same run without `/usr/bin/time` printed 640 s (10 min 40 s) and ended in SIGNOFF OPEN with exit 0. The parts that grew are named below.
 
 The run includes creating the virtual environment and installing the tool, NumPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
@@ -19,9 +21,10 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | part | runs | measured | plan's budget |
 | --- | --- | --- | --- |
 | build (netlist, layout, LEF, extraction with wire resistance) | 1 | 17 s wall, timed alone on the sources of commit 35e8c46 | 2 CPU-min |
-| pytest | 1 | 170 s wall | 5 CPU-min |
+| pytest | 1 | 170 s wall, 213 s on commit 0ff061c | 5 CPU-min |
 | supply currents (`spawn-kick currents`) | 27 op runs | 150 s CPU, 78 s wall | none set |
 | supply check (`spawn-kick supply`) | 1 | 4 s wall, timed alone in the same clone | none set |
+| equation (2) check (`spawn-kick twoport`, commit 0ff061c) | 2 rn and 2 two-port runs on the schematic | 28.5 s CPU, 14.7 s wall | none set |
 | drc, lvs, pex, lef | 1 | 39 s wall, summed over the four checks | 5 CPU-min |
 | spec (rn and sleep) | 18 rn and 12 sleep | 101 s wall | 1 CPU-min for 12 rn runs |
 | faults (Inv1 narrowed, short, cut spacing) | 3 | 105 s wall | 16 CPU-min for five faults |
