@@ -3,7 +3,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import analysis, currents, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
+from . import analysis, currents, decks, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
 
 
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
@@ -57,7 +57,7 @@ def check_supply(arguments):
 def analyse(arguments):
     crystal = spec.load_crystal(arguments.crystal)
     limits = spec.load_limits(arguments.limits)
-    typical = _corner(limits, arguments.corner)
+    typical = limits.corner(arguments.corner)
     vdd = typical.vdd if arguments.vdd is None else arguments.vdd
     try:
         chirp = analysis.chirp_from_limits(limits)
@@ -74,9 +74,9 @@ def check_twoport(arguments):
     sizes = sizing.load(arguments.sizes)
     crystal = spec.load_crystal(arguments.crystal)
     limits = spec.load_limits(arguments.limits)
-    corners = [_corner(limits, name) for name in arguments.corner or ("tt", "ss")]
-    codes = arguments.code or [sizes.default_code]
-    found, batch = twoport.measure(corners, codes, sizes, currents.model_library(sizes.kit), arguments.crystal,
+    corners = [limits.corner(name) for name in arguments.corner or ("tt", "ss")]
+    points = [(corner, code) for corner in corners for code in arguments.code or [sizes.default_code]]
+    found, batch = twoport.measure(points, sizes, currents.model_library(sizes.kit), arguments.crystal,
                                    arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
     results = [twoport.compare(item, crystal) for item in found]
     verdict = twoport.judge(results)
@@ -93,30 +93,20 @@ def plot_rn(arguments):
     sizes = sizing.load(arguments.sizes)
     crystal = spec.load_crystal(arguments.crystal)
     limits = spec.load_limits(arguments.limits)
-    library = currents.model_library(sizes.kit)
-    typical = _corner(limits, "tt")
-    codes = sorted({*PLOT_CODES, sizes.default_code})
-    others = [corner for corner in limits.corners if corner is not typical]
-    found, batch = twoport.measure([typical], codes, sizes, library, arguments.crystal, arguments.netlist,
-                                   arguments.runs, arguments.jobs, arguments.benches)
-    more, more_batch = twoport.measure(others, [sizes.default_code], sizes, library, arguments.crystal,
-                                       arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
-    results = [twoport.compare(item, crystal) for item in found + more]
+    typical = limits.corner("tt")
+    points = [(typical, code) for code in sorted({*PLOT_CODES, sizes.default_code})]
+    points += [(corner, sizes.default_code) for corner in limits.corners if corner is not typical]
+    found, batch = twoport.measure(points, sizes, currents.model_library(sizes.kit), arguments.crystal,
+                                   arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
+    results = [twoport.compare(item, crystal) for item in found]
     reference = next(item for item in results if item.measurement.corner == "tt"
                      and item.measurement.code == sizes.default_code)
     plots.rn_against_gm(results, reference, crystal, arguments.out,
                         f"written by {arguments.command_line}; schematic of xo_core, NRB off")
     twoport.write_csv(results, crystal, arguments.csv, arguments.command_line)
     print(twoport.format_table(results, crystal))
-    print(f"{_count(len(batch.figures) + len(more_batch.figures), 'ngspice run')}, "
-          f"{batch.cpu_s + more_batch.cpu_s:.1f} s of CPU; plot in {arguments.out}, figures in {arguments.csv}")
-
-
-def _corner(limits, name):
-    for corner in limits.corners:
-        if corner.name == name:
-            return corner
-    raise spec.SpecError(f"{limits.path}: no corner named {name!r}")
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+          f"plot in {arguments.out}, figures in {arguments.csv}")
 
 
 def _count(number, noun):
@@ -193,7 +183,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
-            spec.SpecError, supply.SupplyError, twoport.TwoPortError, KeyError) as error:
+            decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

@@ -2,9 +2,8 @@ import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 
-from . import ngspice, spec
+from . import decks, ngspice, spec
 from .netlist import core_values
 from .sizing import BITS
 
@@ -77,18 +76,10 @@ def model_library(kit, pdk_root=None):
 
 
 def bench_deck(template, sizes, point, library, schematic):
-    """The bench with the models, the point and the schematic put in after its title line."""
-    try:
-        text = Template(template.read_text()).substitute(core_values(sizes))
-    except OSError as error:
-        raise CurrentsError(f"{template}: cannot read the bench ({error.strerror})") from None
-    except (KeyError, ValueError) as error:
-        raise CurrentsError(f"{template}: the bench asks for {error}, which the sizes do not give") from None
-    title, _, body = text.partition("\n")
-    header = [f".lib {library} {point.process}", f".temp {point.temp:g}", f".param vdd={point.vdd:g}",
-              f".include {Path(schematic).resolve()}", ".option klu"]
+    text = decks.with_point(decks.fill(template, core_values(sizes)), library, point.process, point.temp, point.vdd,
+                            [schematic])
     name = f"supply_op_{point.process}_{point.vdd:g}v_{point.temp:g}c"
-    return ngspice.Deck(name, "\n".join([title, *header, body]), (*FIGURES.values(), TOTAL_FIGURE))
+    return ngspice.Deck(name, text, (*FIGURES.values(), TOTAL_FIGURE))
 
 
 def segment_currents(figures, where):

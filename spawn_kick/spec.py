@@ -70,6 +70,12 @@ class Limits:
     rows: dict
     includes: tuple
 
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise SpecError(f"{self.path}: no corner named {name!r}")
+
 
 # CRYSTAL FILE
 def load_crystal(path):

@@ -2,11 +2,10 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
-from . import analysis, ngspice
+from . import analysis, decks, ngspice
 from .currents import model_library
 from .netlist import core_values
 from .sizing import BITS
@@ -89,24 +88,13 @@ def code_parameters(code):
 
 def bench_text(template, values, corner, code, library, crystal, netlist):
     """A bench with the models, the point, the crystal and the netlist after its title, and the code in place."""
-    try:
-        text = Path(template).read_text()
-    except OSError as error:
-        raise TwoPortError(f"{template}: cannot read the bench ({error.strerror})") from None
-    try:
-        text = Template(text).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise TwoPortError(f"{template}: the bench asks for {error}, which the sizes do not give") from None
-    text, found = CODE_INCLUDE.subn(code_parameters(code), text)
+    text, found = CODE_INCLUDE.subn(code_parameters(code), decks.fill(template, values))
     if found != 1:
         raise TwoPortError(f"{template}: needs one .include of xo_core_code.spice, has {found}")
-    title, _, body = text.partition("\n")
-    header = [f".lib {library} {corner.process}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-              f".include {Path(crystal).resolve()}", f".include {Path(netlist).resolve()}", ".option klu"]
-    return "\n".join([title, *header, body])
+    return decks.with_point(text, library, corner.process, corner.temp, corner.vdd, [crystal, netlist])
 
 
-def decks(corner, code, sizes, library, crystal, netlist, benches="benches"):
+def bench_decks(corner, code, sizes, library, crystal, netlist, benches="benches"):
     values = core_values(sizes)
     name = f"{corner.name}_{corner.vdd:g}v_{corner.temp:g}c_code{code}"
     return (ngspice.Deck(f"rn_{name}", bench_text(Path(benches) / "rn.sp", values, corner, code, library, crystal,
@@ -115,15 +103,15 @@ def decks(corner, code, sizes, library, crystal, netlist, benches="benches"):
                                                        library, crystal, netlist), TWOPORT_FIGURES))
 
 
-def measure(corners, codes, sizes, library, crystal, netlist, folder, jobs=None, benches="benches"):
-    """Both benches at every corner and code; returns the measurements and the ngspice batch."""
+def measure(points, sizes, library, crystal, netlist, folder, jobs=None, benches="benches"):
+    """Both benches at every (corner, code) pair, in one batch; returns the measurements and the batch."""
+    points = list(points)
     if not Path(netlist).is_file():
         raise TwoPortError(f"{netlist}: the schematic netlist is missing (run spawn-kick netlist)")
-    jobs_list = [(corner, code) for corner in corners for code in codes]
-    pairs = [decks(corner, code, sizes, library, crystal, netlist, benches) for corner, code in jobs_list]
+    pairs = [bench_decks(corner, code, sizes, library, crystal, netlist, benches) for corner, code in points]
     batch = ngspice.run([deck for pair in pairs for deck in pair], folder, jobs)
     found = [measurement(corner, code, batch.figures[2 * index], batch.figures[2 * index + 1])
-             for index, (corner, code) in enumerate(jobs_list)]
+             for index, (corner, code) in enumerate(points)]
     return found, batch
 
 

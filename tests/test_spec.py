@@ -199,3 +199,10 @@ def test_bad_include_fails_with_its_line(tmp_path):
     path = limits_file(tmp_path, "[[corner]]", '[spice]\ninclude = "crystal.spice"\n\n[[corner]]')
     with pytest.raises(spec.SpecError, match="limits_case.toml, line 2: .*include should be a list"):
         spec.load_limits(path)
+
+
+def test_corner_by_name(root):
+    limits = spec.load_limits(root / "signoff/quickstart_xo.limits.toml")
+    assert limits.corner("ss") == spec.Corner("ss", "ss", 1.2, -30.0)
+    with pytest.raises(spec.SpecError, match="no corner named 'nokit'"):
+        limits.corner("nokit")

@@ -165,7 +165,8 @@ def test_equation_2_holds_against_the_rn_bench(root, crystal, tmp_path):
     corners = [corner for corner in limits.corners if corner.name in ("tt", "ss")]
     assert [(corner.vdd, corner.temp) for corner in corners] == [(1.5, 27), (1.2, -30)]
     sizes = sizing.load(root / "design/sizing.toml")
-    found, _ = twoport.measure(corners, [sizes.default_code], sizes, twoport.model_library(sizes.kit),
+    points = [(corner, sizes.default_code) for corner in corners]
+    found, _ = twoport.measure(points, sizes, twoport.model_library(sizes.kit),
                                root / "signoff/crystal.spice", netlist, tmp_path, benches=root / "benches")
     results = [twoport.compare(item, crystal) for item in found]
     assert twoport.judge(results).passed
