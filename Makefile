@@ -11,9 +11,9 @@ all: build
 build: netlists layout extraction
 
 # NETLISTS AND SIZES
-netlists: build/spice/xo_core.spice
+netlists: build/spice/xo_core.spice build/spice/chirp_gen.spice
 
-build/spice/xo_core.spice: design/sizing.toml cells/xo_core.spice.in $(wildcard spawn_kick/*.py)
+build/spice/xo_core.spice build/spice/chirp_gen.spice &: design/sizing.toml cells/xo_core.spice.in cells/chirp_gen.spice.in $(wildcard spawn_kick/*.py)
 	$(PYTHON) -m spawn_kick netlist
 
 # LAYOUT AND LEF

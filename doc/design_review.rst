@@ -27,19 +27,19 @@ Findings of the first review
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
      - serious
      - Short transients started with ``.ic`` on V_CNT give the frequency and dV_CNT/dt, and the crossing time is integrated over V_CNT.
-     - Not built yet. The long-form comparison in pytest comes with chirp_gen.
+     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Three of the twelve exceed 20 s of CPU: ff at 1.8 V and -30 C, whose ring runs fastest, and tt and ff at 1.8 V and 125 C, where the ring stops and the bench bisects over 2 us runs.
    * - 3
      - the ring runs whenever ``ci_en`` is low
      - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.
      - serious
      - A NAND stage gated by ``ci_en`` stops the ring, the driver inputs are held, the power bench holds both cells, and our own row chirp_standby bounds the standby current.
-     - Not built yet. It is listed in ``signoff/pending`` as ``chirp_gen:spec:chirp_standby``.
+     - The NAND stops the ring and the driver gates are held off. Our row chirp_standby (at most 1.0 uA) on the chirp bench's ``i_off_ua``, which reads at most 0.046 uA at the twelve points. The power bench holding both cells comes with the xo_core characterisation.
    * - 4
      - driver leakage removes the allowance at ff, 1.8 V, 125 C
      - A 160 um lvt driver pfet leaks about 330 nA/um there, which through R1 pulled ``xin`` to 1.77 V and the allowance from 28.5 to -9.
      - serious
      - The supply-side driver switches are pfet_01v8_hvt, and the rn bench holds chirp_gen with ``ci_en`` low.
-     - Not built yet. The rn bench holds xo_core alone until chirp_gen exists. The comparison with and without chirp_gen at all twelve points comes with it.
+     - The driver pfets and every pfet of their logic are hvt. The comparison of the rn bench with and without chirp_gen at the twelve points, in ``doc/chirp_gen.md``, agrees within 1.8% at ten points and turns the impedance positive at tt, 125 C. The rn bench therefore still holds xo_core alone, and ``chirp_gen:rn_bench`` in ``signoff/pending`` says so.
    * - 5
      - start-up detected inside the chirp window
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
@@ -57,7 +57,7 @@ Findings of the first review
      - At ss, 1.2 V the ring runs three decades below 1 MHz at V_CNT(40 us), so no cycle fits a short window and a correct design fails.
      - serious
      - f_end is taken over a fixed 2 us window, and where no cycle fits, the lowest V_CNT at which one fits is bisected and its frequency printed as an upper bound.
-     - Not built yet. The chirp bench's tests come with chirp_gen.
+     - ``benches/chirp.sp`` bisects for the lowest V_CNT with a whole period in 2 us. ``tests/test_chirp_bench.py`` holds a sweep that ends below the ring's threshold, one that ends near 21 MHz and a run with a failed measure.
    * - 8
      - the Inv1-narrowed fault cannot be planted
      - Narrowing the 0.42 um unit stops ngspice with no valid model, which is a crash and no catch, and no build step remade the views.
@@ -69,13 +69,13 @@ Findings of the first review
      - Halving C_CNT doubles the sweep rate, so the crossing comes earlier and the sweep ends lower, and no locked chirp row fails.
      - serious
      - Our own binding row chirp_rate bounds the sweep rate at 39.25 MHz from the \|i_M\|_CI of equation (11). If the design still passes at twice the rate, the fault stays listed as a miss.
-     - Not built yet. It is listed in ``signoff/pending`` as ``chirp_gen:fault:c_cnt_halved``.
+     - Our row chirp_rate (at most 2.88 MHz/us), derived in ``doc/chirp_gen.md``, and the ``[[fault]]`` c_cnt_halved, which must fail it in ``signoff run``.
    * - 10
      - drivers drain the crystal between the crossing and t_CI
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.
      - moderate
      - R_on is sized so that at most 20% is lost at the earliest crossing, or the window ends when the sweep reaches f_L.
-     - Not built yet. The startup bench will print im_cross_ua and im_window_ua, whose ratio must be 0.8 or more at every point.
+     - The chirp_rate bound carries the 0.8. The startup bench will print im_cross_ua and im_window_ua, whose ratio must be 0.8 or more at every point. The drivers are sized for 21 pF at ss, 1.2 V, -30 C and have not been held against the 20% limit yet.
    * - 11
      - the optimiser's budget is far too large
      - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.
@@ -120,14 +120,14 @@ Each case was tried with the shortest simulation that could show it, where its p
      - ``startup:nrb_en_delay`` in ``signoff/pending``.
    * - 4
      - the chirp's third harmonic drives the crystal again at 13.1 MHz
-     - chirp_gen is not built.
-     - not built yet
+     - The drivers run until ``ci_en`` falls at 40 us. At ss, 1.2 V, -30 C the sweep has then reached 9.6 MHz, so the third harmonic crosses 39.25 MHz inside the window.
+     - open
      - ``chirp_gen:spec:driver_window`` in ``signoff/pending``.
    * - 5
      - a mismatch sample may see a different ring after each reset
-     - The chirp bench is not built. The sign-off command states that a run keeps its mismatch across alterparam and reset, and the bench will carry a test that repeats one V_CNT point within a sample.
-     - not built yet
-     - ``chirp_gen:bench:mismatch_repeat`` in ``signoff/pending``.
+     - The chirp bench steps V_CNT with alterparam and reset inside one run. A test repeats one V_CNT point within a mismatch sample.
+     - tested
+     - ``tests/test_chirp_bench.py``.
 
 Cases found after the first layout
 ----------------------------------

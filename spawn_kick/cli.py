@@ -16,8 +16,12 @@ def build(arguments):
     netlist.write_core(sizes, arguments.template, arguments.sizes, f"{out}/spice/xo_core.spice")
     netlist.write_code(sizes, arguments.sizes, f"{out}/spice/xo_core_code.spice")
     layout.write_core_tcl(sizes, arguments.sizes, f"{out}/tcl/xo_core_sizes.tcl")
+    chirp = sizing.load_chirp(arguments.sizes)
+    netlist.write_chirp(chirp, arguments.chirp_template, arguments.sizes, f"{out}/spice/chirp_gen.spice")
     print(f"xo_core: default code {sizes.default_code}, {sizes.code_fingers(sizes.default_code)} unit fingers, "
           f"netlist and layout sizes in {out}/")
+    print(f"chirp_gen: C_CNT {chirp.parts['c_cnt'].w:g} by {chirp.parts['c_cnt'].l:g} um, "
+          f"R_CNT {chirp.parts['r_cnt'].l:g} um in {chirp.r_cnt_segments} segments, netlist in {out}/spice/")
 
 
 def merge(arguments):
@@ -130,6 +134,7 @@ def main(argv=None):
     command = commands.add_parser("netlist", help="write the schematic netlists and the layout sizes")
     command.add_argument("--sizes", default="design/sizing.toml")
     command.add_argument("--template", default="cells/xo_core.spice.in")
+    command.add_argument("--chirp-template", default="cells/chirp_gen.spice.in")
     command.add_argument("--out", default="build")
     command.set_defaults(run=build)
     command = commands.add_parser("merge", help="merge the parallel fingers of a flat extracted netlist")

@@ -54,3 +54,30 @@ def supply_choice(codes, bit):
 
 def _um(value):
     return f"{value:.6g}"
+
+
+def chirp_values(sizes):
+    values = {}
+    for name, part in sizes.parts.items():
+        values[f"{name}_model"] = part.model
+        values[f"{name}_w"] = _um(part.w)
+        values[f"{name}_l"] = _um(part.l)
+        values[f"{name}_m"] = str(part.fingers)
+    r_cnt = sizes.parts["r_cnt"]
+    segment = r_cnt.l / sizes.r_cnt_segments
+    ends = ["vcnt", *(f"rc{index}" for index in range(1, sizes.r_cnt_segments)), "rx"]
+    values["r_cnt_segments"] = "\n".join(
+        f"XRC{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{r_cnt.model} l={_um(segment)}"
+        for index in range(sizes.r_cnt_segments))
+    return values
+
+
+def write_chirp(sizes, template, sizes_path, out):
+    text = Template(Path(template).read_text())
+    values = chirp_values(sizes) | {"generated": GENERATED.format(template=template, sizes=sizes_path)}
+    try:
+        netlist = text.substitute(values)
+    except KeyError as error:
+        raise KeyError(f"{template} asks for {error.args[0]}, which the sizes do not give") from None
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(netlist)

@@ -13,6 +13,7 @@ KITS = {
         "pfet_01v8_hvt": (0.42, 0.15),
         "res_xhigh_po_0p35": (0.35, 0.50),
         "res_generic_po": (0.33, 1.65),
+        "cap_mim_m3_1": (1.0, 1.0),
     },
 }
 
@@ -21,6 +22,16 @@ FIXED_WIDTH = {"res_xhigh_po_0p35": 0.35}
 
 DEVICES = ("inverter_n", "inverter_p", "switch_n", "switch_p", "logic_n", "logic_p", "r1", "r2")
 BITS = 8
+
+# CHIRP_GEN
+CHIRP_DEVICES = ("control_n", "control_p", "precharge", "discharge", "mirror", "starve", "ring_n", "ring_p",
+                 "nand_n", "nand_p", "buffer_n", "buffer_p", "split_n", "split_p", "gate_n", "gate_p", "nor_n",
+                 "nor_p", "predrive_n", "predrive_p", "final_n", "final_p", "output_n", "output_p", "c_ring",
+                 "c_cnt", "r_cnt")
+
+# The ring and its bias keep L of 0.35 um or more, against short-channel leakage at ff and 125 C.
+RING_DEVICES = ("mirror", "starve", "ring_n", "ring_p", "nand_n", "nand_p")
+RING_LEAST_L = 0.35
 
 
 class SizingError(Exception):
@@ -32,6 +43,21 @@ class Device:
     model: str
     w: float
     l: float
+
+
+@dataclass
+class Part:
+    model: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass
+class ChirpSizes:
+    kit: str
+    parts: dict
+    r_cnt_segments: int
 
 
 @dataclass
@@ -59,6 +85,50 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not valid TOML ({error})") from None
     return core_sizes(table, path)
+
+
+def load_chirp(path):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizes ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    return chirp_sizes(table, path)
+
+
+def chirp_sizes(table, path):
+    kit = _need(table, "kit", str, path)
+    if kit not in KITS:
+        raise SizingError(f"{path}: kit {kit!r} is not one this tool knows ({', '.join(KITS)})")
+    chirp = _need(table, "chirp_gen", dict, path)
+    parts = {}
+    for name in CHIRP_DEVICES:
+        where = f"chirp_gen.{name}"
+        entry = _need(chirp, name, dict, path, where)
+        model = _need(entry, "model", str, path, f"{where}.model")
+        width = _number(entry, "w", path, where)
+        length = _number(entry, "l", path, where)
+        fingers = _need(entry, "fingers", int, path, f"{where}.fingers") if "fingers" in entry else 1
+        if model not in KITS[kit]:
+            raise SizingError(f"{path}: {where} names {model!r}, which is no device of {kit}")
+        least_w, least_l = KITS[kit][model]
+        if width < least_w - 1e-9:
+            raise SizingError(f"{path}: {where} is {width} um wide, under the {least_w} um that {model} needs")
+        if length < least_l - 1e-9:
+            raise SizingError(f"{path}: {where} is {length} um long, under the {least_l} um that {model} needs")
+        if model in FIXED_WIDTH and abs(width - FIXED_WIDTH[model]) > 1e-9:
+            raise SizingError(f"{path}: {where} must be {FIXED_WIDTH[model]} um wide, as {model} is")
+        if name in RING_DEVICES and length < RING_LEAST_L - 1e-9:
+            raise SizingError(f"{path}: {where} is {length} um long, under the {RING_LEAST_L} um the ring keeps")
+        if fingers < 1:
+            raise SizingError(f"{path}: {where}.fingers needs 1 or more, not {fingers}")
+        parts[name] = Part(model, width, length, fingers)
+    segments = _need(chirp["r_cnt"], "segments", int, path, "chirp_gen.r_cnt.segments")
+    if segments < 1:
+        raise SizingError(f"{path}: chirp_gen.r_cnt.segments needs 1 or more")
+    return ChirpSizes(kit, parts, segments)
 
 
 def core_sizes(table, path):

@@ -164,3 +164,49 @@ def test_bad_supply_codes_fail(sizing_table, codes, words):
     sizing_table["xo_core"]["supply_codes"] = codes
     with pytest.raises(sizing.SizingError, match=words):
         sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+# CHIRP_GEN
+def test_chirp_sizes_load(root):
+    sizes = sizing.load_chirp(root / "design/sizing.toml")
+    assert sizes.parts["output_p"].model == "pfet_01v8_hvt"
+    assert sizes.r_cnt_segments >= 1
+
+
+def test_chirp_ring_at_least_l_passes(sizing_table):
+    sizing_table["chirp_gen"]["ring_n"]["l"] = 0.35
+    sizing.chirp_sizes(sizing_table, "sizing.toml")
+
+
+def test_chirp_ring_under_least_l_fails(sizing_table):
+    sizing_table["chirp_gen"]["starve"]["l"] = 0.34
+    with pytest.raises(sizing.SizingError, match="under the 0.35 um the ring keeps"):
+        sizing.chirp_sizes(sizing_table, "sizing.toml")
+
+
+def test_chirp_missing_part_fails(sizing_table):
+    del sizing_table["chirp_gen"]["c_cnt"]
+    with pytest.raises(sizing.SizingError, match="chirp_gen.c_cnt is missing"):
+        sizing.chirp_sizes(sizing_table, "sizing.toml")
+
+
+def test_chirp_no_fingers_fails(sizing_table):
+    sizing_table["chirp_gen"]["output_p"]["fingers"] = 0
+    with pytest.raises(sizing.SizingError, match="fingers needs 1 or more"):
+        sizing.chirp_sizes(sizing_table, "sizing.toml")
+
+
+def test_chirp_wrong_kit_fails(sizing_table):
+    sizing_table["kit"] = "nokit"
+    with pytest.raises(sizing.SizingError, match="'nokit' is not one this tool knows"):
+        sizing.chirp_sizes(sizing_table, "sizing.toml")
+
+
+def test_chirp_netlist_has_every_part(root, tmp_path):
+    sizes = sizing.load_chirp(root / "design/sizing.toml")
+    out = tmp_path / "chirp_gen.spice"
+    netlist.write_chirp(sizes, root / "cells/chirp_gen.spice.in", "sizing.toml", out)
+    text = out.read_text()
+    assert "${" not in text
+    assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == sizes.r_cnt_segments
+    assert ".subckt chirp_gen ci_en inj_p inj_n vdd vss" in text

@@ -1,0 +1,276 @@
+import re
+import resource
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from spawn_kick import currents, decks, netlist, ngspice, sizing, spec
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_MHZ = 39.25
+WINDOW_US = 40
+CHIRP_FIGURES = ("i_off_ua", "f_start_mhz", "v_cross_v", "t_cross_us", "dfdt_mhz_us", "v_cnt_40_v", "f_end_mhz")
+BOUND_LINE = re.compile(r"^f_end is the bound at ([-+\d.e]+) V", re.MULTILINE)
+
+# The bench measures the period with rise=2 and rise=3 and tests the result, so a slow or stopped
+# ring leaves these lines in its log. They are let through here and every other error line fails.
+FAILED_MEASURE = re.compile(r"^Error: measure\s+\w+\s+when\(WHEN\) : out of interval\s*$")
+
+LOADS = """\
+c1 inj_n vss {xtal_c1}
+c2 inj_p vss {xtal_c2}
+c3 inj_n inj_p {xtal_c3}
+rbias_n inj_n mid 500k
+rbias_p inj_p mid 500k
+vmid mid 0 {vdd/2}
+vdd vdd 0 {vdd}
+vss vss 0 0
+"""
+
+LONG_FORM = """\
+chirp long form: the whole window with the ring running from ci_en rising at t = 0
+xdut ci_en inj_p inj_n vdd vss chirp_gen
+{loads}ven ci_en 0 pwl 0 0 10p {{vdd}} 40.5u {{vdd}}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(inj_p) v(xdut.vcnt)
+tran 0.5n 40.5u
+meas tran vcnt_end find v(xdut.vcnt) at={window}u
+let v_cnt_40_v = vcnt_end
+print v_cnt_40_v
+wrdata long_form.data v(inj_p) v(xdut.vcnt)
+.endc
+.end
+"""
+
+# The combined library's corner section sets MC_MM_SWITCH=0 itself, so the switch goes after the
+# .lib line; placed before it, the mismatch stays off.
+MISMATCH = """\
+chirp_gen ring frequency under mismatch, at one V_CNT before and after a run at another
+.option seed={seed}
+.param MC_MM_SWITCH=1
+.param vstart = {first}
+.ic v(xdut.vcnt)={{vstart}} v(xdut.n0)=0 v(xdut.n1)={{vdd}} v(xdut.n2)=0
+xdut ci_en inj_p inj_n vdd vss chirp_gen
+{loads}ven ci_en 0 {{vdd}}
+.control
+{first_run}
+let f_first_mhz = 2e-6/(tb - ta)
+print f_first_mhz
+alterparam vstart = {other}
+reset
+{run}
+let f_other_mhz = 2e-6/(tb - ta)
+print f_other_mhz
+alterparam vstart = {first}
+reset
+{run}
+let f_again_mhz = 2e-6/(tb - ta)
+print f_again_mhz
+.endc
+.end
+"""
+MISMATCH_RUN = """\
+tran 0.25n 120n
+meas tran ta when v(inj_p)={half} rise=2
+meas tran tb when v(inj_p)={half} rise=4"""
+
+
+@dataclass
+class Bench:
+    figures: dict
+    log: str
+    cpu_s: float
+
+
+@dataclass
+class Forms:
+    long_t_cross_us: float
+    long_v_cnt_40_v: float
+    long_cpu_s: float
+    short: Bench
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return spec.load_limits(ROOT / "signoff/quickstart_xo.limits.toml")
+
+
+@pytest.fixture(scope="module")
+def typical(limits):
+    return limits.corner("tt")
+
+
+# HELPERS
+def chirp_netlist(folder, note="", **changes):
+    """chirp_gen written into folder from the committed sizes, with whole parts changed as part={key: value}."""
+    table = tomllib.loads((ROOT / "design/sizing.toml").read_text())
+    for part, values in changes.items():
+        table["chirp_gen"][part].update(values)
+    sizes = sizing.chirp_sizes(table, ROOT / "design/sizing.toml")
+    out = folder / "chirp_gen.spice"
+    netlist.write_chirp(sizes, ROOT / "cells/chirp_gen.spice.in", f"design/sizing.toml{note}", out)
+    return out
+
+
+def with_point(text, netlist_path, corner):
+    library = currents.model_library("sky130A")
+    return decks.with_point(text, library, corner.process, corner.temp, corner.vdd,
+                            [netlist_path, ROOT / "signoff/crystal.spice"])
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_bench(folder, netlist_path, corner):
+    """The short-form bench in its own folder, with the figures it printed, its log and its CPU time."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    (folder / "chirp.sp").write_text(with_point((ROOT / "benches/chirp.sp").read_text(), netlist_path, corner))
+
+    before = children_cpu()
+    done = subprocess.run(["ngspice", "-b", "chirp.sp"], cwd=folder, capture_output=True, text=True)
+    seconds = children_cpu() - before
+    log = done.stdout + done.stderr
+    (folder / "chirp.log").write_text(log)
+    print(f"chirp bench in {folder}: {seconds:.1f} s CPU")
+
+    # STRAY ERRORS
+    assert done.returncode == 0, f"ngspice exited with {done.returncode}, log {folder / 'chirp.log'}"
+    errors = [line for line in log.splitlines() if ngspice.ERROR_LINE.search(line) and not FAILED_MEASURE.match(line)]
+    assert not errors, f"ngspice reports '{errors[0].strip()}', log {folder / 'chirp.log'}"
+
+    # FIGURES
+    figures = {}
+    for line in log.splitlines():
+        match = ngspice.FIGURE_LINE.match(line)
+        if match and match[1] in CHIRP_FIGURES:
+            assert match[1] not in figures, f"{match[1]} is printed twice"
+            figures[match[1]] = float(match[2])
+    assert "i_off_ua" in figures and "v_cnt_40_v" in figures, f"the bench did not finish, log {folder / 'chirp.log'}"
+    return Bench(figures, log, seconds)
+
+
+def passes(row, value):
+    if value is None:
+        return False
+    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
+
+
+def crossing_time(time, inj_p, half, target_hz):
+    """When the frequency from successive rising edges first falls below target, between period middles."""
+    rising = np.flatnonzero((inj_p[:-1] < half) & (inj_p[1:] >= half))
+    edges = time[rising] + (half - inj_p[rising]) * (time[rising + 1] - time[rising]) / (inj_p[rising + 1] - inj_p[rising])
+    frequency = 1 / np.diff(edges)
+    middle = (edges[:-1] + edges[1:]) / 2
+    below = np.flatnonzero(frequency < target_hz)
+    assert below.size, f"the ring never fell below {target_hz / 1e6:g} MHz"
+    k = below[0]
+    assert k > 0, "the first period is already below the target"
+    share = (frequency[k - 1] - target_hz) / (frequency[k - 1] - frequency[k])
+    return middle[k - 1] + share * (middle[k] - middle[k - 1])
+
+
+# LONG FORM AGAINST THE SHORT FORM
+@pytest.fixture(scope="module")
+def forms(tmp_path_factory, typical):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("chirp_forms")
+    cell = chirp_netlist(folder)
+
+    text = with_point(LONG_FORM.format(loads=LOADS, window=WINDOW_US), cell, typical)
+    batch = ngspice.run([ngspice.Deck("long_form", text, ("v_cnt_40_v",))], folder / "long", 1)
+    data = np.loadtxt(folder / "long/worker0/long_form.data", skiprows=1)
+    t_cross = crossing_time(data[:, 0], data[:, 1], typical.vdd / 2, TARGET_MHZ * 1e6)
+
+    short = run_bench(folder / "short", cell, typical)
+    return Forms(t_cross * 1e6, batch.figures[0]["v_cnt_40_v"], batch.cpu_s, short)
+
+
+@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads about 4% late against the long form at tt: "
+                                       "its one-period dV/dt reads low below V_CNT of 0.6 V")
+def test_long_form_crossing(forms):
+    assert "t_cross_us" in forms.short.figures
+    assert forms.short.figures["t_cross_us"] == pytest.approx(forms.long_t_cross_us, rel=0.03)
+
+
+def test_long_form_end_voltage(forms, capsys):
+    with capsys.disabled():
+        print(f"\nchirp at tt, long form: t_cross {forms.long_t_cross_us:.3f} us, V_CNT(40 us) "
+              f"{forms.long_v_cnt_40_v:.4f} V, {forms.long_cpu_s:.1f} s CPU")
+        print(f"chirp at tt, short form: t_cross {forms.short.figures.get('t_cross_us', float('nan')):.3f} us, "
+              f"V_CNT(40 us) {forms.short.figures['v_cnt_40_v']:.4f} V, {forms.short.cpu_s:.1f} s CPU")
+    assert forms.short.figures["v_cnt_40_v"] == pytest.approx(forms.long_v_cnt_40_v, rel=0.03)
+
+
+# END OF THE WINDOW
+# A 16 by 16 um C_CNT sweeps about sixteen times faster, so by 40 us V_CNT sits near 0.21 V, below
+# the lowest V_CNT at which the ring gives a whole period in 2 us.
+@pytest.fixture(scope="module")
+def ended_below(tmp_path_factory, typical):
+    folder = tmp_path_factory.mktemp("chirp_ended_below")
+    cell = chirp_netlist(folder, " with C_CNT 16 by 16 um", c_cnt={"w": 16, "l": 16})
+    return run_bench(folder / "run", cell, typical)
+
+
+def test_sweep_below_the_ring_passes_chirp_end(ended_below, limits):
+    assert "f_end_mhz" in ended_below.figures
+    assert passes(limits.rows["chirp_end"], ended_below.figures["f_end_mhz"])
+    bound = BOUND_LINE.search(ended_below.log)
+    assert bound, "the bench did not take the bound path"
+    assert float(bound[1]) > ended_below.figures["v_cnt_40_v"]
+
+
+@pytest.mark.xfail(strict=True, reason="the bound path's failed measures print 'Error: measure ... out of interval', "
+                                       "which ngspice.read_figures takes for a failed run")
+def test_bound_path_reads_as_a_run(ended_below):
+    found = ngspice.read_figures(ended_below.log, ngspice.Deck("chirp", "", ("f_end_mhz",)))
+    assert found["f_end_mhz"] == ended_below.figures["f_end_mhz"]
+
+
+def test_end_at_21_mhz_fails_chirp_end(tmp_path, typical, limits):
+    # A 69 by 69 um C_CNT slows the sweep by 16 percent and leaves the ring near 21 MHz at 40 us.
+    cell = chirp_netlist(tmp_path, " with C_CNT 69 by 69 um", c_cnt={"w": 69, "l": 69})
+    bench = run_bench(tmp_path / "run", cell, typical)
+    assert "f_end_mhz" in bench.figures
+    assert bench.figures["f_end_mhz"] > limits.rows["chirp_end"].maximum
+    assert not passes(limits.rows["chirp_end"], bench.figures["f_end_mhz"])
+    assert not BOUND_LINE.search(bench.log)
+
+
+def test_stopped_ring_prints_no_start_or_crossing(tmp_path, typical, limits):
+    # 200 mm of R_CNT leaves the mirror a few nA, and the ring gives no whole period in 2 us at any V_CNT.
+    cell = chirp_netlist(tmp_path, " with R_CNT 200 mm long", r_cnt={"l": 200000})
+    bench = run_bench(tmp_path / "run", cell, typical)
+    for name in ("f_start_mhz", "t_cross_us", "v_cross_v", "f_end_mhz"):
+        assert name not in bench.figures
+    assert not passes(limits.rows["chirp_start"], bench.figures.get("f_start_mhz"))
+    assert not passes(limits.rows["chirp_cross"], bench.figures.get("t_cross_us"))
+    assert not passes(limits.rows["chirp_end"], bench.figures.get("f_end_mhz"))
+
+
+# MISMATCH
+def test_mismatch_holds_across_reset(tmp_path, typical):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cell = chirp_netlist(tmp_path)
+    run = MISMATCH_RUN.format(half=f"{typical.vdd / 2:g}")
+    figures = ("f_first_mhz", "f_other_mhz", "f_again_mhz")
+    runs = [ngspice.Deck(f"mismatch_seed{seed}",
+                         with_point(MISMATCH.format(seed=seed, first=0.6, other=0.9, loads=LOADS, first_run=run, run=run),
+                                    cell, typical), figures)
+            for seed in (7, 8)]
+    seven, eight = ngspice.run(runs, tmp_path / "runs", 2).figures
+
+    # Another seed must move the frequency, or the switch did nothing.
+    assert abs(eight["f_first_mhz"] / seven["f_first_mhz"] - 1) > 0.01
+    assert seven["f_other_mhz"] > seven["f_first_mhz"]
+    assert seven["f_again_mhz"] == pytest.approx(seven["f_first_mhz"], rel=1e-3)
