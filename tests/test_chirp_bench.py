@@ -60,7 +60,7 @@ chirp_gen ring frequency under mismatch, at one V_CNT before and after a run at 
 xdut ci_en inj_p inj_n vdd vss chirp_gen
 {loads}ven ci_en 0 {{vdd}}
 .control
-{first_run}
+{run}
 let f_first_mhz = 2e-6/(tb - ta)
 print f_first_mhz
 alterparam vstart = {other}
@@ -213,8 +213,8 @@ def test_long_form_end_voltage(forms, capsys):
 
 
 # END OF THE WINDOW
-# A 16 by 16 um C_CNT sweeps about sixteen times faster, so by 40 us V_CNT sits near 0.21 V, below
-# the lowest V_CNT at which the ring gives a whole period in 2 us.
+# A 16 by 16 um C_CNT takes V_CNT to about 0.21 V by 40 us, below the lowest V_CNT at which the
+# ring gives a whole period in 2 us.
 @pytest.fixture(scope="module")
 def ended_below(tmp_path_factory, typical):
     folder = tmp_path_factory.mktemp("chirp_ended_below")
@@ -238,7 +238,7 @@ def test_bound_path_reads_as_a_run(ended_below):
 
 
 def test_end_at_21_mhz_fails_chirp_end(tmp_path, typical, limits):
-    # A 69 by 69 um C_CNT slows the sweep by 16 percent and leaves the ring near 21 MHz at 40 us.
+    # A 69 by 69 um C_CNT leaves the ring near 21 MHz at 40 us, just over the chirp_end maximum.
     cell = chirp_netlist(tmp_path, " with C_CNT 69 by 69 um", c_cnt={"w": 69, "l": 69})
     bench = run_bench(tmp_path / "run", cell, typical)
     assert "f_end_mhz" in bench.figures
@@ -248,7 +248,7 @@ def test_end_at_21_mhz_fails_chirp_end(tmp_path, typical, limits):
 
 
 def test_stopped_ring_prints_no_start_or_crossing(tmp_path, typical, limits):
-    # 200 mm of R_CNT leaves the mirror a few nA, and the ring gives no whole period in 2 us at any V_CNT.
+    # 200 mm of R_CNT leaves the mirror about 1 nA, and the ring gives no whole period in 2 us at any V_CNT.
     cell = chirp_netlist(tmp_path, " with R_CNT 200 mm long", r_cnt={"l": 200000})
     bench = run_bench(tmp_path / "run", cell, typical)
     for name in ("f_start_mhz", "t_cross_us", "v_cross_v", "f_end_mhz"):
@@ -263,11 +263,11 @@ def test_mismatch_holds_across_reset(tmp_path, typical):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     cell = chirp_netlist(tmp_path)
     run = MISMATCH_RUN.format(half=f"{typical.vdd / 2:g}")
-    figures = ("f_first_mhz", "f_other_mhz", "f_again_mhz")
-    runs = [ngspice.Deck(f"mismatch_seed{seed}",
-                         with_point(MISMATCH.format(seed=seed, first=0.6, other=0.9, loads=LOADS, first_run=run, run=run),
-                                    cell, typical), figures)
-            for seed in (7, 8)]
+    runs = []
+    for seed in (7, 8):
+        text = MISMATCH.format(seed=seed, first=0.6, other=0.9, loads=LOADS, run=run)
+        runs.append(ngspice.Deck(f"mismatch_seed{seed}", with_point(text, cell, typical),
+                                 ("f_first_mhz", "f_other_mhz", "f_again_mhz")))
     seven, eight = ngspice.run(runs, tmp_path / "runs", 2).figures
 
     # Another seed must move the frequency, or the switch did nothing.
