@@ -24,8 +24,12 @@ def core_values(sizes):
 
 
 def write_core(sizes, template, sizes_path, out):
+    _write(core_values(sizes), template, sizes_path, out)
+
+
+def _write(values, template, sizes_path, out):
     text = Template(Path(template).read_text())
-    values = core_values(sizes) | {"generated": GENERATED.format(template=template, sizes=sizes_path)}
+    values = values | {"generated": GENERATED.format(template=template, sizes=sizes_path)}
     try:
         netlist = text.substitute(values)
     except KeyError as error:
@@ -73,11 +77,4 @@ def chirp_values(sizes):
 
 
 def write_chirp(sizes, template, sizes_path, out):
-    text = Template(Path(template).read_text())
-    values = chirp_values(sizes) | {"generated": GENERATED.format(template=template, sizes=sizes_path)}
-    try:
-        netlist = text.substitute(values)
-    except KeyError as error:
-        raise KeyError(f"{template} asks for {error.args[0]}, which the sizes do not give") from None
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(netlist)
+    _write(chirp_values(sizes), template, sizes_path, out)
