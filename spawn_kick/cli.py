@@ -9,19 +9,24 @@ from . import analysis, currents, decks, extraction, layout, netlist, ngspice, s
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
 PLOT_CODES = (4, 8, 16, 32, 128, 255)
 
+CELLS = ("xo_core", "chirp_gen")
+
 
 def build(arguments):
-    sizes = sizing.load(arguments.sizes)
     out = arguments.out.rstrip("/")
-    netlist.write_core(sizes, arguments.template, arguments.sizes, f"{out}/spice/xo_core.spice")
-    netlist.write_code(sizes, arguments.sizes, f"{out}/spice/xo_core_code.spice")
-    layout.write_core_tcl(sizes, arguments.sizes, f"{out}/tcl/xo_core_sizes.tcl")
-    chirp = sizing.load_chirp(arguments.sizes)
-    netlist.write_chirp(chirp, arguments.chirp_template, arguments.sizes, f"{out}/spice/chirp_gen.spice")
-    print(f"xo_core: default code {sizes.default_code}, {sizes.code_fingers(sizes.default_code)} unit fingers, "
-          f"netlist and layout sizes in {out}/")
-    print(f"chirp_gen: C_CNT {chirp.parts['c_cnt'].w:g} by {chirp.parts['c_cnt'].l:g} um, "
-          f"R_CNT {chirp.parts['r_cnt'].l:g} um in {chirp.r_cnt_segments} segments, netlist in {out}/spice/")
+    if "xo_core" in arguments.cells:
+        sizes = sizing.load(arguments.sizes)
+        netlist.write_core(sizes, arguments.template, arguments.sizes, f"{out}/spice/xo_core.spice")
+        netlist.write_code(sizes, arguments.sizes, f"{out}/spice/xo_core_code.spice")
+        layout.write_core_tcl(sizes, arguments.sizes, f"{out}/tcl/xo_core_sizes.tcl")
+        print(f"xo_core: default code {sizes.default_code}, {sizes.code_fingers(sizes.default_code)} unit fingers, "
+              f"netlist and layout sizes in {out}/")
+
+    if "chirp_gen" in arguments.cells:
+        chirp = sizing.load_chirp(arguments.sizes)
+        netlist.write_chirp(chirp, arguments.chirp_template, arguments.sizes, f"{out}/spice/chirp_gen.spice")
+        print(f"chirp_gen: C_CNT {chirp.parts['c_cnt'].w:g} by {chirp.parts['c_cnt'].l:g} um, "
+              f"R_CNT {chirp.parts['r_cnt'].l:g} um in {chirp.r_cnt_segments} segments, netlist in {out}/spice/")
 
 
 def merge(arguments):
@@ -135,6 +140,7 @@ def main(argv=None):
     command.add_argument("--sizes", default="design/sizing.toml")
     command.add_argument("--template", default="cells/xo_core.spice.in")
     command.add_argument("--chirp-template", default="cells/chirp_gen.spice.in")
+    command.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS))
     command.add_argument("--out", default="build")
     command.set_defaults(run=build)
     command = commands.add_parser("merge", help="merge the parallel fingers of a flat extracted netlist")

@@ -136,6 +136,16 @@ def test_command_line_reports_bad_sizes_and_fails(root, tmp_path, capsys):
     assert not (tmp_path / "spice").exists()
 
 
+def test_sizes_without_chirp_gen_fail_unless_xo_core_alone_is_asked(root, tmp_path, capsys):
+    sizes = str(root / "tests/cases/sizing_2da0034.toml")
+    assert cli.main(["netlist", "--sizes", sizes, "--out", str(tmp_path / "both")]) == 2
+    assert "chirp_gen is missing" in capsys.readouterr().err
+
+    assert cli.main(["netlist", "--cells", "xo_core", "--sizes", sizes, "--out", str(tmp_path / "core")]) == 0
+    assert (tmp_path / "core/spice/xo_core.spice").exists()
+    assert not (tmp_path / "core/spice/chirp_gen.spice").exists()
+
+
 # PER-SUPPLY CODES
 def choose(expression, vdd):
     """Evaluates the nested 'vdd < T ? BIT : ...' form that supply_choice writes."""

@@ -272,8 +272,9 @@ def test_segments_must_add_up_to_the_supply_within_1_percent(total, good):
             currents.segment_currents(figures, "deck")
 
 
+# The sizes of commit 2da0034 predate chirp_gen, so only xo_core is built from them.
 def build_2da0034(root, folder):
-    assert cli.main(["netlist", "--sizes", str(root / "tests/cases/sizing_2da0034.toml"),
+    assert cli.main(["netlist", "--cells", "xo_core", "--sizes", str(root / "tests/cases/sizing_2da0034.toml"),
                      "--template", str(root / "cells/xo_core.spice.in"), "--out", str(folder / "build")]) == 0
 
 
