@@ -5,7 +5,7 @@ chirp bench: chirp_gen frequency and sweep rate from short transients started at
 * V_CNT over it gives dV/dt at that voltage.
 .param vstart = {vdd}
 .param enable = {vdd}
-.ic v(xdut.vcnt)={vstart} v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0
+.ic v(xdut.vcnt)={vstart} v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd} v(xdut.n4)=0
 
 xdut ci_en inj_p inj_n vdd vss chirp_gen
 
@@ -62,6 +62,17 @@ let s_cross = 0
 let dfdt_mhz_us = 0
 let t_cross_us = 0
 let g = 0
+let done = 0
+let i2 = 0
+let xa = 0
+let xb = 0
+let xc = 0
+let ya = 0
+let yb = 0
+let yc = 0
+let d1 = 0
+let d2 = 0
+let dlnf = 0
 let u = 0
 let dv = 0
 let s1 = 0
@@ -79,8 +90,9 @@ alterparam enable = $&supply
 
 * GRID
 * V_CNT from vdd downwards. Each point prints its frequency (0 where the ring gave no whole period
-* in the run) and -dV/dt in V/us.
-let fractions = vector(10)
+* in 2 us) and -dV/dt in V/us. The grid stops once the ring has crossed the target and the swept
+* time has passed the window, or once V_CNT has all but stopped.
+let fractions = vector(15)
 let fractions[0] = 1
 let fractions[1] = 0.8
 let fractions[2] = 0.65
@@ -91,74 +103,100 @@ let fractions[6] = 0.355
 let fractions[7] = 0.32
 let fractions[8] = 0.29
 let fractions[9] = 0.265
+let fractions[10] = 0.24
+let fractions[11] = 0.215
+let fractions[12] = 0.19
+let fractions[13] = 0.17
+let fractions[14] = 0.15
 let gv = fractions*0
 let gf = fractions*0
 let gs = fractions*0
 let gt = fractions*0
-let gg = fractions*0
+let gb = fractions*0
 let points = 0
 let fguess = 80
+let done = 0
 let k = 0
-while k < 10
-  let vk = supply*fractions[k]
-  let tstop = 10e-9 + 3.5/(0.6*fguess*1e6)
-  if tstop > 2e-6
-    let tstop = 2e-6
-  end
-  alterparam vstart = $&vk
-  reset
-  tran 0.5n $&tstop
-  let ta = -1
-  let tb = -1
-  meas tran ta when v(inj_p)=$&half rise=2
-  meas tran tb when v(inj_p)=$&half rise=3
-  let gv[k] = vk
-  if tb > 0
-    meas tran va find v(xdut.vcnt) at=$&ta
-    meas tran vb find v(xdut.vcnt) at=$&tb
-    let gf[k] = 1e-6/(tb - ta)
-    let gs[k] = (va - vb)/(tb - ta)*1e-6
-    let fguess = gf[k]
-  else
-    let ts = tstop - 5e-9
-    meas tran va find v(xdut.vcnt) at=5e-9
-    meas tran vb find v(xdut.vcnt) at=$&ts
-    let gs[k] = (va - vb)/(ts - 5e-9)*1e-6
-  end
-  let fk = gf[k]
-  let sk = gs[k]
-  echo "grid $&k vcnt = $&vk f_mhz = $&fk slope_v_us = $&sk"
-  let points = k + 1
-  if gs[k] < 1e-3
-    let k = 10
-  end
-  let k = k + 1
-end
+while k < 15
+  if done = 0
+    let vk = supply*fractions[k]
+    let tstop = 10e-9 + 3.5/(0.6*fguess*1e6)
+    if tstop > 2e-6
+      let tstop = 2e-6
+    end
+    alterparam vstart = $&vk
+    reset
+    tran 0.5n $&tstop
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(inj_p)=$&half rise=2
+    meas tran tb when v(inj_p)=$&half rise=3
+    if tb < 0
+      if tstop < 2e-6
+        let tstop = 2e-6
+        tran 0.5n $&tstop
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(inj_p)=$&half rise=2
+        meas tran tb when v(inj_p)=$&half rise=3
+      end
+    end
+    let gv[k] = vk
+    if tb > 0
+      meas tran va find v(xdut.vcnt) at=$&ta
+      meas tran vb find v(xdut.vcnt) at=$&tb
+      let gf[k] = 1e-6/(tb - ta)
+      let gs[k] = (va - vb)/(tb - ta)*1e-6
+      let fguess = gf[k]
+    else
+      let ts = tstop - 5e-9
+      meas tran va find v(xdut.vcnt) at=5e-9
+      meas tran vb find v(xdut.vcnt) at=$&ts
+      let gs[k] = (va - vb)/(ts - 5e-9)*1e-6
+    end
+    let fk = gf[k]
+    let sk = gs[k]
+    echo "grid $&k vcnt = $&vk f_mhz = $&fk slope_v_us = $&sk"
 
-* SWEEP TIME
-* Between grid points the slope is taken as exponential in V_CNT, which the RC discharge into the
-* mirror diode follows, and the time integrates dt = dV / (dV/dt) from vdd down.
-let k = 1
-while k < points
-  let s1 = gs[k-1]
-  let s2 = gs[k]
-  let dv = gv[k-1] - gv[k]
-  let g = 0
-  if s2 > 0
-    let g = ln(s1/s2)/dv
+    * A point below the first whose V_CNT stands or rises after the kick ends the grid and is left
+    * out, so the sweep time never takes the log of a slope of zero or less.
+    if k > 0
+      if gs[k] < 1e-6
+        let done = 1
+      end
+    end
+
+    * Between grid points the slope is taken as linear in V_CNT, as for C_CNT discharging through
+    * R_CNT into a fixed diode voltage, and the time integrates dt = dV / (dV/dt) from vdd down.
+    if done = 0
+      if k > 0
+        let s1 = gs[k-1]
+        let s2 = gs[k]
+        let dv = gv[k-1] - gv[k]
+        let g = (s1 - s2)/dv
+        let gb[k] = g
+        if abs(g*dv) < 1e-6*s1
+          let gt[k] = gt[k-1] + dv/s1
+        else
+          let gt[k] = gt[k-1] + ln(s1/s2)/g
+        end
+      end
+      let points = k + 1
+      if gs[k] < 1e-3
+        let done = 1
+      end
+    end
+    if gt[k] >= $window
+      if gf[k] < $target
+        let done = 1
+      end
+    end
   end
-  if abs(g) < 1e-6
-    let gt[k] = gt[k-1] + dv/s1
-  else
-    let gt[k] = gt[k-1] + (exp(g*dv) - 1)/(g*s1)
-  end
-  let gg[k] = g
   let k = k + 1
 end
 
 * CROSSING
 * The bisection runs over two periods, since one period after the kick scatters by a few percent.
-* The slope of ln f against V_CNT comes from the grid interval around the crossing.
 let found = 0
 let k = 1
 while k < points
@@ -179,7 +217,7 @@ if found > 0
   let shi = gs[found-1]
   let slo = gs[found]
   let step = 0
-  while step < 3
+  while step < 2
     let vk = (hi + lo)/2
     let tstop = 10e-9 + 5/(0.6*$target*1e6)
     alterparam vstart = $&vk
@@ -215,61 +253,94 @@ if found > 0
   else
     let v_cross_v = lo + (hi - lo)*($target - flo)/(fhi - flo)
   end
-  let s_cross = shi*exp(ln(slo/shi)*(hi - v_cross_v)/(hi - lo))
-  let dfdt_mhz_us = $target*ln(gf[found-1]/gf[found])/(gv[found-1] - gv[found])*s_cross
-  if gf[found] = 0
+  let s_cross = slo + (shi - slo)*(v_cross_v - lo)/(hi - lo)
+
+  * The slope of ln f against V_CNT at the crossing comes from a parabola through three grid points
+  * around it, because ln f bends sharply near the ring's stop and one grid interval misreads it.
+  let i2 = found + 1
+  if i2 >= points
+    let i2 = found - 2
+  else
+    if gf[i2] = 0
+      let i2 = found - 2
+    end
+  end
+  if gf[found] > 0
+    if i2 >= 0
+      let xa = gv[found-1]
+      let xb = gv[found]
+      let xc = gv[i2]
+      let ya = ln(gf[found-1])
+      let yb = ln(gf[found])
+      let yc = ln(gf[i2])
+      let d1 = (yb - ya)/(xb - xa)
+      let d2 = (yc - yb)/(xc - xb)
+      let dlnf = d1 + (d2 - d1)/(xc - xa)*(2*v_cross_v - xa - xb)
+    else
+      let dlnf = ln(gf[found-1]/gf[found])/(gv[found-1] - gv[found])
+    end
+    let dfdt_mhz_us = $target*dlnf*s_cross
+  else
     let dfdt_mhz_us = (gf[found-1] - $target)/(gv[found-1] - v_cross_v)*s_cross
   end
-  let g = gg[found]
+
+  let g = gb[found]
   let u = gv[found-1] - v_cross_v
-  if abs(g) < 1e-6
+  if abs(g*u) < 1e-6*gs[found-1]
     let t_cross_us = gt[found-1] + u/gs[found-1]
   else
-    let t_cross_us = gt[found-1] + (exp(g*u) - 1)/(g*gs[found-1])
+    let t_cross_us = gt[found-1] + ln(gs[found-1]/(gs[found-1] - g*u))/g
   end
   print v_cross_v t_cross_us dfdt_mhz_us
 end
 
 * END OF THE WINDOW
 * V_CNT at 40 us, then the frequency there over at most a 2 us run. Where no whole period fits in
-* 2 us, the lowest V_CNT at which one does is bisected, and its frequency is an upper bound.
-let end_k = 0
-let k = 1
-while k < points
-  if end_k = 0
-    if gt[k] >= $window
-      let end_k = k
+* 2 us, the lowest V_CNT at which one does is bisected between V_CNT(40 us) and the lowest grid point
+* that ran, and its frequency is an upper bound.
+if points = 1
+  let v_cnt_40_v = gv[0] - gs[0]*$window
+  let fguess = 0.5
+  print v_cnt_40_v
+end
+if points > 1
+  let end_k = 0
+  let k = 1
+  while k < points
+    if end_k = 0
+      if gt[k] >= $window
+        let end_k = k
+      end
     end
+    let k = k + 1
   end
-  let k = k + 1
+  if end_k = 0
+    let end_k = points - 1
+  end
+  let s1 = gs[end_k-1]
+  let g = gb[end_k]
+  let dt = $window - gt[end_k-1]
+  if abs(g*dt) < 1e-6
+    let u = s1*dt
+  else
+    let u = s1*(1 - exp(-g*dt))/g
+  end
+  let v_cnt_40_v = gv[end_k-1] - u
+  print v_cnt_40_v
+  let fguess = 0.5
+  if gf[end_k-1] > 0
+    let fguess = gf[end_k-1]*0.5
+  end
+  if gf[end_k] > 0
+    let fguess = gf[end_k]
+  end
 end
-if end_k = 0
-  let end_k = points - 1
-end
-let s1 = gs[end_k-1]
-let g = gg[end_k]
-let dt = $window - gt[end_k-1]
-if abs(g) < 1e-6
-  let u = s1*dt
-else
-  let u = ln(1 + g*s1*dt)/g
-end
-let v_cnt_40_v = gv[end_k-1] - u
-print v_cnt_40_v
-let fguess = 0.5
-if gf[end_k-1] > 0
-  let fguess = gf[end_k-1]*0.5
-end
-if gf[end_k] > 0
-  let fguess = gf[end_k]
-end
-let tstop = 10e-9 + 3.5/(0.6*fguess*1e6)
-if tstop > 2e-6
-  let tstop = 2e-6
-end
-let f_end_mhz = 0
-let tries = 0
-while tries < 2
+if points > 0
+  let tstop = 10e-9 + 3.5/(0.6*fguess*1e6)
+  if tstop > 2e-6
+    let tstop = 2e-6
+  end
+  let f_end_mhz = 0
   alterparam vstart = $&v_cnt_40_v
   reset
   tran 0.5n $&tstop
@@ -277,38 +348,55 @@ while tries < 2
   let tb = -1
   meas tran ta when v(inj_p)=$&half rise=2
   meas tran tb when v(inj_p)=$&half rise=3
+  if tb < 0
+    if tstop < 2e-6
+      tran 0.5n 2u
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(inj_p)=$&half rise=2
+      meas tran tb when v(inj_p)=$&half rise=3
+    end
+  end
   if tb > 0
     let f_end_mhz = 1e-6/(tb - ta)
-    let tries = 2
-  else
-    let tstop = 2e-6
   end
-  let tries = tries + 1
-end
-if f_end_mhz = 0
-  let lo = v_cnt_40_v
-  let hi = supply
-  let fhi = gf[0]
-  let step = 0
-  while step < 3
-    let vk = (hi + lo)/2
-    alterparam vstart = $&vk
-    reset
-    tran 0.5n 2u
-    let ta = -1
-    let tb = -1
-    meas tran ta when v(inj_p)=$&half rise=2
-    meas tran tb when v(inj_p)=$&half rise=3
-    if tb > 0
-      let hi = vk
-      let fhi = 1e-6/(tb - ta)
-    else
-      let lo = vk
+  if f_end_mhz = 0
+    let lo = v_cnt_40_v
+    let hi = 0
+    let fhi = 0
+    let k = 0
+    while k < points
+      if gf[k] > 0
+        if gv[k] > lo
+          let hi = gv[k]
+          let fhi = gf[k]
+        end
+      end
+      let k = k + 1
     end
-    let step = step + 1
+    if hi > 0
+      let step = 0
+      while step < 3
+        let vk = (hi + lo)/2
+        alterparam vstart = $&vk
+        reset
+        tran 0.5n 2u
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(inj_p)=$&half rise=2
+        meas tran tb when v(inj_p)=$&half rise=3
+        if tb > 0
+          let hi = vk
+          let fhi = 1e-6/(tb - ta)
+        else
+          let lo = vk
+        end
+        let step = step + 1
+      end
+      let f_end_mhz = fhi
+      echo "f_end is the bound at $&hi V, the lowest V_CNT with a whole period in 2 us"
+    end
   end
-  let f_end_mhz = fhi
-  echo "f_end is the bound at $&hi V, the lowest V_CNT with a whole period in 2 us"
 end
 
 * FIGURES

@@ -27,19 +27,19 @@ Findings of the first review
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
      - serious
      - Short transients started with ``.ic`` on V_CNT give the frequency and dV_CNT/dt, and the crossing time is integrated over V_CNT.
-     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Three of the twelve exceed 20 s of CPU: ff at 1.8 V and -30 C, whose ring runs fastest, and tt and ff at 1.8 V and 125 C, where the ring stops and the bench bisects over 2 us runs.
+     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Seven of the thirteen points exceed 20 s of CPU, most of all ff at 1.8 V and -30 C (39.7 s), because each run of the grid reloads the circuit, and ``chirp_gen:bench_cpu`` in ``signoff/pending`` says so.
    * - 3
      - the ring runs whenever ``ci_en`` is low
      - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.
      - serious
      - A NAND stage gated by ``ci_en`` stops the ring, the driver inputs are held, the power bench holds both cells, and our own row chirp_standby bounds the standby current.
-     - The NAND stops the ring and the driver gates are held off. Our row chirp_standby (at most 1.0 uA) on the chirp bench's ``i_off_ua``, which reads at most 0.046 uA at the twelve points. The power bench holding both cells comes with the xo_core characterisation.
+     - The NAND stops the ring and the driver gates are held off. Our row chirp_standby (at most 1.0 uA) on the chirp bench's ``i_off_ua``, which reads at most 0.39 uA at the thirteen points of ``doc/chirp_gen.md``. The power bench holding both cells comes with the xo_core characterisation.
    * - 4
      - driver leakage removes the allowance at ff, 1.8 V, 125 C
      - A 160 um lvt driver pfet leaks about 330 nA/um there, which through R1 pulled ``xin`` to 1.77 V and the allowance from 28.5 to -9.
      - serious
      - The supply-side driver switches are pfet_01v8_hvt, and the rn bench holds chirp_gen with ``ci_en`` low.
-     - The driver pfets and every pfet of their logic are hvt. The comparison of the rn bench with and without chirp_gen at the twelve points, in ``doc/chirp_gen.md``, agrees within 1.8% at ten points and turns the impedance positive at tt, 125 C. The rn bench therefore still holds xo_core alone, and ``chirp_gen:rn_bench`` in ``signoff/pending`` says so.
+     - The driver pfets and every pfet of their logic are hvt. The rn bench with and without chirp_gen, run through ``signoff sim`` and compared in ``doc/chirp_gen.md``, agrees within 2.0% at all eighteen points. The row's bench still holds xo_core alone, because the equation (2) check builds its decks from the same file, and ``chirp_gen:rn_bench`` in ``signoff/pending`` says so.
    * - 5
      - start-up detected inside the chirp window
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
@@ -69,7 +69,7 @@ Findings of the first review
      - Halving C_CNT doubles the sweep rate, so the crossing comes earlier and the sweep ends lower, and no locked chirp row fails.
      - serious
      - Our own binding row chirp_rate bounds the sweep rate at 39.25 MHz from the \|i_M\|_CI of equation (11). If the design still passes at twice the rate, the fault stays listed as a miss.
-     - Our row chirp_rate (at most 2.88 MHz/us), derived in ``doc/chirp_gen.md``, and the ``[[fault]]`` c_cnt_halved, which must fail it in ``signoff run``.
+     - Our row chirp_rate (at most 2.88 MHz/us), derived in ``doc/chirp_gen.md``, and the ``[[fault]]`` c_cnt_halved. On the patched schematic run outside signoff the rate reads 5.51 MHz/us. signoff cannot show the catch while chirp_gen has no layout, and ``quickstart_xo:faults:c_cnt_halved`` in ``signoff/pending`` says so.
    * - 10
      - drivers drain the crystal between the crossing and t_CI
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.

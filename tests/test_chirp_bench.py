@@ -56,7 +56,7 @@ chirp_gen ring frequency under mismatch, at one V_CNT before and after a run at 
 .option seed={seed}
 .param MC_MM_SWITCH=1
 .param vstart = {first}
-.ic v(xdut.vcnt)={{vstart}} v(xdut.n0)=0 v(xdut.n1)={{vdd}} v(xdut.n2)=0
+.ic v(xdut.vcnt)={{vstart}} v(xdut.n0)=0 v(xdut.n1)={{vdd}} v(xdut.n2)=0 v(xdut.n3)={{vdd}} v(xdut.n4)=0
 xdut ci_en inj_p inj_n vdd vss chirp_gen
 {loads}ven ci_en 0 {{vdd}}
 .control
@@ -196,8 +196,10 @@ def forms(tmp_path_factory, typical):
     return Forms(t_cross * 1e6, batch.figures[0]["v_cnt_40_v"], batch.cpu_s, short)
 
 
-@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads about 4% late against the long form at tt: "
-                                       "its one-period dV/dt reads low below V_CNT of 0.6 V")
+@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads 21.46 us against the long form's 22.25 us at "
+                                       "tt, 3.5% early. Its one-period dV/dt reads 2 to 5% high below V_CNT of 0.6 V, "
+                                       "and the running ring is 2 to 4% faster there, so the long form crosses at "
+                                       "0.588 V where the short form finds 0.593 V")
 def test_long_form_crossing(forms):
     assert "t_cross_us" in forms.short.figures
     assert forms.short.figures["t_cross_us"] == pytest.approx(forms.long_t_cross_us, rel=0.03)
@@ -213,12 +215,14 @@ def test_long_form_end_voltage(forms, capsys):
 
 
 # END OF THE WINDOW
-# A 16 by 16 um C_CNT takes V_CNT to about 0.21 V by 40 us, below the lowest V_CNT at which the
-# ring gives a whole period in 2 us.
+# A 14 by 14 um C_CNT takes V_CNT to 0.319 V by 40 us, just below the 0.321 V at which the ring last
+# gives a whole period in 2 us, and the bound reads 1.01 MHz. Keep to this size, as the window is
+# narrow. At 15 by 15 um the ring still runs at 1.03 MHz at 40 us. At 13 by 13 um the grid steps on
+# to 0.285 V, where V_CNT rises after the kick, and the bench must leave that point out.
 @pytest.fixture(scope="module")
 def ended_below(tmp_path_factory, typical):
     folder = tmp_path_factory.mktemp("chirp_ended_below")
-    cell = chirp_netlist(folder, " with C_CNT 16 by 16 um", c_cnt={"w": 16, "l": 16})
+    cell = chirp_netlist(folder, " with C_CNT 14 by 14 um", c_cnt={"w": 14, "l": 14})
     return run_bench(folder / "run", cell, typical)
 
 
@@ -237,9 +241,17 @@ def test_bound_path_reads_as_a_run(ended_below):
     assert found["f_end_mhz"] == ended_below.figures["f_end_mhz"]
 
 
+def test_grid_point_where_v_cnt_rises_is_left_out(tmp_path, typical):
+    cell = chirp_netlist(tmp_path, " with C_CNT 13 by 13 um", c_cnt={"w": 13, "l": 13})
+    bench = run_bench(tmp_path / "run", cell, typical)
+    assert "argument out of range" not in bench.log
+    assert 0 < bench.figures["v_cnt_40_v"] < typical.vdd
+
+
 def test_end_at_21_mhz_fails_chirp_end(tmp_path, typical, limits):
-    # A 69 by 69 um C_CNT leaves the ring near 21 MHz at 40 us, just over the chirp_end maximum.
-    cell = chirp_netlist(tmp_path, " with C_CNT 69 by 69 um", c_cnt={"w": 69, "l": 69})
+    # A 67 by 67 um C_CNT leaves V_CNT at 0.502 V and the ring at 20.7 MHz at 40 us, just over the
+    # chirp_end maximum.
+    cell = chirp_netlist(tmp_path, " with C_CNT 67 by 67 um", c_cnt={"w": 67, "l": 67})
     bench = run_bench(tmp_path / "run", cell, typical)
     assert "f_end_mhz" in bench.figures
     assert bench.figures["f_end_mhz"] > limits.rows["chirp_end"].maximum
@@ -248,7 +260,8 @@ def test_end_at_21_mhz_fails_chirp_end(tmp_path, typical, limits):
 
 
 def test_stopped_ring_prints_no_start_or_crossing(tmp_path, typical, limits):
-    # 200 mm of R_CNT leaves the mirror about 1 nA, and the ring gives no whole period in 2 us at any V_CNT.
+    # 200 mm of R_CNT leaves the mirror about 0.7 nA, and the ring gives no whole period in 2 us at any
+    # V_CNT. At 40 mm it still runs at 3.6 MHz from vdd.
     cell = chirp_netlist(tmp_path, " with R_CNT 200 mm long", r_cnt={"l": 200000})
     bench = run_bench(tmp_path / "run", cell, typical)
     for name in ("f_start_mhz", "t_cross_us", "v_cross_v", "f_end_mhz"):

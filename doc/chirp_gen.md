@@ -13,23 +13,38 @@ The cell has no layout yet. Its rows are held on the schematic, `build/spice/chi
 
 ## Design
 
-- **Sweep.** While `ci_en` is low an hvt pfet holds C_CNT (cap_mim_m3_1, 67 by 67 um, about 9 pF) at vdd. When `ci_en` rises, C_CNT discharges through R_CNT (res_xhigh_po_0p35, 100 um in four segments, about 0.73 MOhm) into a diode-connected lvt nfet, the mirror, through an nfet switch at its source.
-- **Ring.** A three-stage ring: a NAND gated by `ci_en` and two inverters whose nfets are starved by lvt nfets that mirror the R_CNT current five to one. Every ring device has L of 0.35 um or more, and the ring pfets are 1 um long because at ff and 125 C a 0.35 um lvt pfet leaks about 0.9 uA/um, as much as the starve current late in the sweep. A 9 fF MIM capacitor loads each ring node, so the stage capacitance does not rest on gate capacitance alone.
+- **Sweep.** While `ci_en` is low an hvt pfet holds C_CNT (cap_mim_m3_1, 61 by 61 um, about 7.5 pF) at vdd. When `ci_en` rises, C_CNT discharges through R_CNT (res_xhigh_po_0p35, 135 um in four segments, about 1.0 MOhm) into the nfet mirror diode, through an nfet switch at the diode's source.
+- **Bias.** Each mirror diode is three lvt devices of 0.42 by 0.5 um in series. The starve devices are 0.84 by 0.5 um with five fingers, so they take a larger share of the R_CNT current at one channel length, and the ratio holds into weak inversion, where a longer single diode gave the ring a tail at 125 C. A leg of the same stack copies the current into the pfet diode stack. A 15 by 15 um MIM capacitor holds each bias line, because the ring's edges kicked the bias lines through the starve devices' gates and made the ring run faster as its current fell.
+- **Ring.** A NAND gated by `ci_en` and four inverters, each starved on both sides. The switching devices sit at the rails and the starve devices at the stage output, so each stage slews at its mirrored current from rail to rail. Every ring and bias device has L of 0.35 um or more.
 - **Phase split and drivers.** The NAND output is buffered and split into two antiphase data lines. Each driver is a gate-controlled tristate, an hvt output pfet (80 fingers of 5 um) and an nfet_01v8 (16 fingers of 5 um) whose gates come from a NAND and a NOR with `ci_en`, each followed by two inverters. The output pfet is the supply-side switch. Every pfet in the logic path is hvt, because the standard pfets of the final inverters alone leaked 7.8 uA at ff, 1.8 V, 125 C.
+
+### Why five stages
+
+The first ring had three stages with only their nfets starved. At 125 C and 1.8 V it stopped near 40 MHz before it crossed 39.25 MHz. A continuous run at ff, 1.8 V, 125 C from V_CNT = 0.40 V showed partial swings (n2 between 0.50 and 0.72 V) that shrank until the ring settled. Starving both sides of three stages still let the ring settle at a balance point (n0 at 1.375 V, n1 at 1.616 V, n2 at 0.766 V at ff, 1.8 V, 125 C and V_CNT = 0.43 V). A ring of N equal stages needs a gain of 1 / cos(pi / N) a stage to oscillate, 2 for three stages and 1.24 for five, and the five-stage ring ran at every point down to the lowest V_CNT of the grid.
 
 ### Standby
 
-With `ci_en` low the NAND holds its output high, so every ring node sits at a rail, the mirror's source switch is open and no branch of the sweep conducts. Both drivers' gates are held off. The cell then draws leakage only. The standby current is the chirp bench's `i_off_ua`.
+With `ci_en` low the NAND holds its output high and the mirror's source switch is open, so no current flows in R_CNT and the bias lines sit at the rails. Both drivers' gates are held off, and the cell draws leakage only. The standby current is the chirp bench's `i_off_ua`. Most of it is the ring's lvt switches of 0.35 um, and it reads at most 0.39 uA (ff, 1.8 V, 125 C).
 
 ## First-order model
 
 The mirror takes the current of R_CNT, so the ring current follows the discharge and not a transistor's threshold.
 
-- V_CNT(t) - V_D = (V_DD - V_D) exp(-t / tau), with tau = R_CNT C_CNT and V_D the mirror's gate voltage, which falls slowly as its current falls.
-- The ring current is I = 5 (V_CNT - V_D) / R_CNT. Each starved stage discharges its node with I, and the frequency is roughly I / (2 C_node dV), where dV is the swing that the next stage needs to switch.
-- R_CNT has tc1 = -1.47e-3 - 5e-7 R_sheet, about -2.5e-3 /K at the nominal 2000 Ohm/sq. Against 27 C, tau is about 14% longer at -30 C and 22% shorter at 125 C. The passive corners move R_CNT by 15% and the MIM capacitance by 11.5%, so tau spans 0.59 to 1.47 of its nominal value over every crossing that the specification's ranges allow.
+- V_CNT(t) - V_D = (V_DD - V_D) exp(-t / tau), with tau = R_CNT C_CNT and V_D the diode stack's gate voltage. V_D falls slowly as the current falls, so late in the sweep the current decays more slowly than tau alone gives.
+- The ring current is a fixed multiple of the R_CNT current. Each stage slews its node rail to rail with that current, so the frequency rises with the current, but less than in proportion. On the grid at ss, 1.8 V, -30 C the exponent d ln f / d ln I is about 0.67 near 39.25 MHz.
+- R_CNT has tc1 = -1.47e-3 - 5e-7 R_sheet, about -2.5e-3 /K at the nominal 2000 Ohm/sq. Against 27 C, tau is about 14% longer at -30 C and 22% shorter at 125 C. The passive corners move R_CNT by 15% and the MIM capacitance by 11.5%.
 
-Two limits bound tau. At the point with the largest tau and the fastest ring, ff at 1.8 V and -30 C, the sweep must be below 19.6 MHz at 40 us. At the point with the smallest tau the sweep rate at 39.25 MHz must stay under the chirp_rate bound below. The mirror makes the rate at the crossing close to 39.25 MHz times the slope of ln f against time, which is about 1/tau where the frequency is proportional to the ring current and less where it grows more slowly than the current. We chose C_CNT by running the chirp bench at the twelve points for C_CNT of 8.2 and 9 pF, and at four of them for 9.8 pF, and kept 9 pF. At 8.2 pF the rate at ss, 1.2 V, -30 C was 3.19 MHz/us, and at 9.8 pF the end at ff, 1.8 V, -30 C was 21.5 MHz.
+The rate at the crossing is then about 39.25 MHz times the exponent over the current's time constant there, and the end frequency is about f_start times the current's fall over 40 us raised to the same exponent. A longer tau lowers the rate and raises the end. The rate is highest when cold and the end highest when hot, both at 1.8 V, and we chose C_CNT and the starve fingers by running the chirp bench at all thirteen points.
+
+| C_CNT (um) | starve fingers | largest dfdt (MHz/us) | largest f_end (MHz) |
+| --- | --- | --- | --- |
+| 58 | 6 | 3.03 (ff, 1.8 V, -30 C) | 17.9 (ss, 1.8 V, 125 C) |
+| 60 | 6 | 2.83 (ff, 1.8 V, -30 C) | 19.8 (ss, 1.8 V, 125 C) |
+| 60 | 5 | 2.86 (ff, 1.8 V, -30 C) | 18.4 (ss, 1.8 V, 125 C) |
+| 61 | 5 | 2.80 (ff, 1.8 V, -30 C) | 19.2 (ss, 1.8 V, 125 C) |
+| 62 | 4 | 2.98 (ff, 1.8 V, -30 C) | 18.4 (ss, 1.8 V, 125 C) |
+
+Both settings with five fingers meet the two bounds. We kept 61 by 61 um, whose rate margin is 2.8% against 0.7% at 60 um, for an end margin of 1.8%.
 
 ## chirp_rate
 
@@ -47,7 +62,16 @@ The charge that the chirp leaves in the crystal falls with the sweep rate (equat
 
 The row's bound is 2.88 MHz/us, the derived rate rounded down. At the 1.2 V code of 43 the same point gives 196.05 Ohm with the NRB on, for which the budget allows only 1.51 MHz/us. We use the default code's figure because it is the one that the rn bench prints and that the NRB row will bound. The startup bench will show which of the two holds.
 
-By the first-order model, halving C_CNT doubles the rate to about 5.6 MHz/us at ss, 1.2 V, -30 C, over the bound. The fault c_cnt_halved plants it, and signoff must see chirp_rate fail. Lengthening the starve nfets, the second planted fault that the plan names, raises the start frequency in this design (89.5 MHz at 0.5 um, 97.8 MHz at 1 um, 113.1 MHz at 8 um, at ss, 1.2 V, -30 C), so it has no entry yet.
+## Faults
+
+Two planted faults test the chirp rows. Each patch changes `design/sizing.toml`, and its build remakes the netlists.
+
+| fault | change | row it must fail | on the schematic |
+| --- | --- | --- | --- |
+| c_cnt_halved | C_CNT 61 to 43.1 um square | chirp_rate | dfdt 5.51 MHz/us (ff, 1.8 V, -30 C), 5.25 (ss, 1.2 V, -30 C), 4.42 (tt, 1.5 V, 27 C) |
+| starve_lengthened | both starve devices from L = 0.5 to 0.8 um | chirp_start | f_start 70.9 MHz (ss, 1.2 V, 125 C), 77.9 (ss, 1.2 V, -30 C) |
+
+The figures come from the chirp bench run on the patched schematic outside signoff. While chirp_gen has no layout, every chirp row already fails as unmeasured, so signoff reports that neither fault can be caught and both stand in `signoff/pending`.
 
 ## chirp_standby
 
@@ -55,34 +79,41 @@ The cell stays in standby while the oscillator runs, so its leakage is paid out 
 
 ## Results on the schematic
 
-Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, one ngspice run a point, run outside signoff with the kit's combined library (`spawn_kick.decks.with_point`). Figures in MHz, us and MHz/us. A dash is a figure that the bench could not measure and did not print.
+Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, one ngspice run a point on one core, run outside signoff with the kit's combined library and the same header that `spawn_kick.decks.with_point` writes. Figures in MHz, us and MHz/us, and CPU in seconds of that run.
 
-| corner | temp | vdd | f_start | t_cross | dfdt | f_end | i_off (uA) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 1.5 | 150.6 | 20.54 | 2.07 | 19.36 | 0.0002 |
-| tt | -30 | 1.2 | 103.0 | 13.33 | 2.45 | 12.80 | 0.0001 |
-| tt | -30 | 1.8 | 193.6 | 22.13 | 2.20 | 18.02 | 0.0002 |
-| tt | 125 | 1.2 | 120.9 | 19.91 | 1.75 | 22.73 | 0.0088 |
-| tt | 125 | 1.8 | 183.7 | - | - | 51.42 | 0.0117 |
-| ss | -30 | 1.2 | 89.46 | 10.03 | 2.80 | 9.56 | 0.0001 |
-| ss | -30 | 1.8 | 179.9 | 20.74 | 2.12 | 16.32 | 0.0002 |
-| ss | 125 | 1.2 | 108.3 | 17.48 | 2.10 | 19.21 | 0.0021 |
-| ss | 125 | 1.8 | 170.3 | - | - | 19.40 | 0.0028 |
-| ff | -30 | 1.2 | 111.7 | 17.18 | 2.42 | 16.29 | 0.0001 |
-| ff | -30 | 1.8 | 216.3 | 23.18 | 2.20 | 18.72 | 0.0002 |
-| ff | 125 | 1.2 | 130.7 | 22.47 | 1.38 | 27.81 | 0.0336 |
-| ff | 125 | 1.8 | 190.9 | - | - | 53.65 | 0.0464 |
+| corner | temp | vdd | f_start | t_cross | dfdt | f_end | i_off (uA) | CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | 1.5 | 154.5 | 21.46 | 2.28 | 15.47 | 0.0010 | 20.4 |
+| tt | -30 | 1.2 | 121.4 | 17.99 | 2.02 | 13.09 | 0.0002 | 16.6 |
+| tt | -30 | 1.8 | 198.1 | 23.06 | 2.67 | 15.15 | 0.0003 | 23.2 |
+| tt | 125 | 1.2 | 110.9 | 19.52 | 1.93 | 16.83 | 0.0660 | 14.8 |
+| tt | 125 | 1.8 | 169.6 | 23.02 | 2.22 | 17.22 | 0.0737 | 19.6 |
+| ss | -30 | 1.2 | 115.0 | 17.79 | 2.64 | 13.44 | 0.0002 | 20.3 |
+| ss | -30 | 1.8 | 192.8 | 24.06 | 2.55 | 16.65 | 0.0003 | 18.6 |
+| ss | 125 | 1.2 | 106.9 | 19.67 | 1.94 | 17.94 | 0.0096 | 16.9 |
+| ss | 125 | 1.8 | 164.7 | 24.23 | 1.92 | 19.24 | 0.0111 | 21.2 |
+| ff | -30 | 1.2 | 121.7 | 17.71 | 2.56 | 12.40 | 0.0005 | 20.7 |
+| ff | -30 | 1.8 | 207.3 | 21.57 | 2.80 | 13.42 | 0.0006 | 39.7 |
+| ff | 125 | 1.2 | 115.7 | 18.37 | 2.29 | 14.48 | 0.3502 | 17.7 |
+| ff | 125 | 1.8 | 173.1 | 21.32 | 2.44 | 14.55 | 0.3902 | 22.2 |
 
-At every cold point the sweep meets chirp_start, chirp_end, chirp_cross and chirp_rate. The hot points do not.
+Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`.
 
-- At 125 C and 1.8 V the ring stops while it still runs near 40 MHz. A continuous 6 us run at ff, 1.8 V, 125 C, started at V_CNT = 0.40 V, ran at 44 MHz and stopped at V_CNT = 0.376 V after 42 MHz. The sweep therefore never crosses 39.25 MHz there, and the end frequency is the bound at the lowest V_CNT at which a period fits, about 50 MHz.
-- At ff and tt, 1.2 V, 125 C the ring still runs at 40 us, but above 19.6 MHz, because the mirror's gate voltage is lowest when hot and the ring keeps more current late in the sweep.
+## Beside the core
 
-Both are open in `signoff/pending`.
+The rn bench holds xo_core alone. We ran it through `signoff sim` with chirp_gen at `ci_en` low added on each copy of the core, on the extracted core, and held it against signoff's run of the committed bench. The allowance fell by 0.99% to 1.76% and allowance_supply by 1.47% to 1.99% at the eighteen points, from the drivers' drain capacitance. The least figures with chirp_gen are an allowance of 7.45 and an allowance_supply of 5.01, both at ss, 1.2 V, -30 C. With the three-stage ring the impedance had turned positive at tt, 1.8 V, 125 C. With the five-stage ring it did not.
+
+| corner | temp | vdd | allowance without | allowance with | allowance_supply without | allowance_supply with |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss | -30 | 1.2 | 7.578 | 7.448 | 5.098 | 5.010 |
+| tt | 125 | 1.8 | 27.13 | 26.77 | 6.325 | 6.224 |
+| ff | 125 | 1.2 | 19.35 | 19.01 | 13.73 | 13.47 |
+
+The row's bench still holds xo_core alone, because the equation (2) check and `tests/test_rn_bench.py` build their decks from `benches/rn.sp` with the core's netlist only.
 
 ## Open points
 
-- The ring's stop near 40 MHz at 125 C is not understood yet. A stage whose input never returns fully to the rail, so that its pfet is never quite off, would explain it.
-- The rn bench holds xo_core alone. With chirp_gen at `ci_en` low added to each copy of the core, the allowance fell by 1.0% to 1.8% at ten of the twelve points, from the drivers' drain capacitance. At tt, 125 C the impedance turned positive, an allowance of -18.4 at 1.8 V and an allowance_supply of -15.3 at 1.2 V, while ff and ss at 125 C moved by under 2%. The op point of chirp_gen was in its standby state there. Until this is found, the version with chirp_gen is not the row's bench.
+- The margins at the signoff corners are small, 2.8% on chirp_rate (ff, 1.8 V, -30 C) and 1.8% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
+- The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 39.7 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
 - The drivers' on-resistance was not yet held against the 20% drain limit, which the startup bench measures as im_window_ua over im_cross_ua.
-- The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again: at ss, 1.2 V, -30 C the sweep ends at 9.6 MHz.
+- The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.4 MHz.
