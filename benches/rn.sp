@@ -1,10 +1,14 @@
-rn bench: xo_core small-signal impedance across the crystal pins at xtal_fosc, default and per-supply codes
+rn bench: xo_core small-signal impedance across the crystal pins at xtal_fosc, default and per-supply codes, chirp_gen stopped
 
 * TRIM CODES
 .include ../build/spice/xo_core_code.spice
 
+* Each copy of the core carries chirp_gen with ci_en low, whose drivers load the pins and
+* whose leakage moves their bias.
+
 * NRB OFF
 xoff xin_off xout_off trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vss vdd vss xo_core
+xchirp_off vss xout_off xin_off vdd vss chirp_gen
 c1_off xin_off vss {xtal_c1}
 c2_off xout_off vss {xtal_c2}
 c3_off xin_off xout_off {xtal_c3}
@@ -12,6 +16,7 @@ iprobe_off xin_off xout_off dc 0 ac 1
 
 * NRB ON
 xon xin_on xout_on trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdd vdd vss xo_core
+xchirp_on vss xout_on xin_on vdd vss chirp_gen
 c1_on xin_on vss {xtal_c1}
 c2_on xout_on vss {xtal_c2}
 c3_on xin_on xout_on {xtal_c3}
@@ -19,10 +24,16 @@ iprobe_on xin_on xout_on dc 0 ac 1
 
 * PER-SUPPLY CODE, NRB OFF
 xsupply xin_supply xout_supply strim0 strim1 strim2 strim3 strim4 strim5 strim6 strim7 vss vdd vss xo_core
+xchirp_supply vss xout_supply xin_supply vdd vss chirp_gen
 c1_supply xin_supply vss {xtal_c1}
 c2_supply xout_supply vss {xtal_c2}
 c3_supply xin_supply xout_supply {xtal_c3}
 iprobe_supply xin_supply xout_supply dc 0 ac 1
+
+* With chirp_gen on the pins the op's first Newton pass can overflow, which ngspice prints as an
+* error, and gmin stepping from the start found pins beyond the rails on signoff's extraction.
+* A guess at mid-supply keeps plain Newton near the self-biased point.
+.nodeset v(xin_off)={vdd/2} v(xout_off)={vdd/2} v(xin_on)={vdd/2} v(xout_on)={vdd/2} v(xin_supply)={vdd/2} v(xout_supply)={vdd/2}
 
 * SUPPLY AND TRIM
 vdd vdd 0 {vdd}

@@ -27,7 +27,7 @@ Findings of the first review
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
      - serious
      - Short transients started with ``.ic`` on V_CNT give the frequency and dV_CNT/dt, and the crossing time is integrated over V_CNT.
-     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Seven of the thirteen points exceed 20 s of CPU, most of all ff at 1.8 V and -30 C (39.7 s), because each run of the grid reloads the circuit, and ``chirp_gen:bench_cpu`` in ``signoff/pending`` says so.
+     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Two of the thirteen points exceed 20 s of CPU, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s), because each run of the grid reloads the circuit, and ``chirp_gen:bench_cpu`` in ``signoff/pending`` says so.
    * - 3
      - the ring runs whenever ``ci_en`` is low
      - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.
@@ -39,7 +39,7 @@ Findings of the first review
      - A 160 um lvt driver pfet leaks about 330 nA/um there, which through R1 pulled ``xin`` to 1.77 V and the allowance from 28.5 to -9.
      - serious
      - The supply-side driver switches are pfet_01v8_hvt, and the rn bench holds chirp_gen with ``ci_en`` low.
-     - The driver pfets and every pfet of their logic are hvt. The rn bench with and without chirp_gen, run through ``signoff sim`` and compared in ``doc/chirp_gen.md``, agrees within 2.0% at all eighteen points. The row's bench still holds xo_core alone, because the equation (2) check builds its decks from the same file, and ``chirp_gen:rn_bench`` in ``signoff/pending`` says so.
+     - The driver pfets and every pfet of their logic are hvt. ``benches/rn.sp`` holds chirp_gen with ``ci_en`` low on each copy of the core, and the rows allowance and allowance_supply are judged on it. Held against the bench without chirp_gen, in ``doc/chirp_gen.md``, it agrees within 2.0% at all eighteen points.
    * - 5
      - start-up detected inside the chirp window
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
@@ -69,7 +69,7 @@ Findings of the first review
      - Halving C_CNT doubles the sweep rate, so the crossing comes earlier and the sweep ends lower, and no locked chirp row fails.
      - serious
      - Our own binding row chirp_rate bounds the sweep rate at 39.25 MHz from the \|i_M\|_CI of equation (11). If the design still passes at twice the rate, the fault stays listed as a miss.
-     - Our row chirp_rate (at most 2.88 MHz/us), derived in ``doc/chirp_gen.md``, and the ``[[fault]]`` c_cnt_halved. On the patched schematic run outside signoff the rate reads 5.51 MHz/us. signoff cannot show the catch while chirp_gen has no layout, and ``quickstart_xo:faults:c_cnt_halved`` in ``signoff/pending`` says so.
+     - Our row chirp_rate (at most 2.88 MHz/us), derived in ``doc/chirp_gen.md``, and the ``[[fault]]`` c_cnt_halved. On the patched schematic run outside signoff the rate reads 5.61 MHz/us at ff, 1.8 V, -30 C, and ``signoff run`` catches the fault on chirp_rate/schematic while chirp_gen has no layout.
    * - 10
      - drivers drain the crystal between the crossing and t_CI
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.

@@ -86,7 +86,8 @@ def check_twoport(arguments):
     corners = [limits.corner(name) for name in arguments.corner or ("tt", "ss")]
     points = [(corner, code) for corner in corners for code in arguments.code or [sizes.default_code]]
     found, batch = twoport.measure(points, sizes, currents.model_library(sizes.kit), arguments.crystal,
-                                   arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
+                                   [arguments.netlist, arguments.chirp_netlist], arguments.runs, arguments.jobs,
+                                   arguments.benches)
     results = [twoport.compare(item, crystal) for item in found]
     verdict = twoport.judge(results)
     twoport.write_csv(results, crystal, csv, arguments.command_line)
@@ -106,7 +107,8 @@ def plot_rn(arguments):
     points = [(typical, code) for code in sorted({*PLOT_CODES, sizes.default_code})]
     points += [(corner, sizes.default_code) for corner in limits.corners if corner is not typical]
     found, batch = twoport.measure(points, sizes, currents.model_library(sizes.kit), arguments.crystal,
-                                   arguments.netlist, arguments.runs, arguments.jobs, arguments.benches)
+                                   [arguments.netlist, arguments.chirp_netlist], arguments.runs, arguments.jobs,
+                                   arguments.benches)
     results = [twoport.compare(item, crystal) for item in found]
     reference = next(item for item in results if item.measurement.corner == "tt"
                      and item.measurement.code == sizes.default_code)
@@ -127,6 +129,7 @@ def _twoport_options(command, runs):
     command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
     command.add_argument("--sizes", default="design/sizing.toml")
     command.add_argument("--netlist", default="build/spice/xo_core.spice", help="schematic netlist of xo_core")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
     command.add_argument("--benches", default="benches")
     command.add_argument("--runs", default=runs, help="folder of the ngspice workers")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")

@@ -24,7 +24,7 @@ DEVICES = ("inverter_n", "inverter_p", "switch_n", "switch_p", "logic_n", "logic
 BITS = 8
 
 # CHIRP_GEN
-CHIRP_DEVICES = ("control_n", "control_p", "precharge", "discharge", "mirror", "mirror_p", "starve", "starve_p",
+CHIRP_DEVICES = ("control_n", "control_p", "precharge", "discharge", "hold", "mirror", "mirror_p", "starve", "starve_p",
                  "ring_n", "ring_p", "nand_n", "nand_p", "buffer_n", "buffer_p", "split_n", "split_p", "gate_n",
                  "gate_p", "nor_n", "nor_p", "predrive_n", "predrive_p", "final_n", "final_p", "output_n",
                  "output_p", "c_bias", "c_cnt", "r_cnt")

@@ -86,29 +86,34 @@ def code_parameters(code):
                       *(f".param trim_supply{bit}={value}" for bit, value in enumerate(bits))])
 
 
-def bench_text(template, values, corner, code, library, crystal, netlist):
-    """A bench with the models, the point, the crystal and the netlist after its title, and the code in place."""
+def bench_text(template, values, corner, code, library, crystal, netlists):
+    """A bench with the models, the point, the crystal and the netlists after its title, and the code in place."""
     text, found = CODE_INCLUDE.subn(code_parameters(code), decks.fill(template, values))
     if found != 1:
         raise TwoPortError(f"{template}: needs one .include of xo_core_code.spice, has {found}")
-    return decks.with_point(text, library, corner.process, corner.temp, corner.vdd, [crystal, netlist])
+    return decks.with_point(text, library, corner.process, corner.temp, corner.vdd, [crystal, *netlists])
 
 
-def bench_decks(corner, code, sizes, library, crystal, netlist, benches="benches"):
+def bench_decks(corner, code, sizes, library, crystal, netlists, benches="benches"):
     values = core_values(sizes)
     name = f"{corner.name}_{corner.vdd:g}v_{corner.temp:g}c_code{code}"
     return (ngspice.Deck(f"rn_{name}", bench_text(Path(benches) / "rn.sp", values, corner, code, library, crystal,
-                                                  netlist), RN_FIGURES),
+                                                  netlists), RN_FIGURES),
             ngspice.Deck(f"twoport_{name}", bench_text(Path(benches) / "twoport.sp.in", values, corner, code,
-                                                       library, crystal, netlist), TWOPORT_FIGURES))
+                                                       library, crystal, netlists), TWOPORT_FIGURES))
 
 
-def measure(points, sizes, library, crystal, netlist, folder, jobs=None, benches="benches"):
-    """Both benches at every (corner, code) pair, in one batch; returns the measurements and the batch."""
+def measure(points, sizes, library, crystal, netlists, folder, jobs=None, benches="benches"):
+    """Both benches at every (corner, code) pair, in one batch; returns the measurements and the batch.
+
+    netlists holds the schematic of xo_core and of chirp_gen, which both benches hold at ci_en low.
+    """
     points = list(points)
-    if not Path(netlist).is_file():
-        raise TwoPortError(f"{netlist}: the schematic netlist is missing (run spawn-kick netlist)")
-    pairs = [bench_decks(corner, code, sizes, library, crystal, netlist, benches) for corner, code in points]
+    netlists = list(netlists)
+    for netlist in netlists:
+        if not Path(netlist).is_file():
+            raise TwoPortError(f"{netlist}: the schematic netlist is missing (run spawn-kick netlist)")
+    pairs = [bench_decks(corner, code, sizes, library, crystal, netlists, benches) for corner, code in points]
     batch = ngspice.run([deck for pair in pairs for deck in pair], folder, jobs)
     found = [measurement(corner, code, batch.figures[2 * index], batch.figures[2 * index + 1])
              for index, (corner, code) in enumerate(points)]

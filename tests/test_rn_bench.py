@@ -19,16 +19,18 @@ def kit_header(process, vdd, temp):
     return [f".lib {currents.model_library('sky130A')} {process}", ".option klu", f".temp {temp}", f".param vdd={vdd}"]
 
 
-def run_bench(root, folder, core, code_bits=None, header=(), code_file=None):
+def run_bench(root, folder, core, code_bits=None, header=(), code_file=None, chirp=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     # Copies keep ngspice from finding the project's own build/ through the folder of an included file.
     for folder_name in ("benches", "models"):
         (folder / folder_name).mkdir()
     shutil.copy(root / "signoff/crystal.spice", folder / "models")
     shutil.copy(core, folder / "models/core.spice")
+    shutil.copy(chirp or root / "tests/cases/chirp_gen_open.spice", folder / "models/chirp_gen.spice")
     deck = (root / "benches/rn.sp").read_text().splitlines()
     supply = [] if any(line.startswith(".param vdd=") for line in header) else [".param vdd=1.5"]
-    lines = [deck[0], *header, *supply, ".include ../models/crystal.spice", ".include ../models/core.spice"]
+    lines = [deck[0], *header, *supply, ".include ../models/crystal.spice", ".include ../models/core.spice",
+             ".include ../models/chirp_gen.spice"]
     (folder / "benches/rn.sp").write_text("\n".join(lines + deck[1:]) + "\n")
     # Without the HSPICE-compatible mode ngspice takes minutes over the kit's parameterised subcircuits.
     (folder / "benches/.spiceinit").write_text(ngspice.SPICEINIT)
@@ -74,7 +76,8 @@ def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
     results = []
     for name, core in (("flat", tmp_path / "flat.spice"), ("merged", merged)):
         (tmp_path / name).mkdir()
-        results.append(figures(run_bench(root, tmp_path / name, core, bits, kit_header("ss", 1.5, -30))))
+        results.append(figures(run_bench(root, tmp_path / name, core, bits, kit_header("ss", 1.5, -30),
+                                         chirp=root / "build/spice/chirp_gen.spice")))
     for figure in ("rn_ohm", "rn_nrb_ohm", "rn_supply_ohm"):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
 
@@ -99,7 +102,8 @@ def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_points(root
         folder = tmp_path / f"{name}_{point[0]}_{point[1]}_{point[2]}"
         folder.mkdir()
         return figures(run_bench(root, folder, core, header=kit_header(*point),
-                                 code_file=root / "build/spice/xo_core_code.spice"))
+                                 code_file=root / "build/spice/xo_core_code.spice",
+                                 chirp=root / "build/spice/chirp_gen.spice"))
 
     jobs = [(netlist, point) for point in WORST_AT_SUPPLY for netlist in (("signoff", theirs), ("merged", merged))]
     with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:

@@ -136,7 +136,17 @@ def test_bench_without_the_code_include_is_refused(root, tmp_path):
     bench.write_text("rn bench without a code\n.end\n")
     corner = spec.Corner("tt", "tt", 1.5, 27.0)
     with pytest.raises(twoport.TwoPortError, match="xo_core_code"):
-        twoport.bench_text(bench, {}, corner, 64, "models.lib", root / "signoff/crystal.spice", bench)
+        twoport.bench_text(bench, {}, corner, 64, "models.lib", root / "signoff/crystal.spice", [bench])
+
+
+def test_missing_chirp_netlist_is_refused(root, tmp_path):
+    sizes = sizing.load(root / "design/sizing.toml")
+    corner = spec.Corner("tt", "tt", 1.5, 27.0)
+    core = tmp_path / "xo_core.spice"
+    core.write_text("* core\n")
+    with pytest.raises(twoport.TwoPortError, match="chirp_gen.spice: the schematic netlist is missing"):
+        twoport.measure([(corner, 64)], sizes, "models.lib", root / "signoff/crystal.spice",
+                        [core, tmp_path / "chirp_gen.spice"], tmp_path / "runs")
 
 
 # PLOT
@@ -166,8 +176,9 @@ def test_equation_2_holds_against_the_rn_bench(root, crystal, tmp_path):
     assert [(corner.vdd, corner.temp) for corner in corners] == [(1.5, 27), (1.2, -30)]
     sizes = sizing.load(root / "design/sizing.toml")
     points = [(corner, sizes.default_code) for corner in corners]
+    chirp = root / "build/spice/chirp_gen.spice"
     found, _ = twoport.measure(points, sizes, twoport.model_library(sizes.kit),
-                               root / "signoff/crystal.spice", netlist, tmp_path, benches=root / "benches")
+                               root / "signoff/crystal.spice", [netlist, chirp], tmp_path, benches=root / "benches")
     results = [twoport.compare(item, crystal) for item in found]
     assert twoport.judge(results).passed
 

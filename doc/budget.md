@@ -36,12 +36,12 @@ The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extract
 | bench | CPU a run at its slowest point | budget a run |
 | --- | --- | --- |
 | rn | 12.0 s user and 1.3 s system (ss, 1.8 V, -30 C) | 5 s |
-| chirp | 39.7 s (ff, 1.8 V, -30 C), 14.8 s to 23.2 s at the other twelve points | 20 s |
+| chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
 | supply op | 5 to 6 s | none set |
 
 We timed the rn deck alone on one core with ngspice, the kit's combined models and `set ngbehavior=hsa`, on commit 88fd1ba's extraction. The same deck took 4.1 s on the capacitance-only extraction and 25.9 s on signoff's own extraction with wire resistance, whose 1557 fingers stay apart.
 
-We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Seven runs are over the budget of 20 s, ff at 1.8 V and -30 C by twice. Each run makes 14 or so transients and the op, and ngspice reloads the circuit with the kit's models for each, about 1.2 s a run before any time step.
+We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Two runs are over the budget of 20 s, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s). The same runs read up to 39.7 s at ff, 1.8 V, -30 C while other simulations shared the machine, so the figure moves with the load. Each run makes 14 or so transients and the op, and ngspice reloads the circuit with the kit's models for each, about 1.2 s a run before any time step.
 
 The rn bench is now over its budget of 5 s a run. About 2 s of the 12 s is the analysis, and most of the rest is ngspice reading the wiring of the bench's three instances of the core. The whole CI run still ends in under a sixth of its 60 minutes, but the power, startup and spread benches will simulate the same netlist for much longer, so the wiring network needs reducing before they come.
 

@@ -24,7 +24,7 @@ The first ring had three stages with only their nfets starved. At 125 C and 1.8 
 
 ### Standby
 
-With `ci_en` low the NAND holds its output high and the mirror's source switch is open, so no current flows in R_CNT and the bias lines sit at the rails. Both drivers' gates are held off, and the cell draws leakage only. The standby current is the chirp bench's `i_off_ua`. Most of it is the ring's lvt switches of 0.35 um, and it reads at most 0.39 uA (ff, 1.8 V, 125 C).
+With `ci_en` low the NAND holds n0 high and the mirror's source switch is open, so no current flows in R_CNT. Three hvt pfets hold the pfet bias line and the ring nodes n2 and n4 at vdd, so every ring node sits at a rail and no node of the stopped cell is left to leakage. Without them the op of the rn bench holding chirp_gen printed overflow errors at tt on its way to gmin stepping. Both drivers' gates are held off, and the cell draws leakage only. The standby current is the chirp bench's `i_off_ua`. Most of it is the ring's lvt switches of 0.35 um, and it reads at most 0.39 uA (ff, 1.8 V, 125 C).
 
 ## First-order model
 
@@ -44,7 +44,7 @@ The rate at the crossing is then about 39.25 MHz times the exponent over the cur
 | 61 | 5 | 2.80 (ff, 1.8 V, -30 C) | 19.2 (ss, 1.8 V, 125 C) |
 | 62 | 4 | 2.98 (ff, 1.8 V, -30 C) | 18.4 (ss, 1.8 V, 125 C) |
 
-Both settings with five fingers meet the two bounds. We kept 61 by 61 um, whose rate margin is 2.8% against 0.7% at 60 um, for an end margin of 1.8%.
+Both settings with five fingers meet the two bounds. We kept 61 by 61 um, whose rate margin is 2.8% against 0.7% at 60 um, for an end margin of 1.8%. These scans ran before the hold devices of the standby were added. With them f_start moved by -2.4% to +2.6%, f_end by -2.1% to -1.1% and dfdt by -1.3% to +12.8% (ss, 1.8 V, 125 C, from 1.92 to 2.17 MHz/us), and the worst of each row stayed within its bound (results below).
 
 ## chirp_rate
 
@@ -60,7 +60,9 @@ The charge that the chirp leaves in the crystal falls with the sweep rate (equat
 | the same before the drivers' drain | 112.1 uA | divided by 0.8, the loss that the drivers may cause after the crossing |
 | largest rate | 2.889 MHz/us | equation (11) solved for df/dt at 1.2 V |
 
-The row's bound is 2.88 MHz/us, the derived rate rounded down. At the 1.2 V code of 43 the same point gives 196.05 Ohm with the NRB on, for which the budget allows only 1.51 MHz/us. We use the default code's figure because it is the one that the rn bench prints and that the NRB row will bound. The startup bench will show which of the two holds.
+The row's bound is 2.88 MHz/us, the derived rate rounded down. At the 1.2 V code, then 43, the same point gave 196.05 Ohm with the NRB on, for which the budget allows only 1.51 MHz/us. We use the default code's figure because it is the one that the rn bench prints and that the NRB row will bound. The startup bench will show which of the two holds.
+
+The |R_N| above was measured on xo_core alone. The rn bench now holds chirp_gen at `ci_en` low, as the pins are during the start-up after t_CI, and prints 214.6 Ohm at ss, 1.2 V, -30 C. The same derivation then gives 3.012 e-folds, 117.99 uA before the drain and 2.608 MHz/us. The row keeps its bound of 2.88, and the lower figure stands in `signoff/pending` as `chirp_gen:rate_with_load`, since the design's rate reaches 2.80 MHz/us.
 
 ## Faults
 
@@ -68,10 +70,10 @@ Two planted faults test the chirp rows. Each patch changes `design/sizing.toml`,
 
 | fault | change | row it must fail | on the schematic |
 | --- | --- | --- | --- |
-| c_cnt_halved | C_CNT 61 to 43.1 um square | chirp_rate | dfdt 5.51 MHz/us (ff, 1.8 V, -30 C), 5.25 (ss, 1.2 V, -30 C), 4.42 (tt, 1.5 V, 27 C) |
-| starve_lengthened | both starve devices from L = 0.5 to 0.8 um | chirp_start | f_start 70.9 MHz (ss, 1.2 V, 125 C), 77.9 (ss, 1.2 V, -30 C) |
+| c_cnt_halved | C_CNT 61 to 43.1 um square | chirp_rate | dfdt 5.61 MHz/us (ff, 1.8 V, -30 C), 5.25 (ss, 1.2 V, -30 C), 4.50 (tt, 1.5 V, 27 C) |
+| starve_lengthened | both starve devices from L = 0.5 to 0.8 um | chirp_start | f_start 71.5 MHz (ss, 1.2 V, 125 C), 78.4 (ss, 1.2 V, -30 C) |
 
-The figures come from the chirp bench run on the patched schematic outside signoff. While chirp_gen has no layout, every chirp row already fails as unmeasured, so signoff reports that neither fault can be caught and both stand in `signoff/pending`.
+The figures come from the chirp bench run on the patched schematic outside signoff. While chirp_gen has no layout, signoff judges each fault on the row's schematic item, chirp_rate/schematic and chirp_start/schematic, and both faults were caught there.
 
 ## chirp_standby
 
@@ -83,25 +85,27 @@ Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, o
 
 | corner | temp | vdd | f_start | t_cross | dfdt | f_end | i_off (uA) | CPU |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 27 | 1.5 | 154.5 | 21.46 | 2.28 | 15.47 | 0.0010 | 20.4 |
-| tt | -30 | 1.2 | 121.4 | 17.99 | 2.02 | 13.09 | 0.0002 | 16.6 |
-| tt | -30 | 1.8 | 198.1 | 23.06 | 2.67 | 15.15 | 0.0003 | 23.2 |
-| tt | 125 | 1.2 | 110.9 | 19.52 | 1.93 | 16.83 | 0.0660 | 14.8 |
-| tt | 125 | 1.8 | 169.6 | 23.02 | 2.22 | 17.22 | 0.0737 | 19.6 |
-| ss | -30 | 1.2 | 115.0 | 17.79 | 2.64 | 13.44 | 0.0002 | 20.3 |
-| ss | -30 | 1.8 | 192.8 | 24.06 | 2.55 | 16.65 | 0.0003 | 18.6 |
-| ss | 125 | 1.2 | 106.9 | 19.67 | 1.94 | 17.94 | 0.0096 | 16.9 |
-| ss | 125 | 1.8 | 164.7 | 24.23 | 1.92 | 19.24 | 0.0111 | 21.2 |
-| ff | -30 | 1.2 | 121.7 | 17.71 | 2.56 | 12.40 | 0.0005 | 20.7 |
-| ff | -30 | 1.8 | 207.3 | 21.57 | 2.80 | 13.42 | 0.0006 | 39.7 |
-| ff | 125 | 1.2 | 115.7 | 18.37 | 2.29 | 14.48 | 0.3502 | 17.7 |
-| ff | 125 | 1.8 | 173.1 | 21.32 | 2.44 | 14.55 | 0.3902 | 22.2 |
+| tt | 27 | 1.5 | 153.6 | 21.18 | 2.25 | 15.19 | 0.0008 | 17.2 |
+| tt | -30 | 1.2 | 118.6 | 17.81 | 2.07 | 12.90 | 0.0002 | 11.7 |
+| tt | -30 | 1.8 | 200.6 | 22.53 | 2.80 | 14.84 | 0.0003 | 17.3 |
+| tt | 125 | 1.2 | 111.0 | 19.29 | 1.95 | 16.56 | 0.0656 | 11.8 |
+| tt | 125 | 1.8 | 172.9 | 22.78 | 2.32 | 17.00 | 0.0732 | 21.1 |
+| ss | -30 | 1.2 | 113.2 | 17.58 | 2.64 | 13.22 | 0.0002 | 16.7 |
+| ss | -30 | 1.8 | 192.7 | 23.81 | 2.53 | 16.40 | 0.0003 | 16.2 |
+| ss | 125 | 1.2 | 104.4 | 19.46 | 1.95 | 17.72 | 0.0094 | 12.5 |
+| ss | 125 | 1.8 | 162.6 | 24.01 | 2.17 | 19.03 | 0.0107 | 12.5 |
+| ff | -30 | 1.2 | 124.2 | 17.51 | 2.53 | 12.20 | 0.0004 | 14.0 |
+| ff | -30 | 1.8 | 209.5 | 21.39 | 2.79 | 13.18 | 0.0005 | 27.5 |
+| ff | 125 | 1.2 | 116.8 | 18.21 | 2.31 | 14.23 | 0.3495 | 14.1 |
+| ff | 125 | 1.8 | 177.6 | 21.14 | 2.52 | 14.24 | 0.3892 | 16.5 |
 
 Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`.
 
 ## Beside the core
 
-The rn bench holds xo_core alone. We ran it through `signoff sim` with chirp_gen at `ci_en` low added on each copy of the core, on the extracted core, and held it against signoff's run of the committed bench. The allowance fell by 0.99% to 1.76% and allowance_supply by 1.47% to 1.99% at the eighteen points, from the drivers' drain capacitance. The least figures with chirp_gen are an allowance of 7.45 and an allowance_supply of 5.01, both at ss, 1.2 V, -30 C. With the three-stage ring the impedance had turned positive at tt, 1.8 V, 125 C. With the five-stage ring it did not.
+The rn bench holds chirp_gen with `ci_en` low on each copy of the core, because its drivers load the pins and their leakage moves the pins' bias. The two-port bench of the equation (2) check holds it the same way. Both start their op with gmin stepping (`.option noopiter`), since plain Newton overflowed at tt on the way there and ngspice printed those overflows as errors.
+
+We held the rn bench with chirp_gen, run through `signoff sim` on the extracted core, against signoff's run of the bench without it on the same extraction. The allowance fell by 0.99% to 1.76% and allowance_supply by 1.47% to 1.99% at the eighteen points, from the drivers' drain capacitance. The least figures with chirp_gen are an allowance of 7.45 and an allowance_supply of 5.01, both at ss, 1.2 V, -30 C.
 
 | corner | temp | vdd | allowance without | allowance with | allowance_supply without | allowance_supply with |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -109,11 +113,12 @@ The rn bench holds xo_core alone. We ran it through `signoff sim` with chirp_gen
 | tt | 125 | 1.8 | 27.13 | 26.77 | 6.325 | 6.224 |
 | ff | 125 | 1.2 | 19.35 | 19.01 | 13.73 | 13.47 |
 
-The row's bench still holds xo_core alone, because the equation (2) check and `tests/test_rn_bench.py` build their decks from `benches/rn.sp` with the core's netlist only.
+With the three-stage ring the same comparison had turned the impedance positive at tt, 1.8 V, 125 C. With the five-stage ring and its held nodes it did not. The tests that hold the rn bench's arithmetic against equation (2) with a linear core use a chirp_gen with every port open (`tests/cases/chirp_gen_open.spice`).
 
 ## Open points
 
-- The margins at the signoff corners are small, 2.8% on chirp_rate (ff, 1.8 V, -30 C) and 1.8% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
-- The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 39.7 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
+- The margins at the signoff corners are small, 2.9% on chirp_rate (tt, 1.8 V, -30 C) and 2.9% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
+- dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. No long-form check holds dfdt yet.
+- The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 27.5 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
 - The drivers' on-resistance was not yet held against the 20% drain limit, which the startup bench measures as im_window_ua over im_cross_ua.
-- The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.4 MHz.
+- The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.2 MHz and at tt, 1.2 V, -30 C at 12.9 MHz.

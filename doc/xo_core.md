@@ -42,21 +42,23 @@ R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of
 
 ## Trim codes
 
-The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers will load both pins once they join the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 52% in hand on the extraction with wire resistance.
+The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers load both pins in the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 52% in hand on the extraction with wire resistance.
 
 A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the layout of commit 35e8c46 by stepping the code in the rn bench at the six process and temperature points of each supply, first on our extraction and then on signoff's own extraction with wire resistance, which reads up to 1.6% lower. Each code is the smallest that holds on both. Our own row allowance_supply holds each one at its supply in `signoff run`, so a change that takes away the margin fails CI.
 
 | supply | code | worst allowance, ours | worst allowance, signoff's extraction | at |
 | --- | --- | --- | --- | --- |
-| 1.2 V | 43 | 5.098 | 5.026 | ss, -30 C |
-| 1.5 V | 16 | 5.306 | 5.271 | ss, 125 C |
-| 1.8 V | 13 | 5.417 | 5.381 | ss, 125 C |
+| 1.2 V | 44 | 5.126 | 5.054 | ss, -30 C |
+| 1.5 V | 16 | 5.216 | 5.182 | ss, 125 C |
+| 1.8 V | 13 | 5.329 | 5.294 | ss, 125 C |
 
-The next lower codes, 42, 15 and 12, gave 4.977, 5.007 and 5.007 on our extraction and 4.974 and 4.974 at 1.5 V and 1.8 V on signoff's. One code step is worth about 0.3 in allowance at 1.5 V and 0.4 at 1.8 V. The figures in the table come from the comparison run in the next section, on commit 88fd1ba.
+The figures in this table are with chirp_gen held at `ci_en` low on the pins, as the rn bench now has it. Its drivers take 1.5% to 2.0% off the allowance at the code of each supply, and at 1.2 V code 43 fell to 5.010 on our extraction and 4.940 on signoff's, so the 1.2 V code went from 43 to 44. The 1.5 V and 1.8 V codes still hold. The table's ours column comes from `signoff sim` of the rn bench, and the signoff's column from the decks of `tests/test_rn_bench.py` at the three worst points.
+
+Before chirp_gen joined the bench, the next lower codes, 42, 15 and 12, gave 4.977, 5.007 and 5.007 on our extraction and 4.974 and 4.974 at 1.5 V and 1.8 V on signoff's. One code step is worth about 0.3 in allowance at 1.5 V and 0.4 at 1.8 V. The tables in the next section come from the comparison run on commit 88fd1ba, before chirp_gen joined the bench.
 
 ## Allowance at the twelve points
 
-The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` at xtal_fosc with C1, C2 and C3 in place, and reads -Re(Z)/R_M. It runs the default code with NRB off (allowance, rn_ohm) and on (rn_nrb_ohm), and the per-supply code with NRB off (allowance_supply).
+The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` at xtal_fosc with C1, C2 and C3 in place and chirp_gen held at `ci_en` low, and reads -Re(Z)/R_M. It runs the default code with NRB off (allowance, rn_ohm) and on (rn_nrb_ohm), and the per-supply code with NRB off (allowance_supply).
 
 The table holds three extractions of the same layout, commit 88fd1ba. "Ours" is the netlist that the benches sign off on. "signoff's" is `signoff extract` with `parasitics = "rc"`. "Without resistance" is the capacitance-only extraction that the benches signed off on before, made with the extraction script of commit 2da0034 and merged the same way. We ran the rn deck with ngspice and the kit's combined models at each point, outside CI. Our allowance figures equal the ones that `signoff run` printed for the same commit.
 
