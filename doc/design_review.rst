@@ -27,7 +27,7 @@ Findings of the first review
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
      - serious
      - Short transients started with ``.ic`` on V_CNT give the frequency and dV_CNT/dt, and the crossing time is integrated over V_CNT.
-     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its t_cross_us and v_cnt_40_v against the full 40 us transient at tt within 3%. The run times are in ``doc/budget.md``. Two of the thirteen points exceed 20 s of CPU, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s), because each run of the grid reloads the circuit, and ``chirp_gen:bench_cpu`` in ``signoff/pending`` says so.
+     - ``benches/chirp.sp`` does this at every point. ``tests/test_chirp_bench.py`` holds its v_cnt_40_v against the full 40 us transient at tt within 3% and its dfdt_mhz_us within 10%. Its t_cross_us reads 4.0% early there, over the 3%, and stays a strict xfail and the row ``chirp_gen:long_form_cross`` in ``signoff/pending``. The run times are in ``doc/budget.md``. Two of the thirteen points exceed 20 s of CPU, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s), because each run of the grid reloads the circuit, and ``chirp_gen:bench_cpu`` in ``signoff/pending`` says so.
    * - 3
      - the ring runs whenever ``ci_en`` is low
      - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.

@@ -93,6 +93,7 @@ class Bench:
 class Forms:
     long_t_cross_us: float
     long_v_cnt_40_v: float
+    long_dfdt_mhz_us: float
     long_cpu_s: float
     short: Bench
 
@@ -166,18 +167,57 @@ def passes(row, value):
     return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
 
 
-def crossing_time(time, inj_p, half, target_hz):
-    """When the frequency from successive rising edges first falls below target, between period middles."""
+def periods(time, inj_p, half):
+    """Frequency from successive rising edges, at the middle of each period."""
     rising = np.flatnonzero((inj_p[:-1] < half) & (inj_p[1:] >= half))
     edges = time[rising] + (half - inj_p[rising]) * (time[rising + 1] - time[rising]) / (inj_p[rising + 1] - inj_p[rising])
-    frequency = 1 / np.diff(edges)
-    middle = (edges[:-1] + edges[1:]) / 2
+    return (edges[:-1] + edges[1:]) / 2, 1 / np.diff(edges)
+
+
+def sweep_rate(time, inj_p, half, crossing_s, span_s=1e-6):
+    """-df/dt in MHz/us at the crossing, from a parabola through the periods within span of it."""
+    middle, frequency = periods(time, inj_p, half)
+    near = np.abs(middle - crossing_s) < span_s
+    assert near.sum() >= 10, "too few periods near the crossing"
+    slope = np.polyfit(middle[near] - crossing_s, frequency[near], 2)[1]
+    return -slope / 1e12
+
+
+def crossing_time(time, inj_p, half, target_hz):
+    """When the frequency from successive rising edges first falls below target, between period middles."""
+    middle, frequency = periods(time, inj_p, half)
     below = np.flatnonzero(frequency < target_hz)
     assert below.size, f"the ring never fell below {target_hz / 1e6:g} MHz"
     k = below[0]
     assert k > 0, "the first period is already below the target"
     share = (frequency[k - 1] - target_hz) / (frequency[k - 1] - frequency[k])
     return middle[k - 1] + share * (middle[k] - middle[k - 1])
+
+
+# WAVEFORM READERS
+def chirp_wave(start_hz, rate_hz_s, stop_s, step_s=0.05e-9):
+    """A 0 to 1 V square wave whose frequency moves linearly from start_hz at rate_hz_s."""
+    time = np.arange(0, stop_s, step_s)
+    phase = start_hz * time + rate_hz_s * time ** 2 / 2
+    return time, (np.sin(2 * np.pi * phase) > 0).astype(float)
+
+
+@pytest.mark.parametrize("rate_mhz_us", [2.5, -2.5])
+def test_sweep_rate_reads_a_linear_chirp_in_both_senses(rate_mhz_us):
+    time, wave = chirp_wave(45e6, -rate_mhz_us * 1e12, 6e-6)
+    crossing = crossing_time(time, wave, 0.5, 39.25e6) if rate_mhz_us > 0 else 3e-6
+    assert sweep_rate(time, wave, 0.5, crossing) == pytest.approx(rate_mhz_us, rel=0.01)
+
+
+def test_crossing_of_a_linear_chirp():
+    time, wave = chirp_wave(45e6, -2.5e12, 4e-6)
+    assert crossing_time(time, wave, 0.5, 39.25e6) == pytest.approx((45 - 39.25) / 2.5 * 1e-6, rel=0.01)
+
+
+def test_sweep_rate_needs_periods_near_the_crossing():
+    time, wave = chirp_wave(45e6, -2.5e12, 1e-6)
+    with pytest.raises(AssertionError, match="too few periods"):
+        sweep_rate(time, wave, 0.5, 5e-6)
 
 
 # LONG FORM AGAINST THE SHORT FORM
@@ -191,13 +231,14 @@ def forms(tmp_path_factory, typical):
     batch = ngspice.run([ngspice.Deck("long_form", text, ("v_cnt_40_v",))], folder / "long", 1)
     data = np.loadtxt(folder / "long/worker0/long_form.data", skiprows=1)
     t_cross = crossing_time(data[:, 0], data[:, 1], typical.vdd / 2, TARGET_MHZ * 1e6)
+    rate = sweep_rate(data[:, 0], data[:, 1], typical.vdd / 2, t_cross)
 
     short = run_bench(folder / "short", cell, typical)
-    return Forms(t_cross * 1e6, batch.figures[0]["v_cnt_40_v"], batch.cpu_s, short)
+    return Forms(t_cross * 1e6, batch.figures[0]["v_cnt_40_v"], rate, batch.cpu_s, short)
 
 
-@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads 21.46 us against the long form's 22.25 us at "
-                                       "tt, 3.5% early. Its one-period dV/dt reads 2 to 5% high below V_CNT of 0.6 V, "
+@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads 21.18 us against the long form's 22.07 us at "
+                                       "tt, 4.0% early. Its one-period dV/dt reads 2 to 5% high below V_CNT of 0.6 V, "
                                        "and the running ring is 2 to 4% faster there, so the long form crosses at "
                                        "0.588 V where the short form finds 0.593 V")
 def test_long_form_crossing(forms):
@@ -208,10 +249,20 @@ def test_long_form_crossing(forms):
 def test_long_form_end_voltage(forms, capsys):
     with capsys.disabled():
         print(f"\nchirp at tt, long form: t_cross {forms.long_t_cross_us:.3f} us, V_CNT(40 us) "
-              f"{forms.long_v_cnt_40_v:.4f} V, {forms.long_cpu_s:.1f} s CPU")
+              f"{forms.long_v_cnt_40_v:.4f} V, dfdt {forms.long_dfdt_mhz_us:.3f} MHz/us, {forms.long_cpu_s:.1f} s CPU")
         print(f"chirp at tt, short form: t_cross {forms.short.figures.get('t_cross_us', float('nan')):.3f} us, "
-              f"V_CNT(40 us) {forms.short.figures['v_cnt_40_v']:.4f} V, {forms.short.cpu_s:.1f} s CPU")
+              f"V_CNT(40 us) {forms.short.figures['v_cnt_40_v']:.4f} V, "
+              f"dfdt {forms.short.figures.get('dfdt_mhz_us', float('nan')):.3f} MHz/us, {forms.short.cpu_s:.1f} s CPU")
     assert forms.short.figures["v_cnt_40_v"] == pytest.approx(forms.long_v_cnt_40_v, rel=0.03)
+
+
+# The short form's parabola over the grid against the running ring's own slope. The bound is
+# loose against the 3% of the crossing, since the grid misplaces the bend of ln f by a few percent,
+# but it catches a rate off by a factor or of the wrong sense.
+def test_long_form_rate(forms):
+    assert "dfdt_mhz_us" in forms.short.figures
+    assert forms.long_dfdt_mhz_us > 0
+    assert forms.short.figures["dfdt_mhz_us"] == pytest.approx(forms.long_dfdt_mhz_us, rel=0.1)
 
 
 # END OF THE WINDOW

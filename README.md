@@ -24,8 +24,8 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `make plot-rn` | the plot of \|R_N\| against gm in `doc/`, with its figures |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
 | `spawn-kick analyse` | prints the start-up analysis of a crystal and its loads, from the equations of the paper's sections II and III-B |
-| `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core, at tt and at ss |
-| `spawn-kick netlist` | writes the schematic netlist and the layout sizes from `design/sizing.toml` |
+| `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core with chirp_gen stopped on its pins, at tt and at ss |
+| `spawn-kick netlist` | writes the schematic netlists of xo_core and chirp_gen and the layout sizes from `design/sizing.toml` (`--cells` picks one) |
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
 | `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
 | `spawn-kick supply` | checks current density and IR drop on the vdd and vss rails of the built layout, and writes a report |
@@ -45,3 +45,4 @@ CI runs `.ci/run`, which installs what it uses into a fresh virtual environment 
 | `lef/` | committed LEF views, which must equal the built ones |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheets, the start-up analysis, the design review table and the budget |
+| `runs/` | one-off studies outside CI, each with the script that made it |

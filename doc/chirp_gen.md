@@ -99,26 +99,42 @@ Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, o
 | ff | 125 | 1.2 | 116.8 | 18.21 | 2.31 | 14.23 | 0.3495 | 14.1 |
 | ff | 125 | 1.8 | 177.6 | 21.14 | 2.52 | 14.24 | 0.3892 | 16.5 |
 
-Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`.
+Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. signoff's own run of the bench in CI on commit ffb8cfe printed the same worst figures, and 30 mismatch samples at tt crossed by 24.75 us at the latest. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`.
 
 ## Beside the core
 
-The rn bench holds chirp_gen with `ci_en` low on each copy of the core, because its drivers load the pins and their leakage moves the pins' bias. The two-port bench of the equation (2) check holds it the same way. Both start their op with gmin stepping (`.option noopiter`), since plain Newton overflowed at tt on the way there and ngspice printed those overflows as errors.
+The rn bench holds chirp_gen with `ci_en` low on each copy of the core, because its drivers load the pins and their leakage moves the pins' bias. The two-port bench of the equation (2) check holds it the same way. While chirp_gen has no layout, signoff counts the allowance rows as open and holds them in the items allowance/schematic and allowance_supply/schematic, on the extracted core with chirp_gen's schematic. Both give the op a guess of mid-supply on the pins (`.nodeset`). Without it plain Newton overflowed at tt, which ngspice prints as errors, and gmin stepping from the start found pins beyond the rails on signoff's own extraction.
 
-We held the rn bench with chirp_gen, run through `signoff sim` on the extracted core, against signoff's run of the bench without it on the same extraction. The allowance fell by 0.99% to 1.76% and allowance_supply by 1.47% to 1.99% at the eighteen points, from the drivers' drain capacitance. The least figures with chirp_gen are an allowance of 7.45 and an allowance_supply of 5.01, both at ss, 1.2 V, -30 C.
+We held the rn bench with chirp_gen, run through `signoff sim` on the extracted core, against signoff's run of the bench without it on the same extraction, both at the 1.2 V code of 43 that was published then. The allowance row takes its twelve points at 1.2 V and 1.8 V, and allowance_supply all eighteen. The allowance fell by 0.99% to 1.76% and allowance_supply by 1.47% to 1.98%, from the drivers' drain capacitance. At 1.2 V code 43 then read 5.011 on our extraction and 4.941 on signoff's, so the 1.2 V code is now 44 (`doc/xo_core.md`).
 
-| corner | temp | vdd | allowance without | allowance with | allowance_supply without | allowance_supply with |
-| --- | --- | --- | --- | --- | --- | --- |
-| ss | -30 | 1.2 | 7.578 | 7.448 | 5.098 | 5.010 |
-| tt | 125 | 1.8 | 27.13 | 26.77 | 6.325 | 6.224 |
-| ff | 125 | 1.2 | 19.35 | 19.01 | 13.73 | 13.47 |
+| corner | vdd | temp | allowance without | with | change | allowance_supply without | with | change |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.2 V | -30 C | 15.112 | 14.868 | -1.62% | 10.282 | 10.113 | -1.65% |
+| tt | 1.2 V | 125 C | 17.272 | 16.989 | -1.64% | 11.965 | 11.762 | -1.70% |
+| tt | 1.5 V | -30 C | - | - | - | 7.521 | 7.401 | -1.60% |
+| tt | 1.5 V | 125 C | - | - | - | 6.317 | 6.212 | -1.67% |
+| tt | 1.8 V | -30 C | 35.377 | 34.962 | -1.17% | 8.325 | 8.197 | -1.54% |
+| tt | 1.8 V | 125 C | 27.131 | 26.770 | -1.33% | 6.325 | 6.223 | -1.61% |
+| ss | 1.2 V | -30 C | 7.578 | 7.449 | -1.70% | 5.098 | 5.011 | -1.72% |
+| ss | 1.2 V | 125 C | 13.803 | 13.567 | -1.71% | 9.462 | 9.297 | -1.74% |
+| ss | 1.5 V | -30 C | - | - | - | 5.584 | 5.491 | -1.66% |
+| ss | 1.5 V | 125 C | - | - | - | 5.306 | 5.216 | -1.69% |
+| ss | 1.8 V | -30 C | 30.162 | 29.759 | -1.34% | 6.773 | 6.665 | -1.59% |
+| ss | 1.8 V | 125 C | 23.875 | 23.532 | -1.43% | 5.417 | 5.329 | -1.63% |
+| ff | 1.2 V | -30 C | 22.409 | 22.079 | -1.47% | 15.517 | 15.277 | -1.55% |
+| ff | 1.2 V | 125 C | 19.352 | 19.012 | -1.76% | 13.730 | 13.471 | -1.89% |
+| ff | 1.5 V | -30 C | - | - | - | 9.364 | 9.221 | -1.53% |
+| ff | 1.5 V | 125 C | - | - | - | 7.195 | 7.052 | -1.98% |
+| ff | 1.8 V | -30 C | 39.216 | 38.826 | -0.99% | 9.834 | 9.689 | -1.47% |
+| ff | 1.8 V | 125 C | 28.831 | 28.448 | -1.33% | 7.205 | 7.070 | -1.88% |
 
 With the three-stage ring the same comparison had turned the impedance positive at tt, 1.8 V, 125 C. With the five-stage ring and its held nodes it did not. The tests that hold the rn bench's arithmetic against equation (2) with a linear core use a chirp_gen with every port open (`tests/cases/chirp_gen_open.spice`).
 
 ## Open points
 
 - The margins at the signoff corners are small, 2.9% on chirp_rate (tt, 1.8 V, -30 C) and 2.9% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
-- dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. No long-form check holds dfdt yet.
+- dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
+- The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail.
 - The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 27.5 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
 - The drivers' on-resistance was not yet held against the 20% drain limit, which the startup bench measures as im_window_ua over im_cross_ua.
 - The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.2 MHz and at tt, 1.2 V, -30 C at 12.9 MHz.

@@ -52,7 +52,7 @@ A product runs from one known supply, so it uses the smallest code that holds an
 | 1.5 V | 16 | 5.216 | 5.182 | ss, 125 C |
 | 1.8 V | 13 | 5.329 | 5.294 | ss, 125 C |
 
-The figures in this table are with chirp_gen held at `ci_en` low on the pins, as the rn bench now has it. Its drivers take 1.5% to 2.0% off the allowance at the code of each supply, and at 1.2 V code 43 fell to 5.010 on our extraction and 4.940 on signoff's, so the 1.2 V code went from 43 to 44. The 1.5 V and 1.8 V codes still hold. The table's ours column comes from `signoff sim` of the rn bench, and the signoff's column from the decks of `tests/test_rn_bench.py` at the three worst points.
+The figures in this table are with chirp_gen held at `ci_en` low on the pins, as the rn bench now has it. Its drivers take 1.5% to 2.0% off the allowance at the code of each supply, and at 1.2 V code 43 fell to 5.011 on our extraction and 4.941 on signoff's, so the 1.2 V code went from 43 to 44. The 1.5 V and 1.8 V codes still hold. The table's ours column comes from `signoff sim` of the rn bench, and the signoff's column from the decks of `tests/test_rn_bench.py` at the three worst points.
 
 Before chirp_gen joined the bench, the next lower codes, 42, 15 and 12, gave 4.977, 5.007 and 5.007 on our extraction and 4.974 and 4.974 at 1.5 V and 1.8 V on signoff's. One code step is worth about 0.3 in allowance at 1.5 V and 0.4 at 1.8 V. The tables in the next section come from the comparison run on commit 88fd1ba, before chirp_gen joined the bench.
 
