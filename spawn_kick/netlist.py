@@ -16,10 +16,7 @@ def core_values(sizes):
         values[f"fingers{bit}"] = str(count)
     values["nrb_fingers"] = str(sizes.nrb_fingers)
     r1 = sizes.devices["r1"]
-    ends = ["xin", *(f"r1_{index}" for index in range(1, sizes.r1_segments)), "drv"]
-    values["r1_segments"] = "\n".join(
-        f"XR1_{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{r1.model} l={_um(r1.l)}"
-        for index in range(sizes.r1_segments))
+    values["r1_segments"] = _segments("XR1_", "r1_", "xin", "drv", sizes.r1_segments, r1.model, r1.l)
     return values
 
 
@@ -68,12 +65,16 @@ def chirp_values(sizes):
         values[f"{name}_l"] = _um(part.l)
         values[f"{name}_m"] = str(part.fingers)
     r_cnt = sizes.parts["r_cnt"]
-    segment = r_cnt.l / sizes.r_cnt_segments
-    ends = ["vcnt", *(f"rc{index}" for index in range(1, sizes.r_cnt_segments)), "rx"]
-    values["r_cnt_segments"] = "\n".join(
-        f"XRC{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{r_cnt.model} l={_um(segment)}"
-        for index in range(sizes.r_cnt_segments))
+    values["r_cnt_segments"] = _segments("XRC", "rc", "vcnt", "rx", sizes.r_cnt_segments, r_cnt.model,
+                                         r_cnt.l / sizes.r_cnt_segments)
     return values
+
+
+def _segments(name, node, first, last, count, model, length):
+    """count equal resistor segments in series from first to last, each length um long."""
+    ends = [first, *(f"{node}{index}" for index in range(1, count)), last]
+    return "\n".join(f"{name}{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{model} l={_um(length)}"
+                     for index in range(count))
 
 
 def write_chirp(sizes, template, sizes_path, out):

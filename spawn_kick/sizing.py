@@ -107,19 +107,8 @@ def chirp_sizes(table, path):
     for name in CHIRP_DEVICES:
         where = f"chirp_gen.{name}"
         entry = _need(chirp, name, dict, path, where)
-        model = _need(entry, "model", str, path, f"{where}.model")
-        width = _number(entry, "w", path, where)
-        length = _number(entry, "l", path, where)
+        model, width, length = _device(entry, where, kit, path)
         fingers = _need(entry, "fingers", int, path, f"{where}.fingers") if "fingers" in entry else 1
-        if model not in KITS[kit]:
-            raise SizingError(f"{path}: {where} names {model!r}, which is no device of {kit}")
-        least_w, least_l = KITS[kit][model]
-        if width < least_w - 1e-9:
-            raise SizingError(f"{path}: {where} is {width} um wide, under the {least_w} um that {model} needs")
-        if length < least_l - 1e-9:
-            raise SizingError(f"{path}: {where} is {length} um long, under the {least_l} um that {model} needs")
-        if model in FIXED_WIDTH and abs(width - FIXED_WIDTH[model]) > 1e-9:
-            raise SizingError(f"{path}: {where} must be {FIXED_WIDTH[model]} um wide, as {model} is")
         if name in RING_DEVICES and length < RING_LEAST_L - 1e-9:
             raise SizingError(f"{path}: {where} is {length} um long, under the {RING_LEAST_L} um the ring keeps")
         if fingers < 1:
@@ -139,19 +128,7 @@ def core_sizes(table, path):
     devices = {}
     for name in DEVICES:
         entry = _need(core, name, dict, path, f"xo_core.{name}")
-        model = _need(entry, "model", str, path, f"xo_core.{name}.model")
-        width = _number(entry, "w", path, f"xo_core.{name}")
-        length = _number(entry, "l", path, f"xo_core.{name}")
-        if model not in KITS[kit]:
-            raise SizingError(f"{path}: xo_core.{name} names {model!r}, which is no device of {kit}")
-        least_w, least_l = KITS[kit][model]
-        if width < least_w - 1e-9:
-            raise SizingError(f"{path}: xo_core.{name} is {width} um wide, under the {least_w} um that {model} needs")
-        if length < least_l - 1e-9:
-            raise SizingError(f"{path}: xo_core.{name} is {length} um long, under the {least_l} um that {model} needs")
-        if model in FIXED_WIDTH and abs(width - FIXED_WIDTH[model]) > 1e-9:
-            raise SizingError(f"{path}: xo_core.{name} must be {FIXED_WIDTH[model]} um wide, as {model} is")
-        devices[name] = Device(model, width, length)
+        devices[name] = Device(*_device(entry, f"xo_core.{name}", kit, path))
     bank = _need(core, "bank", dict, path, "xo_core.bank")
     fingers = _need(bank, "fingers", list, path, "xo_core.bank.fingers")
     if len(fingers) != BITS or not all(_whole(count) and count >= 1 for count in fingers):
@@ -175,6 +152,23 @@ def core_sizes(table, path):
     if not supply_codes:
         raise SizingError(f"{path}: xo_core.supply_codes lists no supply")
     return CoreSizes(kit, devices, fingers, nrb, code, segments, dict(sorted(supply_codes.items())))
+
+
+def _device(entry, where, kit, path):
+    """Model, width and length of one entry, held against the kit's least sizes."""
+    model = _need(entry, "model", str, path, f"{where}.model")
+    width = _number(entry, "w", path, where)
+    length = _number(entry, "l", path, where)
+    if model not in KITS[kit]:
+        raise SizingError(f"{path}: {where} names {model!r}, which is no device of {kit}")
+    least_w, least_l = KITS[kit][model]
+    if width < least_w - 1e-9:
+        raise SizingError(f"{path}: {where} is {width} um wide, under the {least_w} um that {model} needs")
+    if length < least_l - 1e-9:
+        raise SizingError(f"{path}: {where} is {length} um long, under the {least_l} um that {model} needs")
+    if model in FIXED_WIDTH and abs(width - FIXED_WIDTH[model]) > 1e-9:
+        raise SizingError(f"{path}: {where} must be {FIXED_WIDTH[model]} um wide, as {model} is")
+    return model, width, length
 
 
 def _whole(value):

@@ -188,27 +188,31 @@ def test_chirp_ring_at_least_l_passes(sizing_table):
     sizing.chirp_sizes(sizing_table, "sizing.toml")
 
 
-def test_chirp_ring_under_least_l_fails(sizing_table):
-    sizing_table["chirp_gen"]["starve"]["l"] = 0.34
-    with pytest.raises(sizing.SizingError, match="under the 0.35 um the ring keeps"):
-        sizing.chirp_sizes(sizing_table, "sizing.toml")
+def shorten_starve(table):
+    table["chirp_gen"]["starve"]["l"] = 0.34
 
 
-def test_chirp_missing_part_fails(sizing_table):
-    del sizing_table["chirp_gen"]["c_cnt"]
-    with pytest.raises(sizing.SizingError, match="chirp_gen.c_cnt is missing"):
-        sizing.chirp_sizes(sizing_table, "sizing.toml")
+def drop_c_cnt(table):
+    del table["chirp_gen"]["c_cnt"]
 
 
-def test_chirp_no_fingers_fails(sizing_table):
-    sizing_table["chirp_gen"]["output_p"]["fingers"] = 0
-    with pytest.raises(sizing.SizingError, match="fingers needs 1 or more"):
-        sizing.chirp_sizes(sizing_table, "sizing.toml")
+def no_fingers(table):
+    table["chirp_gen"]["output_p"]["fingers"] = 0
 
 
-def test_chirp_wrong_kit_fails(sizing_table):
-    sizing_table["kit"] = "nokit"
-    with pytest.raises(sizing.SizingError, match="'nokit' is not one this tool knows"):
+def wrong_kit(table):
+    table["kit"] = "nokit"
+
+
+@pytest.mark.parametrize("change, message", [
+    (shorten_starve, "under the 0.35 um the ring keeps"),
+    (drop_c_cnt, "chirp_gen.c_cnt is missing"),
+    (no_fingers, "fingers needs 1 or more"),
+    (wrong_kit, "'nokit' is not one this tool knows"),
+])
+def test_bad_chirp_sizes_fail(sizing_table, change, message):
+    change(sizing_table)
+    with pytest.raises(sizing.SizingError, match=message):
         sizing.chirp_sizes(sizing_table, "sizing.toml")
 
 
