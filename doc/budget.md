@@ -12,6 +12,8 @@ We ran `.ci/run` on commit d1ec7f6 in a fresh clone beside the locked files, wit
 
 On commit 0ff061c, which adds the start-up analysis, the same run without `/usr/bin/time` printed 640 s (10 min 40 s) and ended in SIGNOFF OPEN with exit 0. The parts that grew are named below.
 
+On commit 682fa30, which adds chirp_gen's schematic, the chirp bench with its 30 mismatch samples and two chirp faults, and chirp_gen in the rn bench, the same run printed 2030 s (33 min 50 s) and ended in SIGNOFF OPEN with exit 0. Other simulations ran on the machine's six other cores during it, which slowed the spec check against the run of commit ffb8cfe (729 s against 331 s of spec).
+
 The run includes creating the virtual environment and installing the tool, NumPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -21,13 +23,13 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | part | runs | measured | plan's budget |
 | --- | --- | --- | --- |
 | build (netlist, layout, LEF, extraction with wire resistance) | 1 | 17 s wall, timed alone on the sources of commit 35e8c46 | 2 CPU-min |
-| pytest | 1 | 170 s wall, 213 s on commit 0ff061c | 5 CPU-min |
+| pytest | 1 | 582 s wall on commit 682fa30, with the chirp bench's long form (123 s CPU) and its cases | 5 CPU-min |
 | supply currents (`spawn-kick currents`) | 27 op runs | 150 s CPU, 78 s wall | none set |
 | supply check (`spawn-kick supply`) | 1 | 4 s wall, timed alone in the same clone | none set |
 | equation (2) check (`spawn-kick twoport`, commit 0ff061c) | 2 rn and 2 two-port runs on the schematic | 28.5 s CPU, 14.7 s wall | none set |
 | drc, lvs, pex, lef | 1 | 39 s wall, summed over the four checks | 5 CPU-min |
-| spec (rn and sleep) | 18 rn and 12 sleep | 101 s wall | 1 CPU-min for 12 rn runs |
-| faults (Inv1 narrowed, short, cut spacing) | 3 | 105 s wall | 16 CPU-min for five faults |
+| spec (rn, sleep and chirp, commit 682fa30) | 18 rn, 12 sleep, 12 chirp and 30 chirp mismatch samples | 729 s wall, 331 s on commit ffb8cfe | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo |
+| faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, commit 682fa30) | 5 | 496 s wall, 290 s on commit ffb8cfe | 16 CPU-min for five faults |
 
 The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points (about 100 s on two cores), and the comparison of our merged netlist with Magic's flat one (about 40 s).
 

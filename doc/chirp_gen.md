@@ -31,7 +31,7 @@ With `ci_en` low the NAND holds n0 high and the mirror's source switch is open, 
 The mirror takes the current of R_CNT, so the ring current follows the discharge and not a transistor's threshold.
 
 - V_CNT(t) - V_D = (V_DD - V_D) exp(-t / tau), with tau = R_CNT C_CNT and V_D the diode stack's gate voltage. V_D falls slowly as the current falls, so late in the sweep the current decays more slowly than tau alone gives.
-- The ring current is a fixed multiple of the R_CNT current. Each stage slews its node rail to rail with that current, so the frequency rises with the current, but less than in proportion. On the grid at ss, 1.8 V, -30 C the exponent d ln f / d ln I is about 0.67 near 39.25 MHz.
+- The ring current is a fixed multiple of the R_CNT current. Each stage slews its node rail to rail with that current, so the frequency rises with the current, but less than in proportion. Between the grid points at 0.72 V and 0.64 V at ss, 1.8 V, -30 C, which bracket 39.25 MHz in the run of the results table, the exponent d ln f / d ln I is 0.70.
 - R_CNT has tc1 = -1.47e-3 - 5e-7 R_sheet, about -2.5e-3 /K at the nominal 2000 Ohm/sq. Against 27 C, tau is about 14% longer at -30 C and 22% shorter at 125 C. The passive corners move R_CNT by 15% and the MIM capacitance by 11.5%.
 
 The rate at the crossing is then about 39.25 MHz times the exponent over the current's time constant there, and the end frequency is about f_start times the current's fall over 40 us raised to the same exponent. A longer tau lowers the rate and raises the end. The rate is highest when cold and the end highest when hot, both at 1.8 V, and we chose C_CNT and the starve fingers by running the chirp bench at all thirteen points.
@@ -134,7 +134,7 @@ With the three-stage ring the same comparison had turned the impedance positive 
 
 - The margins at the signoff corners are small, 2.9% on chirp_rate (tt, 1.8 V, -30 C) and 2.9% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
 - dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
-- The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail.
+- The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail. Near 0.5 to 0.6 V the running ring is 2 to 4% faster than the kicked one. Reading the fourth period after the kick in place of the second, in a copy of the bench, moved t_cross at tt only to 21.36 us and raised f_end by 1% to 2% (19.24 MHz at ss, 1.8 V, 125 C), so the settling of the bias lines explains part of the gap and not all of it.
 - The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 27.5 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
-- The drivers' on-resistance was not yet held against the 20% drain limit, which the startup bench measures as im_window_ua over im_cross_ua.
+- The drivers' on-resistance is held against the 20% drain limit by hand only. An op of one driver with its output 50 mV from the rail gave 54.0 Ohm up and 17.7 Ohm down at ss, 1.2 V, -30 C, and 13.7 and 11.9 Ohm at tt, 1.5 V, 27 C. Each pin's 12 pF is 338 Ohm at 39.25 MHz, so the two pins add about 70 Ohm to R_M at ss, 1.2 V, -30 C. That gives an envelope time constant 2 L_M / (R_M + 70 Ohm) of about 100 us, and from the crossing at 17.6 us to 40 us the motional current falls by about 20%, at the limit. The startup bench will measure it as im_window_ua over im_cross_ua.
 - The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.2 MHz and at tt, 1.2 V, -30 C at 12.9 MHz.
