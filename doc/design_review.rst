@@ -75,7 +75,7 @@ Findings of the first review
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.
      - moderate
      - R_on is sized so that at most 20% is lost at the earliest crossing, or the window ends when the sweep reaches f_L.
-     - The chirp_rate bound carries the 0.8. The startup bench will print im_cross_ua and im_window_ua, whose ratio must be 0.8 or more at every point. The drivers are sized for 21 pF at ss, 1.2 V, -30 C. A hand estimate from their on-resistance in ``doc/chirp_gen.md`` puts the loss at about 20% at ss, 1.2 V, -30 C, at the limit, and ``chirp_gen:driver_drain`` in ``signoff/pending`` holds it until the startup bench measures it.
+     - The chirp_rate bound carries the 0.8. The startup bench will print im_cross_ua and im_window_ua, whose ratio must be 0.8 or more at every point. The drivers are sized for 21 pF at ss, 1.2 V, -30 C. A first-order estimate from their on-resistance in ``doc/chirp_gen.md`` puts the loss at about 20% at ss, 1.2 V, -30 C, at the limit, and ``chirp_gen:driver_drain`` in ``signoff/pending`` holds it until the startup bench measures it.
    * - 11
      - the optimiser's budget is far too large
      - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.

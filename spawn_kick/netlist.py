@@ -9,9 +9,7 @@ GENERATED = "Written by spawn-kick netlist from {template} and {sizes}; do not e
 def core_values(sizes):
     values = {}
     for name, device in sizes.devices.items():
-        values[f"{name}_model"] = device.model
-        values[f"{name}_w"] = _um(device.w)
-        values[f"{name}_l"] = _um(device.l)
+        values |= _device_values(name, device)
     for bit, count in enumerate(sizes.fingers):
         values[f"fingers{bit}"] = str(count)
     values["nrb_fingers"] = str(sizes.nrb_fingers)
@@ -53,6 +51,10 @@ def supply_choice(codes, bit):
     return expression
 
 
+def _device_values(name, device):
+    return {f"{name}_model": device.model, f"{name}_w": _um(device.w), f"{name}_l": _um(device.l)}
+
+
 def _um(value):
     return f"{value:.6g}"
 
@@ -60,9 +62,7 @@ def _um(value):
 def chirp_values(sizes):
     values = {}
     for name, part in sizes.parts.items():
-        values[f"{name}_model"] = part.model
-        values[f"{name}_w"] = _um(part.w)
-        values[f"{name}_l"] = _um(part.l)
+        values |= _device_values(name, part)
         values[f"{name}_m"] = str(part.fingers)
     r_cnt = sizes.parts["r_cnt"]
     values["r_cnt_segments"] = _segments("XRC", "rc", "vcnt", "rx", sizes.r_cnt_segments, r_cnt.model,

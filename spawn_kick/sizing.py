@@ -99,9 +99,7 @@ def load_chirp(path):
 
 
 def chirp_sizes(table, path):
-    kit = _need(table, "kit", str, path)
-    if kit not in KITS:
-        raise SizingError(f"{path}: kit {kit!r} is not one this tool knows ({', '.join(KITS)})")
+    kit = _kit(table, path)
     chirp = _need(table, "chirp_gen", dict, path)
     parts = {}
     for name in CHIRP_DEVICES:
@@ -121,9 +119,7 @@ def chirp_sizes(table, path):
 
 
 def core_sizes(table, path):
-    kit = _need(table, "kit", str, path)
-    if kit not in KITS:
-        raise SizingError(f"{path}: kit {kit!r} is not one this tool knows ({', '.join(KITS)})")
+    kit = _kit(table, path)
     core = _need(table, "xo_core", dict, path)
     devices = {}
     for name in DEVICES:
@@ -152,6 +148,13 @@ def core_sizes(table, path):
     if not supply_codes:
         raise SizingError(f"{path}: xo_core.supply_codes lists no supply")
     return CoreSizes(kit, devices, fingers, nrb, code, segments, dict(sorted(supply_codes.items())))
+
+
+def _kit(table, path):
+    kit = _need(table, "kit", str, path)
+    if kit not in KITS:
+        raise SizingError(f"{path}: kit {kit!r} is not one this tool knows ({', '.join(KITS)})")
+    return kit
 
 
 def _device(entry, where, kit, path):
