@@ -14,6 +14,8 @@ On commit 0ff061c, which adds the start-up analysis, the same run without `/usr/
 
 On commit 682fa30, which adds chirp_gen's schematic, the chirp bench with its 30 mismatch samples and two chirp faults, and chirp_gen in the rn bench, the same run printed 2030 s (33 min 50 s) and ended in SIGNOFF OPEN with exit 0. Other simulations ran on the machine's six other cores during it, which slowed the spec check against the run of commit ffb8cfe (729 s against 331 s of spec).
 
+On commit baa1c5a, with the same design and the machine otherwise idle, the run printed 1244 s (20 min 44 s), with 492 s of pytest, 335 s of spec and 268 s of faults, and ended in SIGNOFF OPEN with exit 0.
+
 The run includes creating the virtual environment and installing the tool, NumPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
