@@ -4,7 +4,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply analyse plot-rn signoff unit test clean
+.PHONY: all build netlists layout extraction supply analyse plot-rn bands signoff unit test clean
 
 all: build
 
@@ -50,6 +50,21 @@ analyse: netlists
 # The plot of |R_N| against gm in doc/, which needs matplotlib (pip install -e '.[plot]').
 plot-rn: netlists
 	$(PYTHON) -m spawn_kick plot-rn $(if $(JOBS),--jobs $(JOBS))
+
+# SUPPLY BANDS
+# The allowance at every band's edges and middle on our extraction and on signoff's own with wire
+# resistance, outside CI. It takes about 15 minutes on eight processors and writes doc/xo_core_bands.csv.
+# BAND_TEMPS adds temperatures between the limits' own.
+BAND_TEMPS ?= -30 0 27 85 125
+
+build/extracted/xo_core.spice: build/gds/xo_core.gds
+	sed 's|^extracted = "build/pex/xo_core.spice"$$|parasitics = "rc"|' $(CONFIG) > build/quickstart_xo_rc.toml
+	grep -q '^parasitics = "rc"$$' build/quickstart_xo_rc.toml
+	signoff extract build/quickstart_xo_rc.toml xo_core
+
+bands: build build/extracted/xo_core.spice
+	$(PYTHON) -m spawn_kick bands --netlist ours=build/pex/xo_core.spice --netlist signoff=build/extracted/xo_core.spice \
+		$(foreach temp,$(BAND_TEMPS),--temp $(temp)) $(if $(JOBS),--jobs $(JOBS))
 
 # SIGN-OFF
 signoff: build

@@ -1,4 +1,4 @@
-rn bench: xo_core small-signal impedance across the crystal pins at xtal_fosc, default and per-supply codes, chirp_gen stopped
+rn bench: xo_core small-signal impedance across the crystal pins at xtal_fosc, default and band codes, chirp_gen stopped
 
 * TRIM CODES
 .include ../build/spice/xo_core_code.spice
@@ -22,18 +22,28 @@ c2_on xout_on vss {xtal_c2}
 c3_on xin_on xout_on {xtal_c3}
 iprobe_on xin_on xout_on dc 0 ac 1
 
-* PER-SUPPLY CODE, NRB OFF
-xsupply xin_supply xout_supply strim0 strim1 strim2 strim3 strim4 strim5 strim6 strim7 vss vdd vss xo_core
-xchirp_supply vss xout_supply xin_supply vdd vss chirp_gen
-c1_supply xin_supply vss {xtal_c1}
-c2_supply xout_supply vss {xtal_c2}
-c3_supply xin_supply xout_supply {xtal_c3}
-iprobe_supply xin_supply xout_supply dc 0 ac 1
+* BAND CODES, NRB OFF
+* Inside a band both copies run its code. On an edge between two bands the low copy runs the code of
+* the band below and the high copy that of the band above, so both codes are held at the edge.
+xlow xin_low xout_low ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 ltrim6 ltrim7 vss vdd vss xo_core
+xchirp_low vss xout_low xin_low vdd vss chirp_gen
+c1_low xin_low vss {xtal_c1}
+c2_low xout_low vss {xtal_c2}
+c3_low xin_low xout_low {xtal_c3}
+iprobe_low xin_low xout_low dc 0 ac 1
+
+xhigh xin_high xout_high htrim0 htrim1 htrim2 htrim3 htrim4 htrim5 htrim6 htrim7 vss vdd vss xo_core
+xchirp_high vss xout_high xin_high vdd vss chirp_gen
+c1_high xin_high vss {xtal_c1}
+c2_high xout_high vss {xtal_c2}
+c3_high xin_high xout_high {xtal_c3}
+iprobe_high xin_high xout_high dc 0 ac 1
 
 * With chirp_gen on the pins the op's first Newton pass can overflow, which ngspice prints as an
 * error, and gmin stepping from the start found pins beyond the rails on signoff's extraction.
 * A guess at mid-supply keeps plain Newton near the self-biased point.
-.nodeset v(xin_off)={vdd/2} v(xout_off)={vdd/2} v(xin_on)={vdd/2} v(xout_on)={vdd/2} v(xin_supply)={vdd/2} v(xout_supply)={vdd/2}
+.nodeset v(xin_off)={vdd/2} v(xout_off)={vdd/2} v(xin_on)={vdd/2} v(xout_on)={vdd/2}
++ v(xin_low)={vdd/2} v(xout_low)={vdd/2} v(xin_high)={vdd/2} v(xout_high)={vdd/2}
 
 * SUPPLY AND TRIM
 vdd vdd 0 {vdd}
@@ -46,27 +56,39 @@ vtrim4 trim4 0 {vdd*trim_default4}
 vtrim5 trim5 0 {vdd*trim_default5}
 vtrim6 trim6 0 {vdd*trim_default6}
 vtrim7 trim7 0 {vdd*trim_default7}
-vstrim0 strim0 0 {vdd*trim_supply0}
-vstrim1 strim1 0 {vdd*trim_supply1}
-vstrim2 strim2 0 {vdd*trim_supply2}
-vstrim3 strim3 0 {vdd*trim_supply3}
-vstrim4 strim4 0 {vdd*trim_supply4}
-vstrim5 strim5 0 {vdd*trim_supply5}
-vstrim6 strim6 0 {vdd*trim_supply6}
-vstrim7 strim7 0 {vdd*trim_supply7}
+vltrim0 ltrim0 0 {vdd*trim_low0}
+vltrim1 ltrim1 0 {vdd*trim_low1}
+vltrim2 ltrim2 0 {vdd*trim_low2}
+vltrim3 ltrim3 0 {vdd*trim_low3}
+vltrim4 ltrim4 0 {vdd*trim_low4}
+vltrim5 ltrim5 0 {vdd*trim_low5}
+vltrim6 ltrim6 0 {vdd*trim_low6}
+vltrim7 ltrim7 0 {vdd*trim_low7}
+vhtrim0 htrim0 0 {vdd*trim_high0}
+vhtrim1 htrim1 0 {vdd*trim_high1}
+vhtrim2 htrim2 0 {vdd*trim_high2}
+vhtrim3 htrim3 0 {vdd*trim_high3}
+vhtrim4 htrim4 0 {vdd*trim_high4}
+vhtrim5 htrim5 0 {vdd*trim_high5}
+vhtrim6 htrim6 0 {vdd*trim_high6}
+vhtrim7 htrim7 0 {vdd*trim_high7}
 
 * The probe pushes 1 A into xout and draws it from xin, so v(xout) - v(xin) is the impedance.
 ez_off z_off 0 xout_off xin_off 1
 ez_on z_on 0 xout_on xin_on 1
-ez_supply z_supply 0 xout_supply xin_supply 1
+ez_low z_low 0 xout_low xin_low 1
+ez_high z_high 0 xout_high xin_high 1
 * Three points, since a measure at the only point of a sweep is out of its interval.
 .ac lin 3 {0.999*xtal_fosc} {1.001*xtal_fosc}
 .save all
 .meas ac rn_ohm find vr(z_off) at={xtal_fosc}
 .meas ac rn_nrb_ohm find vr(z_on) at={xtal_fosc}
 .meas ac xn_ohm find vi(z_off) at={xtal_fosc}
-.meas ac rn_supply_ohm find vr(z_supply) at={xtal_fosc}
+.meas ac rn_low_ohm find vr(z_low) at={xtal_fosc}
+.meas ac rn_high_ohm find vr(z_high) at={xtal_fosc}
 .meas ac allowance param='-rn_ohm/xtal_rm'
-.meas ac allowance_supply param='-rn_supply_ohm/xtal_rm'
+.meas ac allowance_low param='-rn_low_ohm/xtal_rm'
+.meas ac allowance_high param='-rn_high_ohm/xtal_rm'
+.meas ac allowance_supply param='min(allowance_low, allowance_high)'
 
 .end

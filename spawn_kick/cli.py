@@ -3,7 +3,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import analysis, currents, decks, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
+from . import analysis, bands, currents, decks, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
 
 
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
@@ -120,6 +120,70 @@ def plot_rn(arguments):
           f"plot in {arguments.out}, figures in {arguments.csv}")
 
 
+def characterise_bands(arguments):
+    sizes = sizing.load(arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
+    for path in (*netlists.values(), arguments.chirp_netlist):
+        if not Path(path).is_file():
+            raise bands.BandError(f"{path}: the netlist is missing (run make build)")
+    processes = arguments.process or list(dict.fromkeys(corner.process for corner in limits.corners))
+    temps = arguments.temp or sorted({corner.temp for corner in limits.corners}
+                                     | {temp for row in limits.rows.values() for temp in row.at.get("temp", ())})
+    supplies = arguments.vdd or bands.supplies(sizes.bands)
+    points = [currents.Point(process, vdd, temp) for process in processes for vdd in supplies for temp in temps]
+    out = Path(arguments.out)
+    # A stale file must never be read after a failed run.
+    out.unlink(missing_ok=True)
+    rows, batch = bands.characterise(sizes.bands, points, netlists, arguments.bench,
+                                     currents.model_library(sizes.kit), arguments.crystal, arguments.chirp_netlist,
+                                     arguments.runs, arguments.jobs, arguments.search)
+    bands.write_csv(rows, out, arguments.command_line)
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+          f"rows in {out}")
+
+    failed = False
+    for band in sizes.bands:
+        inside = [row for row in rows if row.code == band.code
+                  and band.low - sizing.EDGE_TOLERANCE <= row.vdd <= band.high + sizing.EDGE_TOLERANCE]
+        if not inside:
+            print(f"{band}, code {band.code}: no point of this run lies in the band")
+            continue
+        low = bands.worst(inside)
+        missed = bands.misses(inside)
+        failed |= bool(missed)
+        print(f"{band}, code {band.code}: least allowance {low.allowance:.3f} at {low}"
+              + (f"; {_count(len(missed), 'point')} under {bands.BOUND:g}" if missed else ""))
+    if arguments.search:
+        chosen = bands.least_codes(sizes.bands, rows)
+        for band, code in zip(sizes.bands, chosen):
+            verdict = "as published" if code == band.code else f"published {band.code}"
+            failed |= code != band.code
+            print(f"{band}: least code that holds at every point of this run {code}, {verdict}")
+    return 1 if failed else 0
+
+
+def code_for_rail(arguments):
+    sizes = sizing.load(arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    supply_range = (min(corner.vdd for corner in limits.corners), max(corner.vdd for corner in limits.corners))
+    band = bands.for_rail(sizes.bands, arguments.vdd, arguments.tolerance, supply_range)
+    rows = bands.band_rows(band, bands.read_csv(arguments.characterisation), arguments.characterisation)
+    low = bands.worst(rows)
+    bits = format(band.code, "08b")
+    print(f"code {band.code} (trim7 to trim0 {bits}), the band {band}")
+    print(f"least allowance at the band's edges {low.allowance:.3f} ({low}), against {bands.BOUND:g}, "
+          f"from {arguments.characterisation}")
+    return 0 if low.allowance >= bands.BOUND else 1
+
+
+def _netlist(text):
+    name, equals, path = text.partition("=")
+    if not equals or not name or not path:
+        raise bands.BandError(f"--netlist takes NAME=PATH, not {text!r}")
+    return name, path
+
+
 def _count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
@@ -192,12 +256,39 @@ def main(argv=None):
     command.add_argument("--out", default="doc/analysis_rn.png")
     command.add_argument("--csv", default="doc/analysis_rn.csv")
     command.set_defaults(run=plot_rn)
+    command = commands.add_parser("bands", help="the allowance at the band codes at every band's edges and middle")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--bench", default="benches/band.sp")
+    command.add_argument("--netlist", action="append",
+                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+    command.add_argument("--process", action="append", help="process (repeatable; default the limits' corners)")
+    command.add_argument("--vdd", action="append", type=float,
+                         help="supply in V (repeatable; default every band's edges and middle)")
+    command.add_argument("--temp", action="append", type=float,
+                         help="temperature in C (repeatable; default the limits' temperatures)")
+    command.add_argument("--search", action="store_true", help="also bisect for the least code at each point")
+    command.add_argument("--out", default="doc/xo_core_bands.csv")
+    command.add_argument("--runs", default="build/runs/bands", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=characterise_bands)
+    command = commands.add_parser("code", help="the trim code for a supply rail and its tolerance")
+    command.add_argument("--vdd", type=float, required=True, help="nominal supply of the rail in V")
+    command.add_argument("--tolerance", type=float, default=0.0, help="tolerance of the rail in percent (default 0)")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--characterisation", default="doc/xo_core_bands.csv",
+                         help="the rows that spawn-kick bands wrote")
+    command.set_defaults(run=code_for_rail)
     arguments = parser.parse_args(argv)
     arguments.command_line = shlex.join(["spawn-kick", *argv])
     try:
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
-            decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, KeyError) as error:
+            decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, bands.BandError,
+            KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

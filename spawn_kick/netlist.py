@@ -1,7 +1,7 @@
 from pathlib import Path
 from string import Template
 
-from .sizing import BITS
+from .sizing import BITS, EDGE_TOLERANCE
 
 GENERATED = "Written by spawn-kick netlist from {template} and {sizes}; do not edit."
 
@@ -34,20 +34,26 @@ def _write(values, template, sizes_path, out):
 
 
 def write_code(sizes, sizes_path, out):
-    """The default code and the per-supply code as one parameter a bit, for the benches."""
+    """The default code, and the codes of the bands below and above vdd, as one parameter a bit."""
     lines = [f"* {GENERATED.format(template='the trim codes', sizes=sizes_path)}"]
     lines += [f".param trim_default{bit}={sizes.default_code >> bit & 1}" for bit in range(BITS)]
-    lines += [f".param trim_supply{bit}={{{supply_choice(sizes.supply_codes, bit)}}}" for bit in range(BITS)]
+    lines += [f".param trim_low{bit}={{{band_choice(sizes.bands, bit, below=True)}}}" for bit in range(BITS)]
+    lines += [f".param trim_high{bit}={{{band_choice(sizes.bands, bit, below=False)}}}" for bit in range(BITS)]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
 
 
-def supply_choice(codes, bit):
-    """An ngspice expression for one bit of the code at the listed supply nearest to vdd."""
-    supplies = list(codes)
-    expression = str(codes[supplies[-1]] >> bit & 1)
-    for low, high in reversed(list(zip(supplies, supplies[1:]))):
-        expression = f"vdd < {(low + high) / 2:.6g} ? {codes[low] >> bit & 1} : {expression}"
+def band_choice(bands, bit, below):
+    """An ngspice expression for one bit of the code of the band that holds vdd.
+
+    On an edge between two bands, below takes the lower band's code and otherwise the upper band's."""
+    expression = str(bands[-1].code >> bit & 1)
+    for band in reversed(bands[:-1]):
+        if below:
+            test = f"vdd <= {band.high + EDGE_TOLERANCE:.6g}"
+        else:
+            test = f"vdd < {band.high - EDGE_TOLERANCE:.6g}"
+        expression = f"{test} ? {band.code >> bit & 1} : {expression}"
     return expression
 
 

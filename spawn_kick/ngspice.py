@@ -15,7 +15,7 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 # ngspice goes on after many of these and still exits 0, so the log is read for them.
 ERROR_LINE = re.compile(
     r"(?i)\berror\b|could not find|can't find|cannot find|not found|no such|not available|\bunknown\b"
-    r"|\bfatal\b|aborted|timestep too small")
+    r"|\bfatal\b|aborted|timestep too small|unable to")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 SAFE_NAME = re.compile(r"[^A-Za-z0-9_.-]+")
 

@@ -23,6 +23,10 @@ FIXED_WIDTH = {"res_xhigh_po_0p35": 0.35}
 DEVICES = ("inverter_n", "inverter_p", "switch_n", "switch_p", "logic_n", "logic_p", "r1", "r2")
 BITS = 8
 
+# A supply this close to a band's edge, in V, counts as on it, so that how a supply is written cannot
+# pick one of the two codes alone.
+EDGE_TOLERANCE = 1e-4
+
 # CHIRP_GEN
 CHIRP_DEVICES = ("control_n", "control_p", "precharge", "discharge", "hold", "mirror", "mirror_p", "starve", "starve_p",
                  "ring_n", "ring_p", "nand_n", "nand_p", "buffer_n", "buffer_p", "split_n", "split_p", "gate_n",
@@ -60,6 +64,16 @@ class ChirpSizes:
     r_cnt_segments: int
 
 
+@dataclass(frozen=True)
+class Band:
+    low: float
+    high: float
+    code: int
+
+    def __str__(self):
+        return f"{self.low:g} V to {self.high:g} V"
+
+
 @dataclass
 class CoreSizes:
     kit: str
@@ -68,7 +82,7 @@ class CoreSizes:
     nrb_fingers: int
     default_code: int
     r1_segments: int
-    supply_codes: dict
+    bands: tuple
 
     def code_fingers(self, code):
         return sum(count for bit, count in enumerate(self.fingers) if code >> bit & 1)
@@ -136,18 +150,25 @@ def core_sizes(table, path):
         raise SizingError(f"{path}: xo_core.nrb_fingers and xo_core.r1.segments need 1 or more")
     if not 1 <= code < 2**BITS:
         raise SizingError(f"{path}: xo_core.default_code {code} is outside 1 to {2**BITS - 1}")
-    supply_codes = {}
-    for supply, value in _need(core, "supply_codes", dict, path, "xo_core.supply_codes").items():
-        try:
-            volts = float(supply)
-        except ValueError:
-            raise SizingError(f"{path}: xo_core.supply_codes names {supply!r}, which is no supply in volts") from None
-        if not _whole(value) or not 1 <= value < 2**BITS:
-            raise SizingError(f"{path}: xo_core.supply_codes at {supply} V is {value!r}, not a code from 1 to {2**BITS - 1}")
-        supply_codes[volts] = value
-    if not supply_codes:
-        raise SizingError(f"{path}: xo_core.supply_codes lists no supply")
-    return CoreSizes(kit, devices, fingers, nrb, code, segments, dict(sorted(supply_codes.items())))
+    bands = _bands(_need(core, "bands", dict, path, "xo_core.bands"), path)
+    return CoreSizes(kit, devices, fingers, nrb, code, segments, bands)
+
+
+def _bands(table, path):
+    """Supply bands from their edges in V, lowest first, and one code a band."""
+    edges = _need(table, "edges", list, path, "xo_core.bands.edges")
+    codes = _need(table, "codes", list, path, "xo_core.bands.codes")
+    if len(edges) < 2 or not all(isinstance(edge, (int, float)) and not isinstance(edge, bool) and edge > 0
+                                 for edge in edges):
+        raise SizingError(f"{path}: xo_core.bands.edges needs two or more supplies in V, not {edges!r}")
+    if any(high <= low for low, high in zip(edges, edges[1:])):
+        raise SizingError(f"{path}: xo_core.bands.edges must rise from one edge to the next, not {edges!r}")
+    if len(codes) != len(edges) - 1:
+        raise SizingError(f"{path}: xo_core.bands.codes needs one code a band, {len(edges) - 1}, not {len(codes)}")
+    for code in codes:
+        if not _whole(code) or not 1 <= code < 2**BITS:
+            raise SizingError(f"{path}: xo_core.bands.codes holds {code!r}, not a code from 1 to {2**BITS - 1}")
+    return tuple(Band(float(low), float(high), code) for low, high, code in zip(edges, edges[1:], codes))
 
 
 def _kit(table, path):

@@ -82,8 +82,8 @@ def code_parameters(code):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << BITS:
         raise TwoPortError(f"the trim code must be a whole number from 0 to {(1 << BITS) - 1}, not {code!r}")
     bits = [code >> bit & 1 for bit in range(BITS)]
-    return "\n".join([*(f".param trim_default{bit}={value}" for bit, value in enumerate(bits)),
-                      *(f".param trim_supply{bit}={value}" for bit, value in enumerate(bits))])
+    return "\n".join(f".param trim_{name}{bit}={value}" for name in ("default", "low", "high")
+                     for bit, value in enumerate(bits))
 
 
 def bench_text(template, values, corner, code, library, crystal, netlists):

@@ -54,6 +54,8 @@ def test_non_zero_exit_fails(tmp_path):
     (divider().text.replace("r1 a b 1k", "x1 a b nosuchcell"), "unknown subckt"),
     # ngspice exits 0 after this one, so only its log tells.
     (divider(extra="let v_div = v(b)/(v(b)-v(b))\nprint v_div").text, "argument out of range"),
+    # An alter whose value is a complex vector is dropped with this line, and the run goes on.
+    (divider(extra="ac lin 2 1 2\nalter v1 dc = v(a)").text, "Unable to determine the value"),
 ])
 def test_error_line_fails_and_is_quoted(tmp_path, deck, words):
     with pytest.raises(ngspice.SpiceError, match=f"broken.*{words}"):

@@ -9,10 +9,10 @@ import pytest
 from spawn_kick import currents, ngspice
 
 # WORST POINTS
-# The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far, and the allowance
-# at the codes of 1.5 V and 1.8 V at ss and 125 C.
+# The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far. At the band codes it is least
+# at the low edge of each band, at ss, -30 C for the two lower bands and ss, 125 C for the top one.
 WORST = ("ss", 1.2, -30)
-WORST_AT_SUPPLY = (WORST, ("ss", 1.5, 125), ("ss", 1.8, 125))
+WORST_AT_SUPPLY = (WORST, ("ss", 1.35, -30), ("ss", 1.65, 125))
 
 
 def kit_header(process, vdd, temp):
@@ -37,7 +37,8 @@ def run_bench(root, folder, core, code_bits=None, header=(), code_file=None, chi
     if code_bits is not None:
         (folder / "build/spice").mkdir(parents=True)
         (folder / "build/spice/xo_core_code.spice").write_text(
-            "".join(f".param trim_default{bit}={value}\n.param trim_supply{bit}={value}\n" for bit, value in enumerate(code_bits)))
+            "".join(f".param trim_{name}{bit}={value}\n" for name in ("default", "low", "high")
+                    for bit, value in enumerate(code_bits)))
     elif code_file is not None:
         (folder / "build/spice").mkdir(parents=True)
         shutil.copy(code_file, folder / "build/spice/xo_core_code.spice")
@@ -78,7 +79,7 @@ def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
         (tmp_path / name).mkdir()
         results.append(figures(run_bench(root, tmp_path / name, core, bits, kit_header("ss", 1.5, -30),
                                          chirp=root / "build/spice/chirp_gen.spice")))
-    for figure in ("rn_ohm", "rn_nrb_ohm", "rn_supply_ohm"):
+    for figure in ("rn_ohm", "rn_nrb_ohm", "rn_low_ohm", "rn_high_ohm"):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
 
 
@@ -111,6 +112,6 @@ def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_points(root
     for figure in ("allowance", "allowance_supply", "rn_nrb_ohm"):
         assert results["merged", WORST][figure] == pytest.approx(results["signoff", WORST][figure], rel=0.02), figure
 
-    # The published codes hold on signoff's extraction too, at each supply's worst point.
+    # The band codes hold on signoff's extraction too, at each band's worst point.
     for point in WORST_AT_SUPPLY:
         assert results["signoff", point]["allowance_supply"] >= 5, point

@@ -1,9 +1,10 @@
 import copy
 import re
+import tomllib
 
 import pytest
 
-from spawn_kick import cli, netlist, sizing
+from spawn_kick import bands, cli, netlist, sizing
 
 
 def test_design_sizes_load(root):
@@ -146,33 +147,34 @@ def test_sizes_without_chirp_gen_fail_unless_xo_core_alone_is_asked(root, tmp_pa
     assert not (tmp_path / "core/spice/chirp_gen.spice").exists()
 
 
-# PER-SUPPLY CODES
-def choose(expression, vdd):
-    """Evaluates the nested 'vdd < T ? BIT : ...' form that supply_choice writes."""
-    for threshold, bit in re.findall(r"vdd < ([\d.]+) \? (\d) : ", expression):
-        if vdd < float(threshold):
-            return int(bit)
-    return int(expression.rsplit(":", 1)[-1])
+# SUPPLY BANDS
+def test_bands_load_with_their_codes(sizing_table):
+    sizing_table["xo_core"]["bands"] = {"edges": [1.2, 1.5, 1.8], "codes": [40, 12]}
+    bands = sizing.core_sizes(sizing_table, "sizing.toml").bands
+    assert [(band.low, band.high, band.code) for band in bands] == [(1.2, 1.5, 40), (1.5, 1.8, 12)]
 
 
-@pytest.mark.parametrize("codes", [{1.2: 40, 1.5: 14, 1.8: 12}, {1.2: 12, 1.5: 14, 1.8: 40}])
-def test_supply_choice_picks_the_nearest_listed_supply(codes):
-    for vdd, wanted in [(1.2, codes[1.2]), (1.3, codes[1.2]), (1.4, codes[1.5]), (1.5, codes[1.5]), (1.7, codes[1.8]), (1.8, codes[1.8])]:
-        assert sum(choose(netlist.supply_choice(codes, bit), vdd) << bit for bit in range(8)) == wanted
-
-
-def test_supply_codes_load_in_order_of_supply(sizing_table):
-    sizing_table["xo_core"]["supply_codes"] = {"1.8": 12, "1.2": 40}
-    assert list(sizing.core_sizes(sizing_table, "sizing.toml").supply_codes) == [1.2, 1.8]
-
-
-@pytest.mark.parametrize("codes, words", [
-    ({"low": 14}, "no supply in volts"), ({"1.5": 0}, "not a code"), ({"1.5": 256}, "not a code"),
-    ({"1.5": 14.5}, "not a code"), ({}, "lists no supply"),
+@pytest.mark.parametrize("table, words", [
+    ({"edges": [1.2, 1.5, 1.8], "codes": [40]}, "one code a band"),
+    ({"edges": [1.2, 1.5, 1.8], "codes": [40, 12, 10]}, "one code a band"),
+    ({"edges": [1.2, 1.8, 1.5], "codes": [40, 12]}, "must rise"),
+    ({"edges": [1.2, 1.2, 1.8], "codes": [40, 12]}, "must rise"),
+    ({"edges": [1.2], "codes": []}, "two or more supplies"),
+    ({"edges": [1.2, "high"], "codes": [40]}, "two or more supplies"),
+    ({"edges": [1.2, 1.8], "codes": [0]}, "not a code"),
+    ({"edges": [1.2, 1.8], "codes": [256]}, "not a code"),
+    ({"edges": [1.2, 1.8], "codes": [14.5]}, "not a code"),
+    ({"codes": [40]}, "edges is missing"),
 ])
-def test_bad_supply_codes_fail(sizing_table, codes, words):
-    sizing_table["xo_core"]["supply_codes"] = codes
+def test_bad_bands_fail(sizing_table, table, words):
+    sizing_table["xo_core"]["bands"] = table
     with pytest.raises(sizing.SizingError, match=words):
+        sizing.core_sizes(sizing_table, "sizing.toml")
+
+
+def test_sizes_without_bands_fail(sizing_table):
+    del sizing_table["xo_core"]["bands"]
+    with pytest.raises(sizing.SizingError, match="xo_core.bands is missing"):
         sizing.core_sizes(sizing_table, "sizing.toml")
 
 
@@ -224,3 +226,22 @@ def test_chirp_netlist_has_every_part(root, tmp_path):
     assert "${" not in text
     assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == sizes.r_cnt_segments
     assert ".subckt chirp_gen ci_en inj_p inj_n vdd vss" in text
+
+
+# PUBLISHED BANDS
+def test_allowance_supply_runs_at_every_band_edge(root):
+    config = tomllib.loads((root / "signoff/quickstart_xo.toml").read_text())
+    row = next(row for row in config["spec"] if row["name"] == "allowance_supply")
+    sizes = sizing.load(root / "design/sizing.toml")
+    assert set(bands.edges(sizes.bands)) <= set(row["at"]["vdd"])
+    assert set(row["at"]["temp"]) == {-30, 125}
+
+
+def test_committed_characterisation_is_of_the_published_codes(root):
+    sizes = sizing.load(root / "design/sizing.toml")
+    rows = bands.read_csv(root / "doc/xo_core_bands.csv")
+    for band in sizes.bands:
+        found = bands.band_rows(band, rows)
+        assert {row.netlist for row in found} == {"ours", "signoff"}
+        assert {row.process for row in found} == {"ss", "tt", "ff"}
+        assert bands.worst(found).allowance >= bands.BOUND, band

@@ -7,12 +7,10 @@ kit = "sky130A"
 default_code = 64
 nrb_fingers = 128
 
-# Smallest code that holds the allowance over process and temperature at each supply, on the extracted core.
-# A bench takes the code of the nearest supply listed here.
-[xo_core.supply_codes]
-"1.2" = 41
-"1.5" = 14
-"1.8" = 11
+# Codes of the 2da0034 sizes, which were published for 1.2, 1.5 and 1.8 V, as bands about those supplies.
+[xo_core.bands]
+edges = [1.2, 1.35, 1.65, 1.8]
+codes = [41, 14, 11]
 
 # INV1 BANK
 # Segment k is enabled by trim bit k and has fingers[k] unit fingers of each device.

@@ -12,7 +12,7 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 ## Commands
 
-The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`. `doc/analysis.md` gives the figures. The test command is `make test`.
+The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`, and asks for the trim code of its supply rail with `spawn-kick code --vdd 1.5 --tolerance 10`. `doc/analysis.md` gives the figures. The test command is `make test`.
 
 | command | does |
 | --- | --- |
@@ -22,9 +22,12 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `make unit` | the unit tests alone |
 | `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
 | `make plot-rn` | the plot of \|R_N\| against gm in `doc/`, with its figures |
+| `make bands` | the allowance at every supply band's edges and middle on our extraction and signoff's, outside CI, into `doc/xo_core_bands.csv` |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
 | `spawn-kick analyse` | prints the start-up analysis of a crystal and its loads, from the equations of the paper's sections II and III-B |
 | `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core with chirp_gen stopped on its pins, at tt and at ss |
+| `spawn-kick code --vdd V [--tolerance PCT]` | the trim code for a supply rail, with the least allowance at its band's edges from `doc/xo_core_bands.csv` |
+| `spawn-kick bands` | runs the band bench at the band codes, and with `--search` bisects for the least code at each point |
 | `spawn-kick netlist` | writes the schematic netlists of xo_core and chirp_gen and the layout sizes from `design/sizing.toml` (`--cells` picks one) |
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
 | `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
