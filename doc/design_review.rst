@@ -87,7 +87,7 @@ Findings of the first review
      - 255 units at L = 1.3 um put about 4 pF on ``xin`` and cut \|R_N\| per mS by 20%.
      - moderate
      - The unit stays at L = 0.35 um with the kit's narrowest lvt width, and the top codes are headroom.
-     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the code for each supply and the wiring capacitance on ``xin``. The bank's gate capacitance on ``xin`` comes with the two-port check of equation (2).
+     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the code of each supply band and the wiring capacitance on ``xin``. The bank's gate capacitance on ``xin`` comes with the two-port check of equation (2).
 
 Cases of the second review
 --------------------------
@@ -105,7 +105,7 @@ Each case was tried with the shortest simulation that could show it, where its p
      - test or run
    * - 1
      - no row holds the allowance at the code a product uses
-     - It holds. On the schematic the smallest code that keeps an allowance of 5 at 1.5 V over process and temperature is 14, at 5.044 (ss, 1.5 V, 125 C). With 0.1 pF more between ``xin`` and ``xout`` it falls to 4.922 while the default code still passes. We publish a code for each supply in ``design/sizing.toml``, and our own binding row allowance_supply holds each one at its supply on the extracted core.
+     - It holds. On the schematic the smallest code that keeps an allowance of 5 at 1.5 V over process and temperature is 14, at 5.044 (ss, 1.5 V, 125 C). With 0.1 pF more between ``xin`` and ``xout`` it falls to 4.922 while the default code still passes. We publish a code for each supply band in ``design/sizing.toml``, and our own binding row allowance_supply holds each one at both edges of its band on the extracted core.
      - fixed
      - The row allowance_supply in ``signoff/quickstart_xo.toml``, on the rn bench.
    * - 2
@@ -146,3 +146,8 @@ Cases found after the first layout
      - On the first layout the vdd and vss rails were metal1 strips 0.4 um wide and 303 um long, fed from the left end, about 95 Ohm each. With wire resistance extracted, allowance_supply fell to 4.52 at four points and the allowance at the default code fell by 6% to 19%. Shorting each net's wiring in that extraction in turn showed the rails to be the largest part. The rest is the contact resistance of the fingers, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion, which no extraction without resistance holds. The redrawn cell carries vss, drv and vdd on metal4 and vss and vdd on metal5 over the row, with the supply pins on metal5 at its middle, and splits each nfet switch into pieces under its inverter. The benches now sign off on our own extraction with wire resistance, fingers merged, and the per-supply codes were chosen again on it.
      - fixed
      - ``make supply`` (current density and IR drop at 27 points, held against the layout of commit 2da0034 in ``tests/test_supply.py``), ``tests/test_rn_bench.py`` (our extraction within 2% of signoff's own extraction with resistance at ss, 1.2 V, -30 C) and the row allowance_supply in ``signoff run``.
+   * - 2
+     - a code chosen at three supplies fails between them
+     - The rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, so 1.35 V ran code 16 and 1.65 V code 13, and allowance_supply ran at those three supplies alone. At ss the allowance fell to 3.709 at 1.35 V and -30 C and to 4.841 at 1.65 V and 125 C. We now publish three supply bands, 1.2 to 1.35 V with code 44, 1.35 to 1.65 V with code 22 and 1.65 to 1.8 V with code 14. The middle band is a 1.5 V rail at ±10%. Each code is the least that holds an allowance of 5 at both edges of its band at ss, tt and ff and at -30 and 125 C, on our extraction and on signoff's own.
+     - fixed
+     - The row allowance_supply at 1.2, 1.35, 1.5, 1.65 and 1.8 V and at -30 and 125 C in ``signoff run``, where the rn bench runs both codes on an edge between two bands. ``make bands`` writes ``doc/xo_core_bands.csv``, which ``spawn-kick code`` reads, and ``tests/test_sizing.py`` holds it to the published codes.

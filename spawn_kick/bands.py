@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks, ngspice
+from . import decks, ngspice, tables
 from .currents import Point
 from .sizing import EDGE_TOLERANCE
 
@@ -161,30 +161,14 @@ def misses(rows, bound=BOUND):
 
 # CHARACTERISATION FILE
 def write_csv(rows, out, command):
-    lines = [f"# written by {command}", ",".join(HEADER)]
-    for row in rows:
-        least = "" if row.least_code is None else str(row.least_code)
-        lines.append(f"{row.netlist},{row.process},{row.vdd:g},{row.temp:g},{row.code},{row.allowance:.6g},{least}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
+    lines = [f"{row.netlist},{row.process},{row.vdd:g},{row.temp:g},{row.code},{row.allowance:.6g},"
+             + ("" if row.least_code is None else str(row.least_code)) for row in rows]
+    tables.write_csv(out, command, HEADER, lines)
 
 
 def read_csv(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BandError(f"{path}: cannot read the characterisation ({error.strerror})") from None
-    lines = [(number, line) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip() and not line.startswith("#")]
-    if not lines or tuple(word.strip() for word in lines[0][1].split(",")) != HEADER:
-        raise BandError(f"{path}: the first row must be the header {','.join(HEADER)}")
     rows, seen = [], set()
-    for number, line in lines[1:]:
-        where = f"{path}, line {number}"
-        words = [word.strip() for word in line.split(",")]
-        if len(words) != len(HEADER):
-            raise BandError(f"{where}: needs {len(HEADER)} fields, has {len(words)}")
+    for where, words in tables.read_csv(path, HEADER, BandError, "characterisation"):
         netlist, process, vdd, temp, code, allowance, least = words
         if not netlist or not process:
             raise BandError(f"{where}: names no netlist or process")

@@ -3,7 +3,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import decks, ngspice, spec
+from . import decks, ngspice, spec, tables
 from .netlist import core_values
 from .sizing import BITS
 
@@ -111,31 +111,15 @@ def measure(points, sizes, template, schematic, folder, jobs=None, pdk_root=None
 
 # CURRENTS FILE
 def write_csv(table, out, command):
-    lines = [f"# written by {command}", ",".join(HEADER)]
-    for point, currents in table.items():
-        for segment in (*SEGMENTS, TOTAL):
-            lines.append(f"{point.process},{point.vdd:g},{point.temp:g},{segment},{currents[segment]:.7g}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
+    lines = [f"{point.process},{point.vdd:g},{point.temp:g},{segment},{currents[segment]:.7g}"
+             for point, currents in table.items() for segment in (*SEGMENTS, TOTAL)]
+    tables.write_csv(out, command, HEADER, lines)
 
 
 def read_csv(path):
     """Segment currents in uA by point; every point needs every segment and the total, and must add up."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CurrentsError(f"{path}: cannot read the currents ({error.strerror})") from None
-    rows = [(number, line) for number, line in enumerate(text.splitlines(), 1)
-            if line.strip() and not line.startswith("#")]
-    if not rows or tuple(word.strip() for word in rows[0][1].split(",")) != HEADER:
-        raise CurrentsError(f"{path}: the first row must be the header {','.join(HEADER)}")
     table = {}
-    for number, line in rows[1:]:
-        words = [word.strip() for word in line.split(",")]
-        where = f"{path}, line {number}"
-        if len(words) != len(HEADER):
-            raise CurrentsError(f"{where}: needs {len(HEADER)} fields, has {len(words)}")
+    for where, words in tables.read_csv(path, HEADER, CurrentsError, "currents"):
         process, vdd, temp, segment, current = words
         point = Point(process, _figure(vdd, f"{where}, vdd"), _figure(temp, f"{where}, temp"))
         if segment not in (*SEGMENTS, TOTAL):

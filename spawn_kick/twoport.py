@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import analysis, decks, ngspice
+from . import analysis, decks, ngspice, tables
 from .currents import model_library
 from .netlist import core_values
 from .sizing import BITS
@@ -209,10 +209,7 @@ def rows(comparisons, crystal):
 
 
 def write_csv(comparisons, crystal, out, command):
-    lines = [f"# written by {command}", ",".join(CSV_HEADER)]
-    lines += [",".join(row) for row in rows(comparisons, crystal)]
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text("\n".join(lines) + "\n")
+    tables.write_csv(out, command, CSV_HEADER, [",".join(row) for row in rows(comparisons, crystal)])
 
 
 def format_table(comparisons, crystal, verdict=None):

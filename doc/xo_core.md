@@ -44,23 +44,73 @@ R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of
 
 The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers load both pins in the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 52% in hand on the extraction with wire resistance.
 
-A product runs from one known supply, so it uses the smallest code that holds an allowance of 5 over process and temperature at that supply. We chose these codes on the layout of commit 35e8c46 by stepping the code in the rn bench at the six process and temperature points of each supply, first on our extraction and then on signoff's own extraction with wire resistance, which reads up to 1.6% lower. Each code is the smallest that holds on both. Our own row allowance_supply holds each one at its supply in `signoff run`, so a change that takes away the margin fails CI.
+### Supply bands
 
-| supply | code | worst allowance, ours | worst allowance, signoff's extraction | at |
+A product runs from one supply rail, and the rail moves within its tolerance. We publish the trim codes as three supply bands that cover 1.2 V to 1.8 V, each with one code, in `design/sizing.toml`. Each code is the least that holds an allowance of 5 over process and temperature at both edges of its band.
+
+| band | code | trim7 to trim0 | least allowance, ours | least allowance, signoff's extraction | at |
+| --- | --- | --- | --- | --- | --- |
+| 1.2 V to 1.35 V | 44 | 00101100 | 5.126 | 5.054 | ss, 1.2 V, -30 C |
+| 1.35 V to 1.65 V | 22 | 00010110 | 5.117 | 5.043 | ss, 1.35 V, -30 C |
+| 1.65 V to 1.8 V | 14 | 00001110 | 5.190 | 5.156 | ss, 1.65 V, 125 C |
+
+The middle band is a 1.5 V rail at ±10%, the usual tolerance of a regulated core rail, so a product on such a rail sets one code for all of it. The outer bands take the rest of the range. Each is 0.15 V wide, which holds a rail of 1.275 V at ±5.8% or of 1.725 V at ±4.3%. Narrower bands would give a known supply a smaller code, but a 1.5 V rail at ±10% would then cross several bands, and a code chosen for one of them is not held over the others.
+
+A band's code holds at both of its edges, so a supply on the edge between two bands may take either code. There the rn bench runs both codes, and allowance_supply is the lesser. Our own row allowance_supply holds every band's code at 1.2, 1.35, 1.5, 1.65 and 1.8 V and at -30 and 125 C in `signoff run`, so a change that takes away the margin anywhere in a band fails CI.
+
+A product team asks for its code with `spawn-kick code`, which reads the characterisation below.
+
+```
+$ spawn-kick code --vdd 1.5 --tolerance 10
+code 22 (trim7 to trim0 00010110), the band 1.35 V to 1.65 V
+least allowance at the band's edges 5.043 (ss, 1.35 V, -30 C, signoff), against 5, from doc/xo_core_bands.csv
+```
+
+It refuses a rail that leaves 1.2 V to 1.8 V or that spans two bands, and names the bands. A single supply on an edge gets the smaller of the two codes.
+
+### How the codes were chosen
+
+The band bench (`benches/band.sp`) holds one copy of the core with chirp_gen at `ci_en` low and the loads in place, as the rn bench does. It reads the allowance at two given codes, and with the search on it bisects over the code for the least that holds 5 at its point. A band's code is the largest of the least codes at its two edges.
+
+`spawn-kick bands --search` ran the bench at the four edges, at ss, tt and ff and at -30 and 125 C, on our extraction and on signoff's own with `parasitics = "rc"`. That was 48 runs, 3823 s of CPU and 659 s on eight processors, with the sources of commit 63fb0e5. Its rows are in `doc/xo_core_band_search.csv`. The largest least code at each edge came at ss.
+
+| edge | least code, ours | least code, signoff's extraction | at |
+| --- | --- | --- | --- |
+| 1.2 V | 43 | 44 | ss, -30 C |
+| 1.35 V | 22 | 22 | ss, -30 C |
+| 1.65 V | 14 | 14 | ss, 125 C |
+| 1.8 V | 13 | 13 | ss, 125 C |
+
+### Between the edges
+
+`make bands` runs the band codes at every edge and at the middle of every band, at ss, tt and ff and at -30, 0, 27, 85 and 125 C, on both extractions. On an edge between two bands it runs both codes. Its run on commit 63fb0e5 took 210 runs, 4821 s of CPU and 652 s on eight processors, and wrote `doc/xo_core_bands.csv`. Every one of its 270 figures holds 5, and `tests/test_sizing.py` holds the file to the published codes. At a fixed code the allowance rises with the supply, so each band is weakest at its low edge, and the middles keep more in hand.
+
+| band | code | least at the middle, ours | least at the middle, signoff's extraction | at |
 | --- | --- | --- | --- | --- |
-| 1.2 V | 44 | 5.126 | 5.054 | ss, -30 C |
-| 1.5 V | 16 | 5.216 | 5.182 | ss, 125 C |
-| 1.8 V | 13 | 5.329 | 5.294 | ss, 125 C |
+| 1.2 V to 1.35 V | 44 | 7.604 | 7.498 | ss, 1.275 V, -30 C |
+| 1.35 V to 1.65 V | 22 | 7.090 | 7.037 | ss, 1.5 V, 125 C |
+| 1.65 V to 1.8 V | 14 | 5.459 | 5.423 | ss, 1.725 V, 125 C |
 
-The figures in this table are with chirp_gen held at `ci_en` low on the pins, as the rn bench now has it. Its drivers take 1.5% to 2.0% off the allowance at the code of each supply, and at 1.2 V code 43 fell to 5.011 on our extraction and 4.941 on signoff's, so the 1.2 V code went from 43 to 44. The 1.5 V and 1.8 V codes still hold. The table's ours column comes from `signoff sim` of the rn bench, and the signoff's column from the decks of `tests/test_rn_bench.py` at the three worst points.
+Before the bands, the rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, which were 44, 16 and 13, and allowance_supply ran at those three supplies alone. `signoff sim` of the rn bench on commit 8da1819 then read 3.709 at ss, 1.35 V, -30 C with code 16 and 4.841 at ss, 1.65 V, 125 C with code 13, and the band bench gives the same 3.709 at code 16. The same eight points at ss with the band codes, from the run of `make bands` above, are these.
 
-Before chirp_gen joined the bench, the next lower codes, 42, 15 and 12, gave 4.977, 5.007 and 5.007 on our extraction and 4.974 and 4.974 at 1.5 V and 1.8 V on signoff's. One code step is worth about 0.3 in allowance at 1.5 V and 0.4 at 1.8 V. The tables in the next section come from the comparison run on commit 88fd1ba, before chirp_gen joined the bench.
+| vdd | code | extraction | -30 C | 0 C | 27 C | 85 C | 125 C |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.35 V | 44 | ours | 10.187 | 11.065 | 11.512 | 11.863 | 11.769 |
+| 1.35 V | 44 | signoff's | 10.043 | 10.908 | 11.348 | 11.704 | 11.662 |
+| 1.35 V | 22 | ours | 5.117 | 5.571 | 5.806 | 6.034 | 6.058 |
+| 1.35 V | 22 | signoff's | 5.043 | 5.491 | 5.723 | 5.955 | 6.015 |
+| 1.65 V | 22 | ours | 9.560 | 9.224 | 8.929 | 8.373 | 7.998 |
+| 1.65 V | 22 | signoff's | 9.420 | 9.090 | 8.799 | 8.262 | 7.937 |
+| 1.65 V | 14 | ours | 6.113 | 5.897 | 5.707 | 5.384 | 5.190 |
+| 1.65 V | 14 | signoff's | 6.022 | 5.809 | 5.623 | 5.313 | 5.156 |
+
+Our extraction reads 0.7% to 1.5% above signoff's at the least points. The middle band's code went from 16 to 22. In proportion to the fingers that is about 38% more bias current at 1.5 V, an estimate that the power bench will replace with a measurement.
 
 ## Allowance at the twelve points
 
-The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` at xtal_fosc with C1, C2 and C3 in place and chirp_gen held at `ci_en` low, and reads -Re(Z)/R_M. It runs the default code with NRB off (allowance, rn_ohm) and on (rn_nrb_ohm), and the per-supply code with NRB off (allowance_supply).
+The rn bench (`benches/rn.sp`) drives a 1 A AC current across `xout` and `xin` at xtal_fosc with C1, C2 and C3 in place and chirp_gen held at `ci_en` low, and reads -Re(Z)/R_M. It runs the default code with NRB off (allowance, rn_ohm) and on (rn_nrb_ohm), and the band codes with NRB off (allowance_supply).
 
-The table holds three extractions of the same layout, commit 88fd1ba. "Ours" is the netlist that the benches sign off on. "signoff's" is `signoff extract` with `parasitics = "rc"`. "Without resistance" is the capacitance-only extraction that the benches signed off on before, made with the extraction script of commit 2da0034 and merged the same way. We ran the rn deck with ngspice and the kit's combined models at each point, outside CI. Our allowance figures equal the ones that `signoff run` printed for the same commit.
+The table holds three extractions of the same layout, commit 88fd1ba, from a run before chirp_gen joined the bench. "Ours" is the netlist that the benches sign off on. "signoff's" is `signoff extract` with `parasitics = "rc"`. "Without resistance" is the capacitance-only extraction that the benches signed off on before, made with the extraction script of commit 2da0034 and merged the same way. We ran the rn deck with ngspice and the kit's combined models at each point, outside CI. Our allowance figures equal the ones that `signoff run` printed for the same commit.
 
 | corner | vdd | temp | allowance, ours | signoff's | without resistance | ours against without | NRB-on \|R_N\| (Ohm), ours | signoff's | without resistance |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -79,7 +129,7 @@ The table holds three extractions of the same layout, commit 88fd1ba. "Ours" is 
 
 Wire resistance takes 1.6% of the allowance at ss, 1.2 V, -30 C and up to 7.7% at ff, 1.8 V, 125 C, where the bank's gm is largest. Our extraction lies 1.0% to 2.5% above signoff's on the allowance and 1.5% to 4.3% on the NRB-on |R_N|, with the largest gaps at ff, 1.8 V, -30 C. With the NRB on at 1.8 V, the gm of both banks lies past the peak of equation (2), so the resistance that lowers it raises |R_N|.
 
-At the code of each supply:
+At the codes that were published then for 1.2, 1.5 and 1.8 V:
 
 | corner | vdd | temp | code | ours | signoff's | without resistance | ours against without |
 | --- | --- | --- | --- | --- | --- | --- | --- |
