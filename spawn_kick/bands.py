@@ -81,7 +81,8 @@ def for_rail(bands, vdd, tolerance_pct, supply_range):
     found = [band for band in bands if band.low - EDGE_TOLERANCE <= low and high <= band.high + EDGE_TOLERANCE]
     if not found:
         touched = [band for band in bands if low < band.high - EDGE_TOLERANCE and high > band.low + EDGE_TOLERANCE]
-        names = " and ".join(f"{band} (code {band.code})" for band in touched)
+        names = [f"{band} (code {band.code})" for band in touched]
+        names = " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
         raise BandError(f"the rail {rail} spans the bands {names}; no one code is held over it")
     # A single supply on an edge between two bands may take either code, and the smaller draws less.
     return min(found, key=lambda band: (band.code, band.low))
@@ -124,15 +125,41 @@ def _least(figures, point, netlist):
 
 
 # CHOICE AND JUDGEMENT
+def inside(band, rows):
+    """The rows whose supply lies in the band, its edges taken in."""
+    return [row for row in rows if band.low - EDGE_TOLERANCE <= row.vdd <= band.high + EDGE_TOLERANCE]
+
+
 def least_codes(bands, rows):
     """For each band, the largest of the least codes at the points that its edges take in."""
     chosen = []
     for band in bands:
-        inside = [row for row in rows if band.low - EDGE_TOLERANCE <= row.vdd <= band.high + EDGE_TOLERANCE]
-        if not inside or any(row.least_code is None for row in inside):
+        inside_rows = inside(band, rows)
+        if not inside_rows or any(row.least_code is None for row in inside_rows):
             raise BandError(f"the band {band} has no searched point")
-        chosen.append(max(row.least_code for row in inside))
+        chosen.append(max(row.least_code for row in inside_rows))
     return chosen
+
+
+def judge(bands, rows, search, bound=BOUND):
+    """Lines that give each band's least allowance at its code, and the least codes if searched; and
+    whether any row at a band's code misses the bound or a least code differs from the published one."""
+    lines, failed = [], False
+    for band in bands:
+        own = [row for row in inside(band, rows) if row.code == band.code]
+        if not own:
+            lines.append(f"{band}, code {band.code}: no point of this run lies in the band")
+            continue
+        low, missed = worst(own), misses(own, bound)
+        failed |= bool(missed)
+        lines.append(f"{band}, code {band.code}: least allowance {low.allowance:.3f} at {low}"
+                     + (f"; {len(missed)} of {len(own)} under {bound:g}" if missed else ""))
+    if search:
+        for band, code in zip(bands, least_codes(bands, rows)):
+            failed |= code != band.code
+            verdict = "as published" if code == band.code else f"published {band.code}"
+            lines.append(f"{band}: least code that holds at every point of this run {code}, {verdict}")
+    return lines, failed
 
 
 def band_rows(band, rows, where=None):

@@ -142,24 +142,8 @@ def characterise_bands(arguments):
     print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
           f"rows in {out}")
 
-    failed = False
-    for band in sizes.bands:
-        inside = [row for row in rows if row.code == band.code
-                  and band.low - sizing.EDGE_TOLERANCE <= row.vdd <= band.high + sizing.EDGE_TOLERANCE]
-        if not inside:
-            print(f"{band}, code {band.code}: no point of this run lies in the band")
-            continue
-        low = bands.worst(inside)
-        missed = bands.misses(inside)
-        failed |= bool(missed)
-        print(f"{band}, code {band.code}: least allowance {low.allowance:.3f} at {low}"
-              + (f"; {_count(len(missed), 'point')} under {bands.BOUND:g}" if missed else ""))
-    if arguments.search:
-        chosen = bands.least_codes(sizes.bands, rows)
-        for band, code in zip(sizes.bands, chosen):
-            verdict = "as published" if code == band.code else f"published {band.code}"
-            failed |= code != band.code
-            print(f"{band}: least code that holds at every point of this run {code}, {verdict}")
+    lines, failed = bands.judge(sizes.bands, rows, arguments.search)
+    print("\n".join(lines))
     return 1 if failed else 0
 
 

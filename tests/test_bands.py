@@ -57,6 +57,7 @@ def test_rail_of_ten_percent_about_the_middle_fills_the_middle_band():
 @pytest.mark.parametrize("vdd, tolerance, names", [
     (1.35, 5, "1.2 V to 1.35 V (code 44) and 1.35 V to 1.65 V (code 22)"),
     (1.6, 5, "1.35 V to 1.65 V (code 22) and 1.65 V to 1.8 V (code 14)"),
+    (1.5, 12, "1.2 V to 1.35 V (code 44), 1.35 V to 1.65 V (code 22) and 1.65 V to 1.8 V (code 14)"),
 ])
 def test_rail_over_an_edge_fails_naming_both_bands(vdd, tolerance, names):
     with pytest.raises(BandError, match=re.escape(f"spans the bands {names}; no one code")):
@@ -143,6 +144,36 @@ def test_misses_hold_only_rows_under_the_bound():
     under, at, over = new_row(1.2, 44, 4.999), new_row(1.275, 44, 5.0), new_row(1.35, 44, 6.2)
     assert bands.misses([under, at, over]) == [under]
     assert bands.misses([over, at]) == []
+
+
+# JUDGE
+def test_judge_passes_the_characterisation(three):
+    lines, failed = bands.judge(banded(FALLING), three, search=True)
+    assert not failed
+    assert lines[0] == "1.2 V to 1.35 V, code 44: least allowance 5.029 at ss, 1.2 V, -30 C, ours"
+    assert lines[3] == "1.2 V to 1.35 V: least code that holds at every point of this run 44, as published"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judge_fails_on_a_row_just_under_the_bound(three, order):
+    rows = [replace(row, allowance=4.999) if (row.process, row.vdd, row.code, row.temp) == ("ff", 1.5, 22, 125)
+            else row for row in three][::order]
+    lines, failed = bands.judge(banded(FALLING), rows, search=False)
+    assert failed
+    assert lines[1] == "1.35 V to 1.65 V, code 22: least allowance 4.999 at ff, 1.5 V, 125 C, ours; 1 of 12 under 5"
+
+
+def test_judge_fails_when_a_least_code_differs_from_the_published(three):
+    lines, failed = bands.judge(banded((44, 23, 14)), three, search=True)
+    assert failed
+    assert "1.35 V to 1.65 V: least code that holds at every point of this run 22, published 23" in lines
+
+
+def test_judge_names_a_band_with_no_point(three):
+    rows = [row for row in three if row.vdd < 1.6]
+    lines, failed = bands.judge(banded(FALLING), rows, search=False)
+    assert not failed
+    assert lines[2] == "1.65 V to 1.8 V, code 14: no point of this run lies in the band"
 
 
 # BAND_ROWS
