@@ -246,7 +246,7 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 - `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. The fingers of a set end on different pieces of their nets, so the merge ties the terminal pieces of each set into one node and keeps all the wiring between them.
 - signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
 
-Magic's flat netlist holds 1557 transistors and 39439 wire resistors. The merged one holds 54 transistors and the same wiring, and an rn run on it takes 10 to 12 s of CPU (`doc/budget.md`).
+Magic's flat netlist holds 1557 transistors and 39439 wire resistors. The merged one holds 54 transistors and the same wiring, and an rn run on it, with the bench's four copies of the core, takes 14 to 18 s of CPU (`doc/budget.md`).
 
 Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side. Shorting the wiring of `drv` raised it by 0.3% and that of `xin` by under 0.1%, so `xin` stays on its metal1 bus.
 
@@ -284,4 +284,4 @@ The results are from the CI run on commit d1ec7f6. The Inv1 fault's build remake
 - The power bench is not built, so the steady-state power at the 1.5 V code is not measured.
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
 - The supply-rail check takes its currents from the bias point with an ideal supply. The average current while the core oscillates, and the NRB's share during start-up, come with the power and startup benches.
-- An rn run costs 10 to 12 s of CPU on the extraction with wire resistance, against the plan's 5 s. Most of it is ngspice reading the 39439 wire resistors of each of the bench's three instances. A reduction of the wiring network that keeps the figures within 1% would win it back before the longer benches come.
+- An rn run costs 14 to 18 s of CPU on the extraction with wire resistance, against the plan's 5 s. Most of it is ngspice reading the 39439 wire resistors of each of the bench's four copies of the core, one more since the band codes came. A reduction of the wiring network that keeps the figures within 1% would win it back before the longer benches come.
