@@ -16,6 +16,8 @@ On commit 682fa30, which adds chirp_gen's schematic, the chirp bench with its 30
 
 On commit baa1c5a, with the same design and the machine otherwise idle, the run printed 1244 s (20 min 44 s), with 492 s of pytest, 335 s of spec and 268 s of faults, and ended in SIGNOFF OPEN with exit 0.
 
+On commit 0a0d7de, which publishes the trim codes as supply bands, holds allowance_supply at thirty points and gives the rn bench a fourth copy of the core, the same run on an idle machine printed 1838 s (30 min 38 s), with 48.5 CPU-minutes by `/usr/bin/time -v`. pytest took 699 s, spec 578 s and faults 368 s, and it ended in SIGNOFF OPEN with exit 0. Against commit baa1c5a that is 207 s more pytest, 243 s more spec and 100 s more faults, most of it the rn bench's fourth copy and its twelve more points.
+
 The run includes creating the virtual environment and installing the tool, NumPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -25,13 +27,13 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | part | runs | measured | plan's budget |
 | --- | --- | --- | --- |
 | build (netlist, layout, LEF, extraction with wire resistance) | 1 | 17 s wall, timed alone on the sources of commit 35e8c46 | 2 CPU-min |
-| pytest | 1 | 582 s wall on commit 682fa30, with the chirp bench's long form (123 s CPU) and its cases | 5 CPU-min |
+| pytest | 1 | 699 s wall on commit 0a0d7de, with the chirp bench's long form (123 s CPU on commit 682fa30) and its cases | 5 CPU-min |
 | supply currents (`spawn-kick currents`) | 27 op runs | 150 s CPU, 78 s wall | none set |
 | supply check (`spawn-kick supply`) | 1 | 4 s wall, timed alone in the same clone | none set |
 | equation (2) check (`spawn-kick twoport`, commit 0ff061c) | 2 rn and 2 two-port runs on the schematic | 28.5 s CPU, 14.7 s wall | none set |
 | drc, lvs, pex, lef | 1 | 39 s wall, summed over the four checks | 5 CPU-min |
-| spec (rn, sleep and chirp, commit 682fa30) | 18 rn, 12 sleep, 12 chirp and 30 chirp mismatch samples | 729 s wall, 331 s on commit ffb8cfe | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo |
-| faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, commit 682fa30) | 5 | 496 s wall, 290 s on commit ffb8cfe | 16 CPU-min for five faults |
+| spec (rn, sleep and chirp, commit 0a0d7de) | 30 rn, 12 sleep, 12 chirp and 30 chirp mismatch samples | 578 s wall, 331 s on commit ffb8cfe with 18 rn runs of three copies | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo |
+| faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, commit 0a0d7de) | 5 | 368 s wall, 290 s on commit ffb8cfe | 16 CPU-min for five faults |
 
 The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points (about 100 s on two cores), and the comparison of our merged netlist with Magic's flat one (about 40 s).
 
@@ -39,11 +41,12 @@ The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extract
 
 | bench | CPU a run at its slowest point | budget a run |
 | --- | --- | --- |
-| rn | 12.0 s user and 1.3 s system (ss, 1.8 V, -30 C) | 5 s |
+| rn | 14.0 s to 16.1 s user and 1.9 s to 2.1 s system (ss, 1.8 V, -30 C) | 5 s |
+| band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
 | supply op | 5 to 6 s | none set |
 
-We timed the rn deck alone on one core with ngspice, the kit's combined models and `set ngbehavior=hsa`, on commit 88fd1ba's extraction. The same deck took 4.1 s on the capacitance-only extraction and 25.9 s on signoff's own extraction with wire resistance, whose 1557 fingers stay apart.
+We timed signoff's own rn deck alone on one core three times, on commit 0a0d7de with its four copies of the core. Before the band codes, with three copies, it took 12.0 s user and 1.3 s system. We timed that deck with ngspice, the kit's combined models and `set ngbehavior=hsa`, on commit 88fd1ba's extraction. The same deck took 4.1 s on the capacitance-only extraction and 25.9 s on signoff's own extraction with wire resistance, whose 1557 fingers stay apart.
 
 We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Two runs are over the budget of 20 s, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s). The same runs read up to 39.7 s at ff, 1.8 V, -30 C while other simulations shared the machine, so the figure moves with the load. Each run makes 14 or so transients and the op, and ngspice reloads the circuit with the kit's models for each, about 1.2 s a run before any time step.
 

@@ -264,10 +264,10 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 | pex | 1625 fF and 39439 resistors of wiring in our own extraction |
 | lef | 13 pins, all metal under a PIN or OBS, 303.295 by 8.225 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
-| spec | allowance 7.578 and allowance_supply 5.098 at worst, both at ss, 1.2 V, -30 C |
+| spec | allowance 7.448 at ss, 1.2 V, -30 C and allowance_supply 5.117 at ss, 1.35 V, -30 C at worst, with chirp_gen's schematic on the pins |
 | `make supply` | current density and IR drop pass at all 27 points |
 
-These are the results of the CI run on commit d1ec7f6, on two cores.
+These are the results of the CI run on commit d1ec7f6, on two cores, but for the spec row, which comes from the same run on commit 0a0d7de.
 
 ## Faults
 
