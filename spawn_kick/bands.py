@@ -3,10 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import decks, ngspice, tables
-from .currents import Point
 from .sizing import EDGE_TOLERANCE
 
-BOUND = 5.0
 HEADER = ("netlist", "process", "vdd", "temp", "code", "allowance", "least_code")
 GIVEN = ("allowance_first", "allowance_second")
 SEARCHED = ("least_code", "least_code_allowance")
@@ -26,10 +24,6 @@ class Row:
     allowance: float
     least_code: int | None = None
 
-    @property
-    def point(self):
-        return Point(self.process, self.vdd, self.temp)
-
     def __str__(self):
         return f"{self.process}, {self.vdd:g} V, {self.temp:g} C, {self.netlist}"
 
@@ -39,10 +33,13 @@ def on_edge(vdd, edge):
     return abs(vdd - edge) <= EDGE_TOLERANCE
 
 
+def takes_in(band, vdd):
+    return band.low - EDGE_TOLERANCE <= vdd <= band.high + EDGE_TOLERANCE
+
+
 def holding(bands, vdd):
     """The bands whose edges take in vdd: two on an edge between bands, else one or none."""
-    return [band for band in bands
-            if band.low - EDGE_TOLERANCE <= vdd <= band.high + EDGE_TOLERANCE]
+    return [band for band in bands if takes_in(band, vdd)]
 
 
 def codes_at(bands, vdd):
@@ -89,17 +86,20 @@ def for_rail(bands, vdd, tolerance_pct, supply_range):
 
 
 # DECKS
-def deck(point, bench, library, includes, codes, search, bound=BOUND, netlist="ours"):
+def deck(point, bench, library, includes, codes, search, bound, netlist="ours"):
     first, second = codes
-    text = decks.with_point(Path(bench).read_text(), library, point.process, point.temp, point.vdd, includes)
+    try:
+        text = Path(bench).read_text()
+    except OSError as error:
+        raise BandError(f"{bench}: cannot read the band bench ({error.strerror})") from None
+    text = decks.with_point(text, library, point.process, point.temp, point.vdd, includes)
     title, _, body = text.partition("\n")
     values = f".param code_first={first} code_second={second} bound={bound:g} search={int(bool(search))}"
     name = f"band_{netlist}_{point.process}_{point.vdd:g}v_{point.temp:g}c"
     return ngspice.Deck(name, "\n".join([title, values, body]), GIVEN + (SEARCHED if search else ()))
 
 
-def characterise(bands, points, netlists, bench, library, crystal, chirp, folder, jobs=None, search=False,
-                 bound=BOUND):
+def characterise(bands, points, netlists, bench, library, crystal, chirp, folder, bound, jobs=None, search=False):
     """Rows of the allowance at the band codes of every point, on every netlist, and the least code if searched."""
     jobs_list = []
     for name, core in netlists.items():
@@ -127,7 +127,7 @@ def _least(figures, point, netlist):
 # CHOICE AND JUDGEMENT
 def inside(band, rows):
     """The rows whose supply lies in the band, its edges taken in."""
-    return [row for row in rows if band.low - EDGE_TOLERANCE <= row.vdd <= band.high + EDGE_TOLERANCE]
+    return [row for row in rows if takes_in(band, row.vdd)]
 
 
 def least_codes(bands, rows):
@@ -141,7 +141,7 @@ def least_codes(bands, rows):
     return chosen
 
 
-def judge(bands, rows, search, bound=BOUND):
+def judge(bands, rows, search, bound):
     """Lines that give each band's least allowance at its code, and the least codes if searched; and
     whether any row at a band's code misses the bound or a least code differs from the published one."""
     lines, failed = [], False
@@ -182,7 +182,7 @@ def worst(rows):
     return min(rows, key=lambda row: row.allowance)
 
 
-def misses(rows, bound=BOUND):
+def misses(rows, bound):
     return [row for row in rows if not row.allowance >= bound]
 
 

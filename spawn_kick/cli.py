@@ -135,14 +135,15 @@ def characterise_bands(arguments):
     out = Path(arguments.out)
     # A stale file must never be read after a failed run.
     out.unlink(missing_ok=True)
+    bound = _allowance_bound(limits)
     rows, batch = bands.characterise(sizes.bands, points, netlists, arguments.bench,
                                      currents.model_library(sizes.kit), arguments.crystal, arguments.chirp_netlist,
-                                     arguments.runs, arguments.jobs, arguments.search)
+                                     arguments.runs, bound, arguments.jobs, arguments.search)
     bands.write_csv(rows, out, arguments.command_line)
     print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
           f"rows in {out}")
 
-    lines, failed = bands.judge(sizes.bands, rows, arguments.search)
+    lines, failed = bands.judge(sizes.bands, rows, arguments.search, bound)
     print("\n".join(lines))
     return 1 if failed else 0
 
@@ -154,11 +155,20 @@ def code_for_rail(arguments):
     band = bands.for_rail(sizes.bands, arguments.vdd, arguments.tolerance, supply_range)
     rows = bands.band_rows(band, bands.read_csv(arguments.characterisation), arguments.characterisation)
     low = bands.worst(rows)
+    bound = _allowance_bound(limits)
     bits = format(band.code, "08b")
     print(f"code {band.code} (trim7 to trim0 {bits}), the band {band}")
-    print(f"least allowance at the band's edges {low.allowance:.3f} ({low}), against {bands.BOUND:g}, "
+    print(f"least allowance at the band's edges {low.allowance:.3f} ({low}), against {bound:g}, "
           f"from {arguments.characterisation}")
-    return 0 if low.allowance >= bands.BOUND else 1
+    return 0 if low.allowance >= bound else 1
+
+
+def _allowance_bound(limits):
+    """The least allowance of the specification, which every band's code is held to as well."""
+    row = limits.rows.get("allowance")
+    if row is None or row.minimum is None:
+        raise spec.SpecError(f"{limits.path}: has no allowance row with a min, which the band codes are held to")
+    return row.minimum
 
 
 def _netlist(text):

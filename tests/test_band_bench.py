@@ -82,7 +82,13 @@ def test_characterisation_gives_two_rows_on_an_edge_and_one_inside(root, sizing_
     netlists = {"linear": root / "tests/cases/xo_core_trim_linear.spice"}
     rows, _ = bands.characterise(sizes.bands, points, netlists, root / "benches/band.sp",
                                  root / "tests/cases/empty_models.lib", root / "signoff/crystal.spice",
-                                 root / "tests/cases/chirp_gen_open.spice", tmp_path, jobs=2, search=True)
+                                 root / "tests/cases/chirp_gen_open.spice", tmp_path, 5.0, jobs=2, search=True)
     assert [(row.vdd, row.code) for row in rows] == [(1.35, 12), (1.35, 8), (1.5, 8)]
     assert all(row.least_code == 8 for row in rows)
     assert rows[0].allowance == pytest.approx(12 / 8 * rows[1].allowance, rel=0.01)
+
+
+def test_missing_band_bench_fails(root, tmp_path):
+    with pytest.raises(bands.BandError, match="absent.sp: cannot read the band bench"):
+        bands.deck(currents.Point("tt", 1.5, 27), tmp_path / "absent.sp", root / "tests/cases/empty_models.lib", [],
+                   (8, 8), False, 5.0)

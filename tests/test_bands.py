@@ -142,13 +142,13 @@ def test_worst_of_no_rows_fails():
 
 def test_misses_hold_only_rows_under_the_bound():
     under, at, over = new_row(1.2, 44, 4.999), new_row(1.275, 44, 5.0), new_row(1.35, 44, 6.2)
-    assert bands.misses([under, at, over]) == [under]
-    assert bands.misses([over, at]) == []
+    assert bands.misses([under, at, over], 5.0) == [under]
+    assert bands.misses([over, at], 5.0) == []
 
 
 # JUDGE
 def test_judge_passes_the_characterisation(three):
-    lines, failed = bands.judge(banded(FALLING), three, search=True)
+    lines, failed = bands.judge(banded(FALLING), three, search=True, bound=5.0)
     assert not failed
     assert lines[0] == "1.2 V to 1.35 V, code 44: least allowance 5.029 at ss, 1.2 V, -30 C, ours"
     assert lines[3] == "1.2 V to 1.35 V: least code that holds at every point of this run 44, as published"
@@ -158,20 +158,20 @@ def test_judge_passes_the_characterisation(three):
 def test_judge_fails_on_a_row_just_under_the_bound(three, order):
     rows = [replace(row, allowance=4.999) if (row.process, row.vdd, row.code, row.temp) == ("ff", 1.5, 22, 125)
             else row for row in three][::order]
-    lines, failed = bands.judge(banded(FALLING), rows, search=False)
+    lines, failed = bands.judge(banded(FALLING), rows, search=False, bound=5.0)
     assert failed
     assert lines[1] == "1.35 V to 1.65 V, code 22: least allowance 4.999 at ff, 1.5 V, 125 C, ours; 1 of 12 under 5"
 
 
 def test_judge_fails_when_a_least_code_differs_from_the_published(three):
-    lines, failed = bands.judge(banded((44, 23, 14)), three, search=True)
+    lines, failed = bands.judge(banded((44, 23, 14)), three, search=True, bound=5.0)
     assert failed
     assert "1.35 V to 1.65 V: least code that holds at every point of this run 22, published 23" in lines
 
 
 def test_judge_names_a_band_with_no_point(three):
     rows = [row for row in three if row.vdd < 1.6]
-    lines, failed = bands.judge(banded(FALLING), rows, search=False)
+    lines, failed = bands.judge(banded(FALLING), rows, search=False, bound=5.0)
     assert not failed
     assert lines[2] == "1.65 V to 1.8 V, code 14: no point of this run lies in the band"
 
@@ -308,6 +308,15 @@ def test_code_without_the_characterisation_fails(root, capsys):
 def test_code_against_a_stale_characterisation_fails(root, capsys):
     assert run_code(root, "--vdd", "1.25", sizes="tests/cases/sizing_2da0034.toml") == 2
     assert "has no row of code 41 at 1.2 V" in capsys.readouterr().err
+
+
+def test_code_without_an_allowance_bound_in_the_limits_fails(root, tmp_path, capsys):
+    text = (root / LIMITS).read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace('figure = "rn.allowance"\nmin = 5\n', 'figure = "rn.allowance"\nmax = 500\n'))
+    assert cli.main(["code", "--vdd", "1.5", "--sizes", str(root / SIZES), "--limits", str(limits),
+                     "--characterisation", str(root / THREE)]) == 2
+    assert "has no allowance row with a min" in capsys.readouterr().err
 
 
 def test_code_of_a_garbled_supply_exits(root, capsys):

@@ -244,4 +244,4 @@ def test_committed_characterisation_is_of_the_published_codes(root):
         found = bands.band_rows(band, rows)
         assert {row.netlist for row in found} == {"ours", "signoff"}
         assert {row.process for row in found} == {"ss", "tt", "ff"}
-        assert bands.worst(found).allowance >= bands.BOUND, band
+        assert bands.worst(found).allowance >= 5, band
