@@ -68,6 +68,12 @@ def test_band_bench_prints_no_least_code_when_none_holds(root, tmp_path):
         ngspice.run([band_deck(root, (8, 7), True, bound=1e4)], tmp_path)
 
 
+@pytest.mark.parametrize("value", [8.5, 0, 256])
+def test_least_code_that_is_no_code_fails(value):
+    with pytest.raises(bands.BandError, match="not a code"):
+        bands._least({"least_code": value}, currents.Point("tt", 1.5, 27), "linear")
+
+
 def test_band_bench_without_search_prints_the_given_codes_alone(root, tmp_path):
     deck = band_deck(root, (8, 8), False)
     assert deck.figures == bands.GIVEN
