@@ -53,7 +53,7 @@ plot-rn: netlists
 
 # SUPPLY BANDS
 # The allowance at every band's edges and middle on our extraction and on signoff's own with wire
-# resistance, outside CI. It takes about 15 minutes on eight processors and writes doc/xo_core_bands.csv.
+# resistance, outside CI. It took 11 minutes on eight processors and writes doc/xo_core_bands.csv.
 # BAND_TEMPS adds temperatures between the limits' own.
 BAND_TEMPS ?= -30 0 27 85 125
 

@@ -127,9 +127,9 @@ def characterise_bands(arguments):
     for path in (*netlists.values(), arguments.chirp_netlist):
         if not Path(path).is_file():
             raise bands.BandError(f"{path}: the netlist is missing (run make build)")
-    processes = arguments.process or list(dict.fromkeys(corner.process for corner in limits.corners))
-    temps = arguments.temp or sorted({corner.temp for corner in limits.corners}
-                                     | {temp for row in limits.rows.values() for temp in row.at.get("temp", ())})
+    known = currents.load_points(arguments.limits)
+    processes = arguments.process or list(dict.fromkeys(point.process for point in known))
+    temps = arguments.temp or sorted({point.temp for point in known})
     supplies = arguments.vdd or bands.supplies(sizes.bands)
     points = [currents.Point(process, vdd, temp) for process in processes for vdd in supplies for temp in temps]
     out = Path(arguments.out)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from spawn_kick import currents, ngspice
+from spawn_kick import currents, ngspice, twoport
 
 # WORST POINTS
 # The allowance is least at ss, 1.2 V, -30 C, in every signoff run so far. At the band codes it is least
@@ -19,7 +19,7 @@ def kit_header(process, vdd, temp):
     return [f".lib {currents.model_library('sky130A')} {process}", ".option klu", f".temp {temp}", f".param vdd={vdd}"]
 
 
-def run_bench(root, folder, core, code_bits=None, header=(), code_file=None, chirp=None):
+def run_bench(root, folder, core, code=None, header=(), code_file=None, chirp=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     # Copies keep ngspice from finding the project's own build/ through the folder of an included file.
     for folder_name in ("benches", "models"):
@@ -34,11 +34,10 @@ def run_bench(root, folder, core, code_bits=None, header=(), code_file=None, chi
     (folder / "benches/rn.sp").write_text("\n".join(lines + deck[1:]) + "\n")
     # Without the HSPICE-compatible mode ngspice takes minutes over the kit's parameterised subcircuits.
     (folder / "benches/.spiceinit").write_text(ngspice.SPICEINIT)
-    if code_bits is not None:
+    if code is not None:
         (folder / "build/spice").mkdir(parents=True)
         (folder / "build/spice/xo_core_code.spice").write_text(
-            "".join(f".param trim_{name}{bit}={value}\n" for name in ("default", "low", "high")
-                    for bit, value in enumerate(code_bits)))
+            twoport.code_parameters(code) + "\n")
     elif code_file is not None:
         (folder / "build/spice").mkdir(parents=True)
         shutil.copy(code_file, folder / "build/spice/xo_core_code.spice")
@@ -54,7 +53,7 @@ def test_rn_bench_matches_equation_2_at_1_ms(root, tmp_path):
     # Equation (2) at gm = 1 mS, C1 = C2 = 12 pF, C3 = 2 pF and 39.25 MHz:
     # omega^2 (C1 C2 + C2 C3 + C3 C1)^2 = 6.0822e16 * (192e-24)^2 = 2.2421e-27, (gm C3)^2 = 4e-30,
     # so R_N = -1e-3 * 144e-24 / 2.2461e-27 = -64.11 Ohm, and the allowance is 6.411.
-    out = run_bench(root, tmp_path, root / "tests/cases/xo_core_linear.spice", [0, 0, 0, 0, 0, 0, 1, 0])
+    out = run_bench(root, tmp_path, root / "tests/cases/xo_core_linear.spice", 64)
     values = figures(out)
     assert values["rn_ohm"] == pytest.approx(-64.11, rel=0.01)
     assert values["allowance"] == pytest.approx(6.411, rel=0.01)
@@ -73,11 +72,11 @@ def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
     assert flat.exists() and merged.exists(), "run make build first"
     (tmp_path / "flat.spice").write_text(
         re.sub(r"(?m)^(\.subckt|\.ends) xo_core_flat\b", r"\1 xo_core", flat.read_text()))
-    bits = [0, 0, 0, 0, 0, 0, 1, 0]
+    code = 64
     results = []
     for name, core in (("flat", tmp_path / "flat.spice"), ("merged", merged)):
         (tmp_path / name).mkdir()
-        results.append(figures(run_bench(root, tmp_path / name, core, bits, kit_header("ss", 1.5, -30),
+        results.append(figures(run_bench(root, tmp_path / name, core, code, kit_header("ss", 1.5, -30),
                                          chirp=root / "build/spice/chirp_gen.spice")))
     for figure in ("rn_ohm", "rn_nrb_ohm", "rn_low_ohm", "rn_high_ohm"):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
