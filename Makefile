@@ -4,7 +4,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply analyse plot-rn bands signoff unit test clean
+.PHONY: all build netlists layout extraction supply analyse plot-rn bands power trim trim-segments signoff unit test clean
 
 all: build
 
@@ -30,10 +30,13 @@ build/gds/xo_core.gds: build/spice/xo_core.spice layout/xo_core.tcl
 # EXTRACTION FOR SIMULATION
 extraction: build/pex/xo_core.spice
 
+# The inner nodes of the wiring are eliminated after the merge. The DC resistance between kept nodes
+# stays exact, and transients run about ten times faster than on the full network.
 build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py)
-	rm -f build/pex/xo_core.flat.spice $@
+	rm -f build/pex/xo_core.flat.spice build/pex/xo_core.merged.spice $@
 	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
-	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice $@ --cell xo_core_flat --name xo_core
+	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice build/pex/xo_core.merged.spice --cell xo_core_flat --name xo_core
+	$(PYTHON) -m spawn_kick reduce build/pex/xo_core.merged.spice $@ --cell xo_core
 
 # SUPPLY RAILS
 # Segment currents at every point of the limits, then current density and IR drop on the built layout.
@@ -65,6 +68,22 @@ build/extracted/xo_core.spice: build/gds/xo_core.gds
 bands: build build/extracted/xo_core.spice
 	$(PYTHON) -m spawn_kick bands --netlist ours=build/pex/xo_core.spice --netlist signoff=build/extracted/xo_core.spice \
 		$(foreach temp,$(BAND_TEMPS),--temp $(temp)) $(if $(JOBS),--jobs $(JOBS))
+
+# STEADY STATE
+# The power bench at every point of the limits, with R_N read at four fractions of the steady current,
+# outside CI. It writes doc/xo_core_power.csv.
+power: build
+	$(PYTHON) -m spawn_kick power --probes $(if $(JOBS),--jobs $(JOBS))
+
+# TRIM TRANSFER
+# The least carry step of the Inv1 bank at the thirteen points, then gm and the allowance at every code
+# at tt, outside CI. trim-segments builds one copy for each segment at half its fingers.
+trim: build
+	$(PYTHON) -m spawn_kick trim $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m spawn_kick trim --every-code $(if $(JOBS),--jobs $(JOBS))
+
+trim-segments: build
+	tests/fault_segments.sh
 
 # SIGN-OFF
 signoff: build

@@ -11,6 +11,10 @@ ez z 0 xout xin 1
 
 * A guess at mid-supply keeps plain Newton near the self-biased point, as in the rn bench.
 .nodeset v(xin)={vdd/2} v(xout)={vdd/2}
+* Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
+* nodes eliminated, with xin at -0.63 V, xout above the rail and milliamps of unbalanced current at
+* the pins. Without it ngspice goes from plain Newton to source stepping, which finds the self-bias.
+.option gminsteps=0
 
 * SUPPLY AND TRIM
 * The control block sets the trim sources for each code.

@@ -44,6 +44,10 @@ iprobe_high xin_high xout_high dc 0 ac 1
 * A guess at mid-supply keeps plain Newton near the self-biased point.
 .nodeset v(xin_off)={vdd/2} v(xout_off)={vdd/2} v(xin_on)={vdd/2} v(xout_on)={vdd/2}
 + v(xin_low)={vdd/2} v(xout_low)={vdd/2} v(xin_high)={vdd/2} v(xout_high)={vdd/2}
+* Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
+* nodes eliminated, with xin at -0.63 V, xout above the rail and milliamps of unbalanced current at
+* the pins. Without it ngspice goes from plain Newton to source stepping, which finds the self-bias.
+.option gminsteps=0
 
 * SUPPLY AND TRIM
 vdd vdd 0 {vdd}
@@ -90,5 +94,7 @@ ez_high z_high 0 xout_high xin_high 1
 .meas ac allowance_low param='-rn_low_ohm/xtal_rm'
 .meas ac allowance_high param='-rn_high_ohm/xtal_rm'
 .meas ac allowance_supply param='min(allowance_low, allowance_high)'
+* |R_N| with the NRB on, positive where the core gives energy, for the NRB row's min.
+.meas ac rn_nrb_abs_ohm param='-rn_nrb_ohm'
 
 .end

@@ -33,7 +33,7 @@ Findings of the first review
      - An ungated ring and the driver gates behind it drew hundreds of uW at tt, which a power bench holding xo_core alone never saw.
      - serious
      - A NAND stage gated by ``ci_en`` stops the ring, the driver inputs are held, the power bench holds both cells, and our own row chirp_standby bounds the standby current.
-     - The NAND stops the ring and the driver gates are held off. Our row chirp_standby (at most 1.0 uA) on the chirp bench's ``i_off_ua``, which reads at most 0.39 uA at the thirteen points of ``doc/chirp_gen.md``. The power bench holding both cells comes with the xo_core characterisation.
+     - The NAND stops the ring and the driver gates are held off. Our row chirp_standby (at most 1.0 uA) on the chirp bench's ``i_off_ua``, which reads at most 0.39 uA at the thirteen points of ``doc/chirp_gen.md``. The power bench holds both cells, chirp_gen on a supply source of its own, and prints its mean current at the steady amplitude as ``i_chirp_off_ua``. At the 27 points of ``make power`` in ``doc/xo_core.md`` it reads at most 0.384 uA (ff, 1.5 V, 125 C), and where the leakage is smaller it scatters by some nA about zero, since the pins' swing pushes charge through the drivers' junctions.
    * - 4
      - driver leakage removes the allowance at ff, 1.8 V, 125 C
      - A 160 um lvt driver pfet leaks about 330 nA/um there, which through R1 pulled ``xin`` to 1.77 V and the allowance from 28.5 to -9.

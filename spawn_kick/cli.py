@@ -1,9 +1,10 @@
 import argparse
+import math
 import shlex
 import sys
 from pathlib import Path
 
-from . import analysis, bands, currents, decks, extraction, layout, netlist, ngspice, sizing, spec, supply, twoport
+from . import analysis, bands, currents, decks, extraction, layout, netlist, ngspice, power, sizing, spec, supply, trim, twoport, wiring
 
 
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
@@ -33,6 +34,11 @@ def merge(arguments):
     name = arguments.name or arguments.cell
     extraction.write_merged(arguments.source, arguments.cell, arguments.out, name)
     print(f"{name}: parallel fingers merged into {arguments.out}")
+
+
+def reduce(arguments):
+    wiring.write_reduced(arguments.source, arguments.cell, arguments.out)
+    print(f"{arguments.cell}: inner wiring nodes eliminated into {arguments.out}")
 
 
 def measure_currents(arguments):
@@ -148,6 +154,99 @@ def characterise_bands(arguments):
     return 1 if failed else 0
 
 
+def characterise_power(arguments):
+    sizes = sizing.load(arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
+    for path in (*netlists.values(), arguments.chirp_netlist):
+        if not Path(path).is_file():
+            raise power.PowerError(f"{path}: the netlist is missing (run make build)")
+    points = currents.select(currents.load_points(arguments.limits), arguments.process, arguments.vdd, arguments.temp)
+    out = Path(arguments.out)
+    # A stale file must never be read after a failed run.
+    out.unlink(missing_ok=True)
+    rows, batch = power.characterise(sizes.bands, points, netlists, arguments.bench,
+                                     currents.model_library(sizes.kit), arguments.crystal, arguments.chirp_netlist,
+                                     arguments.runs, arguments.jobs, arguments.probes)
+    power.write_csv(rows, out, arguments.command_line)
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+          f"rows in {out}")
+
+    row = limits.rows.get("power")
+    if row is None or row.maximum is None:
+        raise power.PowerError(f"{arguments.limits}: has no power row with a max")
+    for figure in ("p_steady_uw", "drive_ss_uw", "im_ss_ua"):
+        high = power.greatest(rows, figure)
+        print(f"greatest {figure} {high.figures[figure]:.4g} at {high}")
+    low = power.least(rows, "im_ss_ua")
+    print(f"least im_ss_ua {low.figures['im_ss_ua']:.4g} at {low}")
+    missed = power.misses(rows, "p_steady_uw", row.maximum)
+    print(f"{len(missed)} of {len(rows)} points over the power row's {row.maximum:g} uW"
+          + ("" if not missed else ": " + "; ".join(str(miss) for miss in missed)))
+    return 0
+
+
+def characterise_trim(arguments):
+    if arguments.bound is not None and not (math.isfinite(arguments.bound) and arguments.bound > 0):
+        raise trim.TrimError(f"--bound needs a number of LSB above zero, not {arguments.bound!r}")
+    if arguments.judge:
+        line, failed = trim.judge(trim.read_csv(arguments.judge), _trim_bound(arguments))
+        print(f"{arguments.judge}: {line}")
+        return 1 if failed else 0
+
+    sizes = sizing.load(arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    library = currents.model_library(sizes.kit)
+    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
+    for path in (*netlists.values(), arguments.chirp_netlist):
+        if not Path(path).is_file():
+            raise trim.TrimError(f"{path}: the netlist is missing (run make build)")
+
+    if arguments.every_code:
+        if len(netlists) != 1:
+            raise trim.TrimError("--every-code takes one --netlist")
+        if arguments.process or arguments.vdd or arguments.temp:
+            raise trim.TrimError("--every-code runs at the limits' tt corner alone, so it takes no --process, "
+                                 "--vdd or --temp")
+        (name, core), = netlists.items()
+        typical = limits.corner("tt")
+        point = currents.Point(typical.process, typical.vdd, typical.temp)
+        csv, picture = Path(arguments.csv), Path(arguments.plot)
+        # A stale file must never be read after a failed run.
+        csv.unlink(missing_ok=True)
+        picture.unlink(missing_ok=True)
+        rows, row, batch = trim.every_code(point, name, core, arguments.bench, arguments.band_bench, library,
+                                           arguments.crystal, arguments.chirp_netlist, arguments.runs,
+                                           arguments.jobs, _allowance_bound(limits))
+        trim.write_code_csv(rows, csv, arguments.command_line)
+        trim.plot(rows, _allowance_bound(limits), picture,
+                  f"written by {arguments.command_line}\n{name} extraction of xo_core at {point}, NRB off")
+        print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+              f"codes in {csv}, plot in {picture}")
+        print(f"{row}: least step {row.step_least_lsb:.3f} LSB at bit {row.least_bit}, LSB {row.lsb_ms * 1e3:.2f} uS")
+        return 0
+
+    bound = _trim_bound(arguments)
+    points = currents.select(trim.default_points(limits), arguments.process, arguments.vdd, arguments.temp)
+    out = Path(arguments.out)
+    # A stale file must never be read after a failed run.
+    out.unlink(missing_ok=True)
+    rows, batch = trim.characterise(points, netlists, arguments.bench, library, arguments.crystal,
+                                    arguments.chirp_netlist, arguments.runs, arguments.jobs)
+    trim.write_csv(rows, out, arguments.command_line)
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s "
+          f"on {_count(batch.workers, 'worker')}; rows in {out}")
+    for row in rows:
+        print(f"{row}: least step {row.step_least_lsb:.3f} LSB at bit {row.least_bit}, LSB {row.lsb_ms * 1e3:.2f} uS")
+    line, failed = trim.judge(rows, bound)
+    print(line)
+    return 1 if failed else 0
+
+
+def _trim_bound(arguments):
+    return trim.row_bound(arguments.config) if arguments.bound is None else arguments.bound
+
+
 def code_for_rail(arguments):
     sizes = sizing.load(arguments.sizes)
     limits = spec.load_limits(arguments.limits)
@@ -210,6 +309,11 @@ def main(argv=None):
     command.add_argument("--cell", default="xo_core")
     command.add_argument("--name", help="name of the merged subcircuit (default: the cell's)")
     command.set_defaults(run=merge)
+    command = commands.add_parser("reduce", help="eliminate the inner nodes of an extracted netlist's wiring")
+    command.add_argument("source")
+    command.add_argument("out")
+    command.add_argument("--cell", default="xo_core")
+    command.set_defaults(run=reduce)
     command = commands.add_parser("currents", help="simulate each segment's supply current at the limits' points")
     command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
     command.add_argument("--sizes", default="design/sizing.toml")
@@ -268,6 +372,45 @@ def main(argv=None):
     command.add_argument("--runs", default="build/runs/bands", help="folder of the ngspice workers")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
     command.set_defaults(run=characterise_bands)
+    command = commands.add_parser("trim", help="the Inv1 bank's least carry step over the points, or gm at every code")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--config", default="signoff/quickstart_xo.toml", help="holds the trim_step row's bound")
+    command.add_argument("--bound", type=float, help="least carry step in LSB (default: the min of the trim_step row)")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--bench", default="benches/trim.sp")
+    command.add_argument("--band-bench", default="benches/band.sp", help="reads the allowance in --every-code")
+    command.add_argument("--netlist", action="append",
+                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+    command.add_argument("--process", action="append", help="only this process (repeatable)")
+    command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
+    command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
+    command.add_argument("--out", default="build/reports/xo_core_trim_dnl.csv")
+    command.add_argument("--every-code", action="store_true",
+                         help="gm and the NRB-off allowance at every code at tt, into --csv and --plot")
+    command.add_argument("--csv", default="doc/xo_core_trim.csv")
+    command.add_argument("--plot", default="doc/xo_core_trim.png")
+    command.add_argument("--judge", metavar="CSV", help="judge rows that an earlier run wrote, and run nothing")
+    command.add_argument("--runs", default="build/runs/trim", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (default 4)")
+    command.set_defaults(run=characterise_trim)
+    command = commands.add_parser("power", help="the steady amplitude and power at the band code, by describing function")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--bench", default="benches/power.sp")
+    command.add_argument("--netlist", action="append",
+                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+    command.add_argument("--process", action="append", help="only this corner's process (repeatable)")
+    command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
+    command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
+    command.add_argument("--probes", action="store_true", help="also read R_N at fractions of the steady current")
+    command.add_argument("--out", default="doc/xo_core_power.csv")
+    command.add_argument("--runs", default="build/runs/power", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=characterise_power)
     command = commands.add_parser("code", help="the trim code for a supply rail and its tolerance")
     command.add_argument("--vdd", type=float, required=True, help="nominal supply of the rail in V")
     command.add_argument("--tolerance", type=float, default=0.0, help="tolerance of the rail in percent (default 0)")
@@ -281,8 +424,8 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
-            decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, bands.BandError,
-            KeyError) as error:
+            decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, bands.BandError, power.PowerError,
+            trim.TrimError, KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

@@ -66,20 +66,23 @@ def test_rn_bench_without_the_code_file_prints_no_allowance(root, tmp_path):
     assert "allowance" not in figures(out)
 
 
-def test_merged_extraction_gives_the_flat_figures(root, tmp_path):
-    # Both netlists come from the same Magic extraction of the built layout, one with every finger a device.
-    flat, merged = root / "build/pex/xo_core.flat.spice", root / "build/pex/xo_core.spice"
-    assert flat.exists() and merged.exists(), "run make build first"
+def test_merged_and_reduced_extractions_give_the_flat_figures(root, tmp_path):
+    # All three netlists come from the same Magic extraction of the built layout: one with every finger
+    # a device, one with the fingers merged, and the signed-off one with the inner wiring nodes eliminated.
+    flat = root / "build/pex/xo_core.flat.spice"
+    merged, reduced = root / "build/pex/xo_core.merged.spice", root / "build/pex/xo_core.spice"
+    assert flat.exists() and merged.exists() and reduced.exists(), "run make build first"
     (tmp_path / "flat.spice").write_text(
         re.sub(r"(?m)^(\.subckt|\.ends) xo_core_flat\b", r"\1 xo_core", flat.read_text()))
     code = 64
     results = []
-    for name, core in (("flat", tmp_path / "flat.spice"), ("merged", merged)):
+    for name, core in (("flat", tmp_path / "flat.spice"), ("merged", merged), ("reduced", reduced)):
         (tmp_path / name).mkdir()
         results.append(figures(run_bench(root, tmp_path / name, core, code, kit_header("ss", 1.5, -30),
                                          chirp=root / "build/spice/chirp_gen.spice")))
-    for figure in ("rn_ohm", "rn_nrb_ohm", "rn_low_ohm", "rn_high_ohm"):
+    for figure in ("rn_ohm", "rn_nrb_ohm", "rn_low_ohm", "rn_high_ohm", "xn_ohm"):
         assert results[1][figure] == pytest.approx(results[0][figure], rel=0.01)
+        assert results[2][figure] == pytest.approx(results[1][figure], rel=1e-3)
 
 
 def test_signed_off_extraction_agrees_with_signoffs_own_at_the_worst_points(root, tmp_path):

@@ -8,7 +8,7 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 - The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
 - `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 or later. `pip install -e '.[test,plot]'` installs the tool with NumPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`.
+- Python 3.11 or later. `pip install -e '.[test,plot]'` installs the tool with NumPy, SciPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`.
 
 ## Commands
 
@@ -23,6 +23,9 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
 | `make plot-rn` | the plot of \|R_N\| against gm in `doc/`, with its figures |
 | `make bands` | the allowance at every supply band's edges and middle on our extraction and signoff's, outside CI, into `doc/xo_core_bands.csv` |
+| `make power` | the steady amplitude, power and drive level at the band code at every point of the limits, outside CI, into `doc/xo_core_power.csv` |
+| `make trim` | the trim transfer at the thirteen points, then gm and the allowance at every code at tt, outside CI |
+| `make trim-segments` | one copy of the repository for each Inv1 segment at half its fingers, each run through the trim bench, outside CI |
 | `make signoff` | the build, then `signoff run signoff/quickstart_xo.toml` |
 | `spawn-kick analyse` | prints the start-up analysis of a crystal and its loads, from the equations of the paper's sections II and III-B |
 | `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core with chirp_gen stopped on its pins, at tt and at ss |
@@ -30,6 +33,9 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `spawn-kick bands` | runs the band bench at the band codes, and with `--search` bisects for the least code at each point |
 | `spawn-kick netlist` | writes the schematic netlists of xo_core and chirp_gen and the layout sizes from `design/sizing.toml` (`--cells` picks one) |
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
+| `spawn-kick reduce MERGED OUT` | eliminates the inner nodes of the merged netlist's wiring, keeping its DC resistance and its capacitance, for the benches |
+| `spawn-kick power` | runs the power bench at the band code of each point, and with `--probes` reads R_N at four fractions of the steady current |
+| `spawn-kick trim` | runs the trim bench and judges the least carry step, and with `--every-code` gives gm and the allowance at all 256 codes |
 | `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
 | `spawn-kick supply` | checks current density and IR drop on the vdd and vss rails of the built layout, and writes a report |
 

@@ -62,7 +62,9 @@ The charge that the chirp leaves in the crystal falls with the sweep rate (equat
 
 The row's bound is 2.88 MHz/us, the derived rate rounded down. At the 1.2 V code, then 43, the same point gave 196.05 Ohm with the NRB on, for which the budget allows only 1.51 MHz/us. We use the default code's figure because it is the one that the rn bench prints and that the NRB row will bound. The startup bench will show which of the two holds.
 
-The |R_N| above was measured on xo_core alone. The rn bench now holds chirp_gen at `ci_en` low, as the pins are during the start-up after t_CI, and prints 214.6 Ohm at ss, 1.2 V, -30 C. The same derivation then gives 3.012 e-folds, 117.99 uA before the drain and 2.608 MHz/us. The row keeps its bound of 2.88, and the lower figure stands in `signoff/pending` as `chirp_gen:rate_with_load`, since the design's rate reaches 2.80 MHz/us.
+The |R_N| above was measured on xo_core alone. The rn bench now holds chirp_gen at `ci_en` low, as the pins are during the start-up after t_CI, and prints 214.6 Ohm at ss, 1.2 V, -30 C. The same derivation then gives 3.012 e-folds, 117.99 uA before the drain and 2.608 MHz/us. The row kept its bound of 2.88, and the lower figure stood in `signoff/pending`, since the design's rate reaches 2.80 MHz/us.
+
+The budget now runs the other way. The power bench measures the steady |i_M|, and our row nrb_rn bounds the NRB-on |R_N| from this row's 2.88 MHz/us, as `doc/xo_core.md` derives. The NRB bank grew from 128 to 160 fingers to meet it, and the rn bench now gives 245.1 Ohm at ss, 1.2 V, -30 C. With the steady 2.774 mA that the power bench gives there at the 1.2 V code, the same derivation allows 3.77 MHz/us, above the row's bound, so the two rows agree.
 
 ## Faults
 

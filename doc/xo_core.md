@@ -5,7 +5,7 @@
 xo_core is the Pierce amplifier of the quick-start oscillator. It sits between the crystal pins Out (`xin`, gate side) and X1 (`xout`, drain side). The crystal, C1, C2 and C3 are off chip.
 
 - **Inv1** is a bank of eight gated inverter segments. Segment k has 2^k unit fingers and is enabled by `trimk`. Each segment is an lvt inverter with a series switch on each side, so a disabled segment still loads `xin` with its gates but draws no current.
-- **Inv3**, the NRB bank, is the same gated inverter with 128 fingers in parallel with Inv1, enabled by `nrb_en`.
+- **Inv3**, the NRB bank, is the same gated inverter with 160 fingers in parallel with Inv1, enabled by `nrb_en`. Its size comes from the start-up budget below.
 - **R1** (res_xhigh_po, about 500 kOhm) self-biases `xin` at the trip point of the bank.
 - **R2** (res_generic_po, about 10 Ohm, the paper's value) sits between the bank's output `drv` and `xout`.
 - Nine small inverters make `trimk_b` and `nrb_en_b` for the pfet switches.
@@ -29,7 +29,7 @@ All sizes are in `design/sizing.toml`, which is the only place they are written.
 
 | device | model | finger W (um) | L (um) | fingers |
 | --- | --- | --- | --- | --- |
-| inverter nfet | nfet_01v8_lvt | 0.42 | 0.35 | 2^k in segment k, 128 in Inv3 |
+| inverter nfet | nfet_01v8_lvt | 0.42 | 0.35 | 2^k in segment k, 160 in Inv3 |
 | inverter pfet | pfet_01v8_lvt | 1.05 | 0.35 | as above |
 | switch nfet | nfet_01v8_lvt | 0.42 | 0.15 | as above |
 | switch pfet | pfet_01v8_lvt | 1.05 | 0.35 | as above |
@@ -50,9 +50,9 @@ A product runs from one supply rail, and the rail moves within its tolerance. We
 
 | band | code | trim7 to trim0 | least allowance, ours | least allowance, signoff's extraction | at |
 | --- | --- | --- | --- | --- | --- |
-| 1.2 V to 1.35 V | 44 | 00101100 | 5.126 | 5.054 | ss, 1.2 V, -30 C |
-| 1.35 V to 1.65 V | 22 | 00010110 | 5.117 | 5.043 | ss, 1.35 V, -30 C |
-| 1.65 V to 1.8 V | 14 | 00001110 | 5.190 | 5.156 | ss, 1.65 V, 125 C |
+| 1.2 V to 1.35 V | 44 | 00101100 | 5.093 | 5.016 | ss, 1.2 V, -30 C |
+| 1.35 V to 1.65 V | 22 | 00010110 | 5.085 | 5.006 | ss, 1.35 V, -30 C |
+| 1.65 V to 1.8 V | 14 | 00001110 | 5.174 | 5.138 | ss, 1.65 V, 125 C |
 
 The middle band is a 1.5 V rail at ±10%, the usual tolerance of a regulated core rail, so a product on such a rail sets one code for all of it. The outer bands take the rest of the range. Each is 0.15 V wide, which holds a rail of 1.275 V at ±5.8% or of 1.725 V at ±4.3%. Narrower bands would give a known supply a smaller code, but a 1.5 V rail at ±10% would then cross several bands, and a code chosen for one of them is not held over the others.
 
@@ -63,7 +63,7 @@ A product team asks for its code with `spawn-kick code`, which reads the charact
 ```
 $ spawn-kick code --vdd 1.5 --tolerance 10
 code 22 (trim7 to trim0 00010110), the band 1.35 V to 1.65 V
-least allowance at the band's edges 5.043 (ss, 1.35 V, -30 C, signoff), against 5, from doc/xo_core_bands.csv
+least allowance at the band's edges 5.006 (ss, 1.35 V, -30 C, signoff), against 5, from doc/xo_core_bands.csv
 ```
 
 It refuses a rail that leaves 1.2 V to 1.8 V or that spans two bands, and names the bands. A single supply on an edge gets the smaller of the two codes.
@@ -83,28 +83,79 @@ The band bench (`benches/band.sp`) holds one copy of the core with chirp_gen at 
 
 ### Between the edges
 
-`make bands` runs the band codes at every edge and at the middle of every band, at ss, tt and ff and at -30, 0, 27, 85 and 125 C, on both extractions. On an edge between two bands it runs both codes. Its run on commit 63fb0e5 took 210 runs, 4821 s of CPU and 652 s on eight processors, and wrote `doc/xo_core_bands.csv`. Every one of its 270 figures holds 5, and `tests/test_sizing.py` holds the file to the published codes. At a fixed code the allowance rises with the supply, so each band is weakest at its low edge, and the middles keep more in hand.
+`make bands` runs the band codes at every edge and at the middle of every band, at ss, tt and ff and at -30, 0, 27, 85 and 125 C, on both extractions. On an edge between two bands it runs both codes. Its run on the sources of this commit, with 160 NRB fingers, took 210 runs, 4913 s of CPU and 743 s on seven workers, and wrote `doc/xo_core_bands.csv`. Every one of its 270 figures holds 5, and `tests/test_sizing.py` holds the file to the published codes. At a fixed code the allowance rises with the supply, so each band is weakest at its low edge, and the middles keep more in hand.
 
 | band | code | least at the middle, ours | least at the middle, signoff's extraction | at |
 | --- | --- | --- | --- | --- |
-| 1.2 V to 1.35 V | 44 | 7.604 | 7.498 | ss, 1.275 V, -30 C |
-| 1.35 V to 1.65 V | 22 | 7.090 | 7.037 | ss, 1.5 V, 125 C |
-| 1.65 V to 1.8 V | 14 | 5.459 | 5.423 | ss, 1.725 V, 125 C |
+| 1.2 V to 1.35 V | 44 | 7.557 | 7.444 | ss, 1.275 V, -30 C |
+| 1.35 V to 1.65 V | 22 | 7.061 | 7.006 | ss, 1.5 V, 125 C |
+| 1.65 V to 1.8 V | 14 | 5.441 | 5.404 | ss, 1.725 V, 125 C |
 
 Before the bands, the rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, which were 44, 16 and 13, and allowance_supply ran at those three supplies alone. `signoff sim` of the rn bench on commit 8da1819 then read 3.709 at ss, 1.35 V, -30 C with code 16 and 4.841 at ss, 1.65 V, 125 C with code 13, and the band bench gives the same 3.709 at code 16. The same eight points at ss with the band codes, from the run of `make bands` above, are these.
 
 | vdd | code | extraction | -30 C | 0 C | 27 C | 85 C | 125 C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1.35 V | 44 | ours | 10.187 | 11.065 | 11.512 | 11.863 | 11.769 |
-| 1.35 V | 44 | signoff's | 10.043 | 10.908 | 11.348 | 11.704 | 11.662 |
-| 1.35 V | 22 | ours | 5.117 | 5.571 | 5.806 | 6.034 | 6.058 |
-| 1.35 V | 22 | signoff's | 5.043 | 5.491 | 5.723 | 5.955 | 6.015 |
-| 1.65 V | 22 | ours | 9.560 | 9.224 | 8.929 | 8.373 | 7.998 |
-| 1.65 V | 22 | signoff's | 9.420 | 9.090 | 8.799 | 8.262 | 7.937 |
-| 1.65 V | 14 | ours | 6.113 | 5.897 | 5.707 | 5.384 | 5.190 |
-| 1.65 V | 14 | signoff's | 6.022 | 5.809 | 5.623 | 5.313 | 5.156 |
+| 1.35 V | 44 | ours | 10.125 | 10.999 | 11.444 | 11.799 | 11.710 |
+| 1.35 V | 44 | signoff's | 9.971 | 10.831 | 11.268 | 11.628 | 11.597 |
+| 1.35 V | 22 | ours | 5.085 | 5.536 | 5.770 | 6.003 | 6.035 |
+| 1.35 V | 22 | signoff's | 5.006 | 5.451 | 5.681 | 5.918 | 5.989 |
+| 1.65 V | 22 | ours | 9.503 | 9.170 | 8.876 | 8.330 | 7.964 |
+| 1.65 V | 22 | signoff's | 9.354 | 9.026 | 8.738 | 8.212 | 7.900 |
+| 1.65 V | 14 | ours | 6.075 | 5.861 | 5.673 | 5.359 | 5.174 |
+| 1.65 V | 14 | signoff's | 5.978 | 5.767 | 5.583 | 5.281 | 5.138 |
 
-Our extraction reads 0.7% to 1.5% above signoff's at the least points. The middle band's code went from 16 to 22. In proportion to the fingers that is about 38% more bias current at 1.5 V, an estimate that the power bench will replace with a measurement.
+Our extraction reads 0.7% to 1.6% above signoff's at the least points. With 160 NRB fingers the middle band keeps 0.1% in hand at ss, 1.35 V, -30 C on signoff's extraction, and 1.7% on ours, which is the one that signoff judges. The middle band's code went from 16 to 22. In proportion to the fingers that is about 38% more bias current at 1.5 V. The power bench now measures the steady power at code 22 as 172.7 uW at tt, 1.5 V, 27 C, under the power row's 181 uW (Steady state and power).
+
+## Trim transfer
+
+The trim code sets the bank's gm in binary steps, and the band search bisects over the code, so the transfer must be monotonic with no code missing. The trim bench (`benches/trim.sp`) drives `xin` with 1 V at xtal_fosc through 1 F and holds `xout` at AC ground through 1 F, so both pins keep the bias that R1 sets, with chirp_gen stopped on the pins. gm is the real part of the short-circuit current out of `xout`. The bench reads it at every major carry, codes 2^k - 1 and 2^k for every bit, and at codes 0 and 255.
+
+- The LSB is (gm(255) - gm(0)) / 255.
+- The carry step of bit k is gm(2^k) - gm(2^k - 1), and its DNL is the step over the LSB, less 1.
+- The binding figure is the least carry step, `step_least_lsb`, and our row trim_step holds it to 0.1 LSB or more at the twelve points.
+
+A step of zero is a missing code, the limit of a monotonic trim, so 0.1 LSB keeps a tenth of an LSB inside it. A segment at half its fingers gives a step of (1 - 2^(k-1)) 255 / (255 - 2^(k-1)) LSB into bit k in an ideal bank, zero for segment 1 and negative above it, so every such copy fails. We bound no large step, because a step above one LSB only coarsens the trim at that code. The largest is at bit 0 when hot, 3.05 LSB at ff, 1.2 V, 125 C, where code 0 leaves the bank off and leakage sets the bias.
+
+`spawn-kick trim --bound 0.1` ran the bench at the corners' own points and the twelve points, on our extraction of the sources of this commit, 13 runs and 135.9 s of CPU.
+
+| point | least step (LSB) | at bit | LSB (uS) |
+| --- | --- | --- | --- |
+| tt, 1.5 V, 27 C | 0.499 | 7 | 74.44 |
+| tt, 1.2 V, -30 C | 0.685 | 7 | 41.44 |
+| tt, 1.2 V, 125 C | 0.701 | 7 | 48.78 |
+| tt, 1.8 V, -30 C | 0.602 | 7 | 48.00 |
+| tt, 1.8 V, 125 C | 0.493 | 7 | 79.13 |
+| ss, 1.2 V, -30 C | 0.830 | 7 | 20.85 |
+| ss, 1.2 V, 125 C | 0.786 | 7 | 38.11 |
+| ss, 1.8 V, -30 C | 0.431 | 7 | 86.17 |
+| ss, 1.8 V, 125 C | 0.593 | 7 | 67.58 |
+| ff, 1.2 V, -30 C | 0.544 | 7 | 62.26 |
+| ff, 1.2 V, 125 C | 0.611 | 7 | 57.11 |
+| ff, 1.8 V, -30 C | 0.182 | 7 | 120.13 |
+| ff, 1.8 V, 125 C | 0.396 | 7 | 88.11 |
+
+The carry into bit 7 is the least everywhere. On the schematic it steps by about a full LSB, so the 128-finger segment loses 0.1% to 0.6% of its gm to the layout against the other seven, which at eight bits is up to most of an LSB. We have not traced which wiring does it. At ff, 1.8 V, -30 C the row keeps 0.082 LSB in hand.
+
+![gm and allowance against code](xo_core_trim.png)
+
+The plot and `doc/xo_core_trim.csv` come from `spawn-kick trim --every-code` at tt, 1.5 V, 27 C, one trim run for gm at all 256 codes and 128 runs of the band bench for the allowance, 908.5 s of CPU. gm rises at all 255 steps, and the least step is the carry into code 128, 0.499 LSB. The allowance follows gm.
+
+### Segments at half
+
+`tests/fault_segments.sh` copies the repository once per segment, halves that segment's fingers, builds every view and runs the trim bench at the same thirteen points on the copy's own extraction. Its report is `runs/trim-segments.md`. Segment 0 has one finger and cannot be halved, since the sizes refuse a segment of none.
+
+| segment halved | least step (LSB) | at bit | at | row |
+| --- | --- | --- | --- | --- |
+| none | 0.182 | 7 | ff, 1.8 V, -30 C | holds at 13 of 13 |
+| 1 | 0.000 | 1 | every point | fails at 13 of 13 |
+| 2 | -1.501 | 2 | tt, 1.8 V, -30 C | fails at 13 of 13 |
+| 3 | -4.373 | 3 | tt, 1.8 V, -30 C | fails at 13 of 13 |
+| 4 | -10.012 | 4 | tt, 1.8 V, -30 C | fails at 13 of 13 |
+| 5 | -21.046 | 5 | tt, 1.8 V, -30 C | fails at 13 of 13 |
+| 6 | -42.405 | 6 | tt, 1.8 V, -30 C | fails at 13 of 13 |
+| 7 | -84.392 | 7 | ff, 1.8 V, -30 C | fails at 13 of 13 |
+
+Segment 1 at half equals segment 0, and its step lies within 1.4e-5 LSB of zero, so it fails on the bound's tenth of an LSB and not on the sign of that step. The segment-7 copy is the [[fault]] entry segment7_halved, which signoff judges on the trim_step row.
 
 ## Allowance at the twelve points
 
@@ -152,7 +203,74 @@ At the codes that were published then for 1.2, 1.5 and 1.8 V:
 | ff | 1.8 V | -30 C | 13 | 9.834 | 9.682 | 11.129 | -11.6% |
 | ff | 1.8 V | 125 C | 13 | 7.205 | 7.146 | 7.998 | -9.9% |
 
-We sized the NRB bank for the largest |R_N| at tt, 1.5 V on the schematic. Its 128 fingers give 537 Ohm at tt, 1.8 V, -30 C on our extraction, against the peak of 760 Ohm that equation (2) allows with the stated loads.
+The tables above come from the layout with 128 NRB fingers. The bank now has 160, sized to the start-up budget in the next section, which costs 0.6% of the allowance at ss, 1.2 V, -30 C and gives 245.1 Ohm with the NRB on there, against the peak of 760 Ohm that equation (2) allows with the stated loads.
+
+## NRB and the start-up budget
+
+The NRB bank is on from t_CI until the amplitude at Out reaches 0.9 of its steady value. Over that time the envelope of i_M grows as exp(t / tau), with tau = 2 L_M / (|R_N| - R_M), from the |i_M|_CI that the chirp leaves. It must get there within the start-up row's 158 us less the chirp window's 40 us, T = 118 us, so the NRB must give
+
+|R_N| >= R_M + (2 L_M / T) ln(0.9 |i_M|_ss / |i_M|_CI).
+
+| input | value | source |
+| --- | --- | --- |
+| \|i_M\|_CI | 89.84 uA at 1.2 V and 134.76 uA at 1.8 V | equation (11), second form, at the chirp_rate row's 2.88 MHz/us, less the 20% that the drivers may drain after the crossing |
+| \|i_M\|_ss | 2774 uA to 4225 uA | the power bench at each point's band code, below |
+| \|R_N\| needed | 230.99 Ohm (ss, 1.8 V, 125 C) to 239.41 Ohm (ff, 1.2 V, -30 C) | the inequality at each of the twelve points |
+
+Our row nrb_rn takes the greatest of the twelve, rounded up, 240 Ohm, on the rn bench's NRB-on copy at the default code. `tests/test_power.py` holds the row's bound to this derivation from `doc/xo_core_power.csv`, the chirp_rate row and the limits. The growth takes the small-signal |R_N| all the way to 0.9 of the steady current, while the booster compresses as i_M grows, so the bound is necessary and not sufficient. The startup bench will measure the start-up itself.
+
+With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the bound. We ran the rn bench at the allowance_supply row's thirty points on copies of the design with other bank sizes, outside CI, each on its own extraction.
+
+| NRB fingers | least NRB-on \|R_N\| (Ohm) | least allowance | least allowance_supply |
+| --- | --- | --- | --- |
+| 64 | 148.6 (ss, 1.2 V, -30 C) | 7.544 | |
+| 80 | 165.7 (ss, 1.2 V, -30 C) | 7.520 | |
+| 128 | 214.6 (ss, 1.2 V, -30 C) | 7.448 | 5.117 (ss, 1.35 V, -30 C) |
+| 160 | 245.1 (ss, 1.2 V, -30 C) | 7.401 | 5.085 (ss, 1.35 V, -30 C) |
+| 192 | 273.7 (ss, 1.2 V, -30 C) | 7.354 | 5.052 (ss, 1.35 V, -30 C) |
+
+The copies at 64 and 80 fingers ran at the twelve points alone. A disabled NRB finger still loads `xin` with its gates, so every finger added costs allowance at the band codes, where the margin is least. We took 160 fingers, which holds 240 Ohm with 2.1% in hand and keeps allowance_supply above 5 on signoff's own extraction too (see Supply bands). Both halvings fail the row, the draw's 64 of 128 fingers and 80 of 160, at the same point.
+
+The row holds the default code. A product that starts at its band's code has less. At the 1.2 V band's code 44 the rn bench gives 225.4 Ohm at ss, 1.2 V, -30 C, under 240, and this stands in `signoff/pending` until the startup bench shows which code a start-up needs.
+
+## Steady state and power
+
+The power bench (`benches/power.sp`) finds the steady amplitude by describing function. At a Q near 98,800 the motional current is a pure sine, so a sine current of amplitude I at xtal_fosc stands in for the motional branch, pushed into `xout` and drawn from `xin`, with C1, C2 and C3 in place and chirp_gen stopped on the pins with its own supply source. The NRB is off and the trim code is that of the supply's band, which at 1.5 V is the published code 22.
+
+- The bench reads each level of I over its last 20 whole cycles. The large-signal R_N(I) is twice the mean power that the source delivers into the pins over I^2, which is the in-phase fundamental of v(xout) - v(xin) over I.
+- The steady |i_M| is the I where -R_N(I) = R_M. The bench brackets it by doubling or halving from 2 mA, then takes six Newton steps in ln(I) with the bracket's chord as the slope, each level 60 cycles long after a first of 240. At tt that is eight levels.
+- One transient runs throughout, stopped after each level and resumed at the next, so each level starts from the self-bias of the one before. The self-bias settles with a time constant near 4 us at tt, so the last level lies within 10% of R_M of the root, or the bench prints nothing.
+- At that level it prints p_steady_uw (the mean power of both supply sources), im_ss_ua, a_ss_v (the fundamental's amplitude at `xin`, Out), drive_ss_uw (|i_M|^2 R_M / 2), i_chirp_off_ua (chirp_gen's mean supply current) and rn_ss_ohm. With its probe levels on, as in `make power`, it also reads R_N at 0.5, 0.8, 1.2 and 1.5 times the steady current.
+
+The locked stretch row power reads p_steady_uw at tt, 1.5 V, 27 C, where the bench gives 172.7 uW against 181 uW.
+
+| figure | tt, 1.5 V, 27 C | worst point |
+| --- | --- | --- |
+| p_steady_uw | 172.7 | 406.4 (ff, 1.8 V, 125 C, code 14) |
+| im_ss_ua | 3508 | 2774, least (ss, 1.2 V, -30 C) |
+| a_ss_v | 0.801 | 0.961, greatest (ff, 1.8 V, -30 C) |
+| drive_ss_uw | 61.5 | 89.3, greatest (ff, 1.8 V, -30 C) |
+| i_chirp_off_ua | -0.004 | 0.384 (ff, 1.5 V, 125 C) |
+
+These come from `make power` on the sources of this commit, 27 runs and 5170 s of CPU, which wrote `doc/xo_core_power.csv` with every point. The power row holds tt alone. At the 1.5 V code the steady power spans 134.3 uW (ss, -30 C) to 309.0 uW (ff, 125 C) over process and temperature. The 1.8 V band's code is set by ss, 1.65 V, 125 C, so at ff, 1.8 V the bank is far stronger than it needs and draws 278 uW to 406 uW. The drive level stays under the drive row's 200 uW everywhere. chirp_gen's mean current in the steady state is its leakage plus what the pins' swing pushes through its drivers' junctions, and the mean over whole cycles scatters by some nA about zero where the leakage is smaller.
+
+Large-signal R_N at tt, 1.5 V, 27 C:
+
+| I (uA) | fraction of \|i_M\|_ss | R_N (Ohm) |
+| --- | --- | --- |
+| 1754 | 0.5 | -60.6 |
+| 2806 | 0.8 | -28.4 |
+| 3508 | 1.0 | -10.0 |
+| 4209 | 1.2 | +4.6 |
+| 5262 | 1.5 | +22.4 |
+
+At small signal the same point and code give -95.8 Ohm, an allowance of 9.576 in `doc/xo_core_trim.csv`. Above the steady current R_N turns positive, as the pins swing past the rails and the junctions on them conduct.
+
+### Checks of the bench
+
+- **Hand calculation.** On a core whose transconductance saturates as 60 uA tanh(v / 60 mV) (`tests/cases/xo_core_saturating.spice`), the describing function by quadrature and the two pins' equations with the stated loads give a steady current of 1923.8 uA and 0.4875 V at `xin`. The bench gives 1929.6 uA and 0.4885 V, and R_N at the four probe currents within 0.3%. `tests/test_power.py` holds these within 2% and 3%. A core that never reaches R_M, and a linear one that never compresses, print no steady state.
+- **Second method.** The stated crystal, started by its motional current at 0.8 and 1.2 times the steady current on the extracted core at tt, 1.5 V, 27 C, must grow from the first and decay from the second at (|R_N(I)| - R_M) / 2 L_M. A run of that check outside pytest on the sources of this commit, from the steady 3508 uA of `doc/xo_core_power.csv`, read 1929 1/s of growth from 2806 uA against 2296 1/s from R_N = -28.4 Ohm, and -2001 1/s from 4209 uA against -1821 1/s from R_N = +4.6 Ohm, ratios of 0.84 and 1.10, over 1.5 us to 8 us in 134 s of CPU. `tests/test_power.py` holds each within a factor of 1.5, which a swapped sign or a factor of 2 fails. The envelope bench starts from the small-signal self-bias and the bench reads R_N a few us after each jump of I, while the self-bias settles, which together explain the spread.
+- **Time step.** At tt, 1.5 V, 27 C and 3.497 mA from the op, over 640 cycles, R_N read -9.931, -9.815, -9.777 and -9.775 Ohm at 32, 48, 64 and 128 points a cycle, and the supply current 114.36, 113.47, 113.26 and 113.20 uA, on the layout with 128 NRB fingers. The bench takes 48, which reads the power about 0.2% high.
 
 ## Sleep
 
@@ -244,16 +362,21 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 
 - `layout/extract_xo_core.tcl` has Magic extract a flat copy of the GDS with every coupling capacitance and with resistance, through `extresist`.
 - `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. The fingers of a set end on different pieces of their nets, so the merge ties the terminal pieces of each set into one node and keeps all the wiring between them.
+- `spawn-kick reduce` then eliminates every node of the wiring that no device, port or ground touches. Gaussian elimination of each net's resistor network keeps the DC resistance between every pair of kept nodes exactly, so the IR drop that the devices see is unchanged. Each capacitor end on an eliminated node moves to the kept nodes of its net in the shares that the node's DC voltage takes from them, so no capacitance is lost, each net pair keeps its total, and only its place along a wire moves. A wire's own time constant is a few ps, so at 39.25 MHz the moved capacitance sees the same voltage to well under 1%.
 - signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
 
-Magic's flat netlist holds 1557 transistors and 39439 wire resistors. The merged one holds 54 transistors and the same wiring, and an rn run on it, with the bench's four copies of the core, takes 14 to 18 s of CPU (`doc/budget.md`).
+With the NRB bank at 160 fingers, Magic's flat netlist holds 1678 transistors and 42586 wire resistors. The merged one holds 54 transistors and the same wiring. The reduced one, which the benches sign off on, holds the same 54 transistors and seven resistor devices, with 2168 wire resistors and 215 capacitors. These counts come from `make build` on the sources of this commit. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
+
+On the reduced netlist, ngspice's dynamic gmin stepping once ended on a false op, at tt, 1.65 V, -30 C in the rn bench: `xin` at -0.63 V, `xout` at 1.99 V and 9.3 mA flowing from vss into vdd. With the pins held at those voltages both netlists draw the same 2.3 mA into `xin`, so they agree at DC and the point is no solution of either. The benches on the core therefore set `.option gminsteps=0`, so that after plain Newton ngspice steps the sources, and all thirty points of allowance_supply then gave the figures of the merged netlist.
 
 Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side. Shorting the wiring of `drv` raised it by 0.3% and that of `xin` by under 0.1%, so `xin` stays on its metal1 bus.
 
 Two tests in `tests/test_rn_bench.py` hold the netlist.
 
 - At ss, 1.2 V, -30 C, where the allowance is least, the rn bench on our netlist lies within 2% of signoff's own extraction with resistance, on the allowance, allowance_supply and the NRB-on |R_N|. It reads 1.4% to 1.5% above.
-- At ss, 1.5 V, -30 C, the merged netlist gives the flat one's figures within 1%.
+- At ss, 1.5 V, -30 C, the merged netlist gives the flat one's figures within 1%, and the reduced one the merged one's within 0.1%.
+
+`tests/test_wiring.py` holds the reduction to hand calculations: a series wire keeps its resistance and shares its capacitance by the inverse of its resistances, a star becomes its delta, a coupling capacitor between two wires lands on the pairs of their ends, and the total capacitance is kept.
 
 ## Sign-off
 
@@ -276,12 +399,14 @@ These are the results of the CI run on commit d1ec7f6, on two cores, but for the
 | Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.81 (ss, 1.2 V, -30 C) |
 | Out shorted to X1 | `tests/faults/xin_short_xout.patch` adds a metal1 strap from R2's `xout` plate to the `xin` wire | lvs | caught, the ports xin and xout are shorted |
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
+| segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | FAULT_RESULT |
 
-The results are from the CI run on commit d1ec7f6. The Inv1 fault's build remakes every view. The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
+The results are from the CI run on commit d1ec7f6, but for segment 7 halved, which comes from the run named in `doc/budget.md`. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -10.0 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
 
 ## Not yet done
 
-- The power bench is not built, so the steady-state power at the 1.5 V code is not measured.
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
-- The supply-rail check takes its currents from the bias point with an ideal supply. The average current while the core oscillates, and the NRB's share during start-up, come with the power and startup benches.
-- An rn run costs 14 to 18 s of CPU on the extraction with wire resistance, against the plan's 5 s. Most of it is ngspice reading the 39439 wire resistors of each of the bench's four copies of the core, one more since the band codes came. A reduction of the wiring network that keeps the figures within 1% would win it back before the longer benches come.
+- The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The NRB's share during start-up comes with the startup bench.
+- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240, and the startup bench will show which code a start-up needs.
+- The trim row reads the major carries alone at most points. `spawn-kick trim --every-code` runs every code at tt, 1.5 V, 27 C only.
+- The carry into bit 7 keeps 0.182 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses up to 0.6% of its gm to the layout. We have not traced which wiring does it.
