@@ -14,10 +14,9 @@ vsense sense 0 dc 0 ac 0
 
 * A guess at mid-supply keeps plain Newton near the self-biased point, as in the rn bench.
 .nodeset v(xin)={vdd/2} v(xout)={vdd/2}
-* Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
-* nodes eliminated, with xin at -0.63 V, xout above the rail and milliamps of unbalanced current at
-* the pins. Without it ngspice goes from plain Newton to source stepping, which finds the self-bias.
-.option gminsteps=0
+* This bench keeps ngspice's gmin stepping, which the other benches on the core turn off. Where plain
+* Newton and source stepping fail, ngspice's last resort is a transient op, and through the 1 F
+* capacitors that never settles. At tt, 1.8 V, -30 C it read gm at code 1 as 0.071 mS against 0.118.
 
 * SUPPLY AND TRIM
 * The control block sets the trim sources for each code.

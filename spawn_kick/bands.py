@@ -213,16 +213,8 @@ def read_csv(path):
 
 
 def _number(text, where, field):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BandError(f"{where}: {field} should be a number, not {text!r}") from None
-    if not math.isfinite(value):
-        raise BandError(f"{where}: {field} should be a finite number, not {text!r}")
-    return value
+    return tables.number(text, where, field, BandError)
 
 
 def _code(text, where, field):
-    if not (text.isascii() and text.isdigit()) or not 1 <= int(text) <= 255:
-        raise BandError(f"{where}: {field} should be a code from 1 to 255, not {text!r}")
-    return int(text)
+    return tables.code(text, where, field, BandError)

@@ -270,6 +270,22 @@ def _allowance_bound(limits):
     return row.minimum
 
 
+def _core_bench_options(command, bench):
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--bench", default=bench)
+    command.add_argument("--netlist", action="append",
+                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+
+
+def _point_filters(command):
+    command.add_argument("--process", action="append", help="only this corner's process (repeatable)")
+    command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
+    command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
+
+
 def _netlist(text):
     name, equals, path = text.partition("=")
     if not equals or not name or not path:
@@ -355,13 +371,7 @@ def main(argv=None):
     command.add_argument("--csv", default="doc/analysis_rn.csv")
     command.set_defaults(run=plot_rn)
     command = commands.add_parser("bands", help="the allowance at the band codes at every band's edges and middle")
-    command.add_argument("--sizes", default="design/sizing.toml")
-    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
-    command.add_argument("--crystal", default="signoff/crystal.spice")
-    command.add_argument("--bench", default="benches/band.sp")
-    command.add_argument("--netlist", action="append",
-                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
-    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+    _core_bench_options(command, "benches/band.sp")
     command.add_argument("--process", action="append", help="process (repeatable; default the limits' corners)")
     command.add_argument("--vdd", action="append", type=float,
                          help="supply in V (repeatable; default every band's edges and middle)")
@@ -373,19 +383,11 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
     command.set_defaults(run=characterise_bands)
     command = commands.add_parser("trim", help="the Inv1 bank's least carry step over the points, or gm at every code")
-    command.add_argument("--sizes", default="design/sizing.toml")
-    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    _core_bench_options(command, "benches/trim.sp")
+    _point_filters(command)
     command.add_argument("--config", default="signoff/quickstart_xo.toml", help="holds the trim_step row's bound")
     command.add_argument("--bound", type=float, help="least carry step in LSB (default: the min of the trim_step row)")
-    command.add_argument("--crystal", default="signoff/crystal.spice")
-    command.add_argument("--bench", default="benches/trim.sp")
     command.add_argument("--band-bench", default="benches/band.sp", help="reads the allowance in --every-code")
-    command.add_argument("--netlist", action="append",
-                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
-    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
-    command.add_argument("--process", action="append", help="only this process (repeatable)")
-    command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
-    command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
     command.add_argument("--out", default="build/reports/xo_core_trim_dnl.csv")
     command.add_argument("--every-code", action="store_true",
                          help="gm and the NRB-off allowance at every code at tt, into --csv and --plot")
@@ -396,16 +398,8 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (default 4)")
     command.set_defaults(run=characterise_trim)
     command = commands.add_parser("power", help="the steady amplitude and power at the band code, by describing function")
-    command.add_argument("--sizes", default="design/sizing.toml")
-    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
-    command.add_argument("--crystal", default="signoff/crystal.spice")
-    command.add_argument("--bench", default="benches/power.sp")
-    command.add_argument("--netlist", action="append",
-                         help="NAME=PATH of an extracted xo_core (repeatable; default ours=build/pex/xo_core.spice)")
-    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
-    command.add_argument("--process", action="append", help="only this corner's process (repeatable)")
-    command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
-    command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
+    _core_bench_options(command, "benches/power.sp")
+    _point_filters(command)
     command.add_argument("--probes", action="store_true", help="also read R_N at fractions of the steady current")
     command.add_argument("--out", default="doc/xo_core_power.csv")
     command.add_argument("--runs", default="build/runs/power", help="folder of the ngspice workers")

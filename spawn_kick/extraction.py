@@ -18,23 +18,12 @@ def merge_fingers(text, cell, name=None):
 
     In a netlist with wire resistance the fingers of a set end on different pieces of their nets.
     Those terminal pieces are tied into one node, and the wiring between them is kept."""
-    lines = _joined(text)
-    header = next((line for line in lines if line.lower().startswith(f".subckt {cell.lower()} ")), None)
-    if header is None:
-        raise ExtractionError(f"the netlist has no .subckt {cell}")
+    header, body = subckt(text, cell)
     groups, kept, capacitors, resistors = defaultdict(list), [], [], []
-    inside = False
-    for line in lines:
+    for line in body:
         words = line.split()
         first = words[0].lower()
-        if line is header:
-            inside = True
-            continue
-        if not inside or first.startswith("*"):
-            continue
-        if first == ".ends":
-            inside = False
-        elif first[0] == "x" and len(words) >= 6 and TRANSISTOR.fullmatch(words[5]):
+        if first[0] == "x" and len(words) >= 6 and TRANSISTOR.fullmatch(words[5]):
             key, values = _finger(words)
             groups[key].append(values)
         elif first[0] == "x":
@@ -75,6 +64,24 @@ def merge_fingers(text, cell, name=None):
     name = name or cell
     return "\n".join([f"* {name}, extracted by Magic, parallel fingers merged by spawn-kick",
                       f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""])
+
+
+def subckt(text, cell):
+    """The .subckt line of a cell and the element lines of its body, continuations joined."""
+    lines = _joined(text)
+    header = next((line for line in lines if line.lower().startswith(f".subckt {cell.lower()} ")), None)
+    if header is None:
+        raise ExtractionError(f"the netlist has no .subckt {cell}")
+    body, inside = [], False
+    for line in lines:
+        first = line.split()[0].lower()
+        if line is header:
+            inside = True
+        elif first == ".ends":
+            inside = False
+        elif inside and not first.startswith("*"):
+            body.append(line)
+    return header, body
 
 
 def _finger(words):

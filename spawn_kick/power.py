@@ -158,9 +158,8 @@ def read_csv(path):
         for name, text in zip(FIGURES + PROBE_FIGURES, words[5:]):
             if text or name in FIGURES:
                 figures[name] = _number(text, where, name)
-        if not code.isascii() or not code.isdigit() or not 1 <= int(code) <= 255:
-            raise PowerError(f"{where}: code should be a code from 1 to 255, not {code!r}")
-        row = Row(netlist, process, _number(vdd, where, "vdd"), _number(temp, where, "temp"), int(code), figures)
+        row = Row(netlist, process, _number(vdd, where, "vdd"), _number(temp, where, "temp"),
+                  tables.code(code, where, "code", PowerError), figures)
         key = (row.netlist, row.process, row.vdd, row.temp)
         if key in seen:
             raise PowerError(f"{where}: {row} is given twice")
@@ -172,10 +171,4 @@ def read_csv(path):
 
 
 def _number(text, where, field):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PowerError(f"{where}: {field} should be a number, not {text!r}") from None
-    if not math.isfinite(value):
-        raise PowerError(f"{where}: {field} should be a finite number, not {text!r}")
-    return value
+    return tables.number(text, where, field, PowerError)

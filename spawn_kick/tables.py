@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 
@@ -27,3 +28,21 @@ def read_csv(path, header, error, what):
             raise error(f"{where}: needs {len(header)} fields, has {len(words)}")
         rows.append((where, words))
     return rows
+
+
+def number(text, where, field, error):
+    """A finite number from one field of a row, or the error class raised with the row's place."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {field} should be a number, not {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {field} should be a finite number, not {text!r}")
+    return value
+
+
+def code(text, where, field, error):
+    """A trim code from 1 to 255 from one field of a row."""
+    if not (text.isascii() and text.isdigit()) or not 1 <= int(text) <= 255:
+        raise error(f"{where}: {field} should be a code from 1 to 255, not {text!r}")
+    return int(text)

@@ -216,16 +216,6 @@ def write_code_csv(rows, out, command):
     tables.write_csv(out, command, CODE_HEADER, lines)
 
 
-def _number(text, where, field):
-    try:
-        value = float(text)
-    except ValueError:
-        raise TrimError(f"{where}: {field} should be a number, not {text!r}") from None
-    if not math.isfinite(value):
-        raise TrimError(f"{where}: {field} should be a finite number, not {text!r}")
-    return value
-
-
 # PLOT
 def plot(rows, allowance_bound, out, title):
     """gm and the NRB-off allowance against code, with the carry codes marked on gm."""
@@ -257,3 +247,7 @@ def plot(rows, allowance_bound, out, title):
     figure.tight_layout()
     figure.savefig(out, metadata={"Software": None})
     plt.close(figure)
+
+
+def _number(text, where, field):
+    return tables.number(text, where, field, TrimError)

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
 
-from .extraction import ExtractionError, _joined, _nodes
+from .extraction import ExtractionError, _nodes, subckt
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
@@ -35,26 +35,15 @@ def reduce_wiring(text, cell):
     A node that no device, port or ground touches is removed by Gaussian elimination of the resistor
     network, which keeps the DC resistance between every pair of kept nodes exactly. Each capacitor end
     on a removed node moves to the kept nodes of its piece of wire, shared by the node's DC weights."""
-    lines = _joined(text)
-    header = next((line for line in lines if line.lower().startswith(f".subckt {cell.lower()} ")), None)
-    if header is None:
-        raise ExtractionError(f"the netlist has no .subckt {cell}")
+    header, body = subckt(text, cell)
     ports = header.split()[2:]
 
     # READ
     elements, resistors, capacitors = [], [], []
-    inside = False
-    for line in lines:
+    for line in body:
         words = line.split()
         first = words[0].lower()
-        if line is header:
-            inside = True
-            continue
-        if not inside or first.startswith("*"):
-            continue
-        if first == ".ends":
-            inside = False
-        elif first[0] == "x":
+        if first[0] == "x":
             elements.append(line)
         elif first[0] == "r" and len(words) == 4:
             resistors.append((words[1], words[2], value(words[3])))

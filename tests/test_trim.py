@@ -320,7 +320,7 @@ GOOD = "ours,tt,1.5,27,0.0745,0.28,0.05,0.02,-0.01,-0.03,-0.05,-0.09,-0.45,0.55"
 ])
 def test_garbled_characterisation_fails(tmp_path, lines, message):
     path = tmp_path / "trim.csv"
-    path.write_text("\n".join(["# written by hand", *lines]) + "\n")
+    path.write_text("\n".join(["# garbled characterisation case", *lines]) + "\n")
     with pytest.raises(trim.TrimError, match=message):
         trim.read_csv(path)
 

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn and sleep benches, chirp_gen's schematic with the chirp bench, the supply-rail check, the start-up analysis with its equation (2) check, and five faults. The power, startup and spread benches are not built yet, so their lines in the plan's budget are still estimates.
+CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn, sleep, power and trim benches, chirp_gen's schematic with the chirp bench, the supply-rail check, the start-up analysis with its equation (2) check, and six faults. The startup and spread benches are not built yet, so their lines in the plan's budget are still estimates.
 
 ## Whole runs
 
@@ -18,7 +18,9 @@ On commit baa1c5a, with the same design and the machine otherwise idle, the run 
 
 On commit 0a0d7de, which publishes the trim codes as supply bands, holds allowance_supply at thirty points and gives the rn bench a fourth copy of the core, the same run on an idle machine printed 1838 s (30 min 38 s), with 48.5 CPU-minutes by `/usr/bin/time -v`. pytest took 699 s, spec 578 s and faults 368 s, and it ended in SIGNOFF OPEN with exit 0. Against commit baa1c5a that is 207 s more pytest, 243 s more spec and 100 s more faults, most of it the rn bench's fourth copy and its twelve more points.
 
-The run includes creating the virtual environment and installing the tool, NumPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
+CI_RUN_PARAGRAPH
+
+The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
 
@@ -41,17 +43,22 @@ The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extract
 
 | bench | CPU a run at its slowest point | budget a run |
 | --- | --- | --- |
-| rn | 14.0 s to 16.1 s user and 1.9 s to 2.1 s system (ss, 1.8 V, -30 C) | 5 s |
+| rn | 8.4 s user and 0.5 s system (ss, 1.8 V, -30 C) and 8.2 s at tt, 1.5 V, 27 C on the reduced extraction, most of it the model load, against 14.0 s to 16.1 s before | 5 s |
+| power | 148.3 s (ff, 1.8 V, 125 C), 126.2 s to 135.7 s at ss, 1.2 V, -30 C, ff, 1.2 V, 125 C and tt, 1.5 V, 27 C, without its probe levels | 3 min |
+| trim | 9.5 s on average over its thirteen points, 124.1 s for all of them on two workers, about 6 s of it the model load | none set |
+| envelope, pytest only | 134 s for its two runs at tt, 1.5 V, 27 C | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
 | supply op | 5 to 6 s | none set |
+
+We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 
 We timed signoff's own rn deck alone on one core three times, on commit 0a0d7de with its four copies of the core. Before the band codes, with three copies, it took 12.0 s user and 1.3 s system. We timed that deck with ngspice, the kit's combined models and `set ngbehavior=hsa`, on commit 88fd1ba's extraction. The same deck took 4.1 s on the capacitance-only extraction and 25.9 s on signoff's own extraction with wire resistance, whose 1557 fingers stay apart.
 
 We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Two runs are over the budget of 20 s, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s). The same runs read up to 39.7 s at ff, 1.8 V, -30 C while other simulations shared the machine, so the figure moves with the load. Each run makes 14 or so transients and the op, and ngspice reloads the circuit with the kit's models for each, about 1.2 s a run before any time step.
 
-The rn bench is now over its budget of 5 s a run. About 2 s of the 12 s is the analysis, and most of the rest is ngspice reading the wiring of the bench's three instances of the core. The whole CI run still ends in under a sixth of its 60 minutes, but the power, startup and spread benches will simulate the same netlist for much longer, so the wiring network needs reducing before they come.
+The rn bench was over its budget of 5 s a run while the benches read the merged netlist with its 39439 wire resistors in each copy of the core. `spawn-kick reduce` now eliminates the inner nodes of that wiring, which cut the rn analysis from 6 to 10 s to 0.4 to 0.6 s and a transient step of the power bench from about 41 ms to 4 ms (`doc/xo_core.md`, Extracted netlist). What remains of an rn run is mostly ngspice loading the kit's models.
 
-Two settings keep the benches fast. First, the benches run our own extraction, in which the parallel fingers are merged and their terminal pieces tied. Second, the `klu` option in `signoff/quickstart_xo.toml` orders the matrix in well under a second, where ngspice's default solver took 15 s of an rn run on the flat capacitance-only netlist for the same figures.
+Two settings keep the benches fast. First, the benches run our own extraction, in which the parallel fingers are merged, their terminal pieces tied and the inner nodes of the wiring eliminated. Second, the `klu` option in `signoff/quickstart_xo.toml` orders the matrix in well under a second, where ngspice's default solver took 15 s of an rn run on the flat capacitance-only netlist for the same figures.
 
 ngspice also needs `set ngbehavior=hsa`, which signoff sets. Without it, one rn run on the flat netlist took 7 minutes. The tests that run ngspice themselves write that line into their run folder's start-up file.

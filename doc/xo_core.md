@@ -116,14 +116,14 @@ The trim code sets the bank's gm in binary steps, and the band search bisects ov
 
 A step of zero is a missing code, the limit of a monotonic trim, so 0.1 LSB keeps a tenth of an LSB inside it. A segment at half its fingers gives a step of (1 - 2^(k-1)) 255 / (255 - 2^(k-1)) LSB into bit k in an ideal bank, zero for segment 1 and negative above it, so every such copy fails. We bound no large step, because a step above one LSB only coarsens the trim at that code. The largest is at bit 0 when hot, 3.05 LSB at ff, 1.2 V, 125 C, where code 0 leaves the bank off and leakage sets the bias.
 
-`spawn-kick trim --bound 0.1` ran the bench at the corners' own points and the twelve points, on our extraction of the sources of this commit, 13 runs and 135.9 s of CPU.
+`spawn-kick trim --bound 0.1` ran the bench at the corners' own points and the twelve points, on our extraction of the sources of this commit, 13 runs and 124.1 s of CPU.
 
 | point | least step (LSB) | at bit | LSB (uS) |
 | --- | --- | --- | --- |
 | tt, 1.5 V, 27 C | 0.499 | 7 | 74.44 |
 | tt, 1.2 V, -30 C | 0.685 | 7 | 41.44 |
 | tt, 1.2 V, 125 C | 0.701 | 7 | 48.78 |
-| tt, 1.8 V, -30 C | 0.602 | 7 | 48.00 |
+| tt, 1.8 V, -30 C | 0.304 | 7 | 104.13 |
 | tt, 1.8 V, 125 C | 0.493 | 7 | 79.13 |
 | ss, 1.2 V, -30 C | 0.830 | 7 | 20.85 |
 | ss, 1.2 V, 125 C | 0.786 | 7 | 38.11 |
@@ -138,7 +138,7 @@ The carry into bit 7 is the least everywhere. On the schematic it steps by about
 
 ![gm and allowance against code](xo_core_trim.png)
 
-The plot and `doc/xo_core_trim.csv` come from `spawn-kick trim --every-code` at tt, 1.5 V, 27 C, one trim run for gm at all 256 codes and 128 runs of the band bench for the allowance, 908.5 s of CPU. gm rises at all 255 steps, and the least step is the carry into code 128, 0.499 LSB. The allowance follows gm.
+The plot and `doc/xo_core_trim.csv` come from `spawn-kick trim --every-code` at tt, 1.5 V, 27 C, one trim run for gm at all 256 codes and 128 runs of the band bench for the allowance, 1036.2 s of CPU. gm rises at all 255 steps, and the least step is the carry into code 128, 0.499 LSB. The allowance follows gm.
 
 ### Segments at half
 
@@ -148,12 +148,12 @@ The plot and `doc/xo_core_trim.csv` come from `spawn-kick trim --every-code` at 
 | --- | --- | --- | --- | --- |
 | none | 0.182 | 7 | ff, 1.8 V, -30 C | holds at 13 of 13 |
 | 1 | 0.000 | 1 | every point | fails at 13 of 13 |
-| 2 | -1.501 | 2 | tt, 1.8 V, -30 C | fails at 13 of 13 |
-| 3 | -4.373 | 3 | tt, 1.8 V, -30 C | fails at 13 of 13 |
-| 4 | -10.012 | 4 | tt, 1.8 V, -30 C | fails at 13 of 13 |
-| 5 | -21.046 | 5 | tt, 1.8 V, -30 C | fails at 13 of 13 |
-| 6 | -42.405 | 6 | tt, 1.8 V, -30 C | fails at 13 of 13 |
-| 7 | -84.392 | 7 | ff, 1.8 V, -30 C | fails at 13 of 13 |
+| 2 | -1.255 | 2 | ff, 1.2 V, 125 C | fails at 13 of 13 |
+| 3 | -3.681 | 3 | ff, 1.8 V, 125 C | fails at 13 of 13 |
+| 4 | -8.391 | 4 | ff, 1.8 V, 125 C | fails at 13 of 13 |
+| 5 | -17.954 | 5 | ff, 1.8 V, 125 C | fails at 13 of 13 |
+| 6 | -38.092 | 6 | ff, 1.8 V, 125 C | fails at 13 of 13 |
+| 7 | -84.413 | 7 | tt, 1.8 V, -30 C | fails at 13 of 13 |
 
 Segment 1 at half equals segment 0, and its step lies within 1.4e-5 LSB of zero, so it fails on the bound's tenth of an LSB and not on the sign of that step. The segment-7 copy is the [[fault]] entry segment7_halved, which signoff judges on the trim_step row.
 
@@ -229,7 +229,7 @@ With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the 
 | 160 | 245.1 (ss, 1.2 V, -30 C) | 7.401 | 5.085 (ss, 1.35 V, -30 C) |
 | 192 | 273.7 (ss, 1.2 V, -30 C) | 7.354 | 5.052 (ss, 1.35 V, -30 C) |
 
-The copies at 64 and 80 fingers ran at the twelve points alone. A disabled NRB finger still loads `xin` with its gates, so every finger added costs allowance at the band codes, where the margin is least. We took 160 fingers, which holds 240 Ohm with 2.1% in hand and keeps allowance_supply above 5 on signoff's own extraction too (see Supply bands). Both halvings fail the row, the draw's 64 of 128 fingers and 80 of 160, at the same point.
+The copies at 64 and 80 fingers ran at the twelve points alone. The copies at 160 and 192 fingers ran before the benches turned off gmin stepping, and at tt, 1.65 V, -30 C both fell on the false op that Extracted netlist describes, so the 192 row leaves that point out and the 160 row gives signoff's run of the design as built. A disabled NRB finger still loads `xin` with its gates, so every finger added costs allowance at the band codes, where the margin is least. We took 160 fingers, which holds 240 Ohm with 2.1% in hand and keeps allowance_supply above 5 on signoff's own extraction too (see Supply bands). Both halvings fail the row, the draw's 64 of 128 fingers and 80 of 160, at the same point.
 
 The row holds the default code. A product that starts at its band's code has less. At the 1.2 V band's code 44 the rn bench gives 225.4 Ohm at ss, 1.2 V, -30 C, under 240, and this stands in `signoff/pending` until the startup bench shows which code a start-up needs.
 
@@ -268,7 +268,7 @@ At small signal the same point and code give -95.8 Ohm, an allowance of 9.576 in
 
 ### Checks of the bench
 
-- **Hand calculation.** On a core whose transconductance saturates as 60 uA tanh(v / 60 mV) (`tests/cases/xo_core_saturating.spice`), the describing function by quadrature and the two pins' equations with the stated loads give a steady current of 1923.8 uA and 0.4875 V at `xin`. The bench gives 1929.6 uA and 0.4885 V, and R_N at the four probe currents within 0.3%. `tests/test_power.py` holds these within 2% and 3%. A core that never reaches R_M, and a linear one that never compresses, print no steady state.
+- **Hand calculation.** On a core whose transconductance saturates as 60 uA tanh(v / 60 mV) (`tests/cases/xo_core_saturating.spice`), the describing function by quadrature and the two pins' equations with the stated loads give a steady current of 1923.8 uA and 0.4875 V at `xin`. The bench gives 1929.6 uA and 0.4885 V, and R_N at 0.8 times the steady current within 0.4%. `tests/test_power.py` holds these within 2% and 3%. A core that never reaches R_M, and a linear one that never compresses, print no steady state.
 - **Second method.** The stated crystal, started by its motional current at 0.8 and 1.2 times the steady current on the extracted core at tt, 1.5 V, 27 C, must grow from the first and decay from the second at (|R_N(I)| - R_M) / 2 L_M. A run of that check outside pytest on the sources of this commit, from the steady 3508 uA of `doc/xo_core_power.csv`, read 1929 1/s of growth from 2806 uA against 2296 1/s from R_N = -28.4 Ohm, and -2001 1/s from 4209 uA against -1821 1/s from R_N = +4.6 Ohm, ratios of 0.84 and 1.10, over 1.5 us to 8 us in 134 s of CPU. `tests/test_power.py` holds each within a factor of 1.5, which a swapped sign or a factor of 2 fails. The envelope bench starts from the small-signal self-bias and the bench reads R_N a few us after each jump of I, while the self-bias settles, which together explain the spread.
 - **Time step.** At tt, 1.5 V, 27 C and 3.497 mA from the op, over 640 cycles, R_N read -9.931, -9.815, -9.777 and -9.775 Ohm at 32, 48, 64 and 128 points a cycle, and the supply current 114.36, 113.47, 113.26 and 113.20 uA, on the layout with 128 NRB fingers. The bench takes 48, which reads the power about 0.2% high.
 
@@ -339,7 +339,7 @@ The most loaded via4 carries 0.388 mA a cut on vss, 74% of its limit, under the 
 | trim0 | 0.025 | 1.26 | 1.34 | 2.60 |
 | nrb_en | 3.136 | 1.91 | 2.23 | 4.14 |
 
-The worst drop at the other points ranges from 0.12 mV (ss, 1.2 V, -30 C) to 4.16 mV (ff, 1.8 V, 27 C). The report in `build/reports/xo_core_supply.md` holds every point.
+The worst drop at the other points ranges from 0.12 mV (ss, 1.2 V, -30 C) to 4.16 mV (ff, 1.8 V, 27 C). The report in `build/reports/xo_core_supply.md` holds every point. With the NRB bank at 160 fingers, `make supply` on the sources of this commit puts the peak at 10.17 mA at the same point. The most loaded section is still vss metal5, at 1.77 mA/um and 82% of what the check allows, the most loaded via bin takes 76%, and the worst drop is 4.95 mV. Every point passes.
 
 The model leaves out the resistance across a strap and the contacts of each finger, and takes the currents from the schematic with an ideal supply. Two tests hold it to other figures. A metal1 strap with a uniform load drops I R / 2 from one end and I R / 8 from the middle, within 1%. On the built layout at ff, 1.8 V, -30 C, the spread of the vss drop along the row, from the segment nearest the pins to the farthest, is 1.46 mV in the model and 1.29 mV at the nfet switch sources in an op run of our flat extraction, which the test holds within 25%. The layout of commit 2da0034 fails the check, with 21.8 mA/um on its vdd metal1 rail against a limit of 2.10, and 734 mV of drop to the NRB bank at ff, 1.8 V, -30 C.
 
@@ -347,14 +347,14 @@ The model leaves out the resistance across a strap and the contacts of each fing
 
 | figure | value |
 | --- | --- |
-| size | 303.3 um by 8.2 um |
-| area (xo_core.area_um2) | 2512.3 um² |
-| wiring capacitance (xo_core.wiring_fF) | 1625 fF |
-| wiring on `xin` | 259.8 fF |
+| size | 323.8 um by 8.2 um |
+| area (xo_core.area_um2) | 2682 um² |
+| wiring capacitance | 1748 fF |
+| wiring on `xin` | 280.3 fF |
 | wiring on `xout` | 4.3 fF |
-| wiring on `drv` | 300.0 fF |
+| wiring on `drv` | 322.8 fF |
 
-The straps lie over the row, so the area is that of the first layout. The figures come from the CI run on commit d1ec7f6, whose layout is that of 88fd1ba. The per-net figures are sums of the capacitors on each net's pieces in our extraction. Most of the rise from 824 fF is the supply straps' capacitance to the substrate and the bank. The capacitance that the core puts on `xin` comes from the two-port check of equation (2) on the schematic, so it holds the devices but not the wiring. At xtal_fosc, with NRB off and the core self-biased, it is 442.5 fF at tt, 1.5 V, 27 C and 416.0 fF at ss, 1.2 V, -30 C for code 64, and it rises from 348 fF at code 4 to 745 fF at code 255 at tt, since an enabled segment's gates sit over a conducting channel. These figures come from `make analyse` and `make plot-rn` on commit be7b511, and `doc/analysis.md` gives the rest.
+The straps lie over the row, so the area is that of the row. The NRB bank's 32 more fingers made the row 20.5 um longer. The area is the figure that signoff printed for the sources of this commit, and the capacitances are sums over our reduced extraction of the same sources, which keeps each net's total. The per-net figures count every capacitor that touches the net. Most of the rise from 824 fF in the first layout is the supply straps' capacitance to the substrate and the bank. The capacitance that the core puts on `xin` comes from the two-port check of equation (2) on the schematic, so it holds the devices but not the wiring. At xtal_fosc, with NRB off and the core self-biased, it is 442.5 fF at tt, 1.5 V, 27 C and 416.0 fF at ss, 1.2 V, -30 C for code 64, and it rises from 348 fF at code 4 to 745 fF at code 255 at tt, since an enabled segment's gates sit over a conducting channel. These figures come from `make analyse` and `make plot-rn` on commit be7b511, and `doc/analysis.md` gives the rest.
 
 ## Extracted netlist
 
@@ -367,7 +367,7 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 
 With the NRB bank at 160 fingers, Magic's flat netlist holds 1678 transistors and 42586 wire resistors. The merged one holds 54 transistors and the same wiring. The reduced one, which the benches sign off on, holds the same 54 transistors and seven resistor devices, with 2168 wire resistors and 215 capacitors. These counts come from `make build` on the sources of this commit. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
 
-On the reduced netlist, ngspice's dynamic gmin stepping once ended on a false op, at tt, 1.65 V, -30 C in the rn bench: `xin` at -0.63 V, `xout` at 1.99 V and 9.3 mA flowing from vss into vdd. With the pins held at those voltages both netlists draw the same 2.3 mA into `xin`, so they agree at DC and the point is no solution of either. The benches on the core therefore set `.option gminsteps=0`, so that after plain Newton ngspice steps the sources, and all thirty points of allowance_supply then gave the figures of the merged netlist.
+On the reduced netlist, ngspice's dynamic gmin stepping once ended on a false op, at tt, 1.65 V, -30 C in the rn bench: `xin` at -0.63 V, `xout` at 1.99 V and 9.3 mA flowing from vss into vdd. With the pins held at those voltages both netlists draw the same 2.3 mA into `xin`, so they agree at DC and the point is no solution of either. The rn, band and power benches therefore set `.option gminsteps=0`, so that after plain Newton ngspice steps the sources, and all thirty points of allowance_supply then gave the figures of the merged netlist. Where source stepping fails too, ngspice falls back on a transient op. That settles in the rn and band benches, whose slowest node is R1 with the pins' 12 pF, and the band bench's six such runs in `make bands` matched the rn bench to four figures. The trim bench holds its pins through 1 F, where a transient op never settles, so it keeps gmin stepping. With it off, its run at tt, 1.8 V, -30 C read gm at code 1 as 0.071 mS against 0.118 mS, and signoff noted the fallback.
 
 Wire resistance matters here for two reasons. The supply rails of the first layout were about 95 Ohm each, which degenerated every segment through a shared impedance. Every finger also has its own contact resistance, about 185 Ohm a contact on n diffusion and 585 Ohm on p diffusion in the kit's extraction rules, which a capacitance-only extraction leaves out. With the straps, the second is most of what remains. In a run outside CI on signoff's extraction of commit 35e8c46's layout, shorting the supply wiring raised the allowance at ss, 1.2 V, -30 C by 1.0%, and shorting the internal nodes between the switches and the inverters raised it by 1.1% on the nfet side and 0.8% on the pfet side. Shorting the wiring of `drv` raised it by 0.3% and that of `xin` by under 0.1%, so `xin` stays on its metal1 bus.
 
@@ -384,13 +384,13 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 61 devices and 13 ports match |
-| pex | 1625 fF and 39439 resistors of wiring in our own extraction |
-| lef | 13 pins, all metal under a PIN or OBS, 303.295 by 8.225 um |
+| pex | 1748 fF of wiring in our own extraction, 42586 wire resistors before the reduction and 2168 after |
+| lef | 13 pins, all metal under a PIN or OBS, 323.775 by 8.225 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
-| spec | allowance 7.448 at ss, 1.2 V, -30 C and allowance_supply 5.117 at ss, 1.35 V, -30 C at worst, with chirp_gen's schematic on the pins |
+| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch row power at 172.7 uW |
 | `make supply` | current density and IR drop pass at all 27 points |
 
-These are the results of the CI run on commit d1ec7f6, on two cores, but for the spec row, which comes from the same run on commit 0a0d7de.
+These come from `signoff run` and `make supply` on the sources of this commit, outside CI. The CI run is in `doc/budget.md`.
 
 ## Faults
 
@@ -401,7 +401,7 @@ These are the results of the CI run on commit d1ec7f6, on two cores, but for the
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
 | segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | FAULT_RESULT |
 
-The results are from the CI run on commit d1ec7f6, but for segment 7 halved, which comes from the run named in `doc/budget.md`. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -10.0 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
+The results are from the CI run on commit d1ec7f6, but for segment 7 halved, which comes from the run named in `doc/budget.md`. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -8.4 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
 
 ## Not yet done
 
