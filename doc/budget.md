@@ -18,7 +18,7 @@ On commit baa1c5a, with the same design and the machine otherwise idle, the run 
 
 On commit 0a0d7de, which publishes the trim codes as supply bands, holds allowance_supply at thirty points and gives the rn bench a fourth copy of the core, the same run on an idle machine printed 1838 s (30 min 38 s), with 48.5 CPU-minutes by `/usr/bin/time -v`. pytest took 699 s, spec 578 s and faults 368 s, and it ended in SIGNOFF OPEN with exit 0. Against commit baa1c5a that is 207 s more pytest, 243 s more spec and 100 s more faults, most of it the rn bench's fourth copy and its twelve more points.
 
-CI_RUN_PARAGRAPH
+On commit f7ffb5b, which adds the power and trim benches, the NRB row, the segment-7 fault and the reduced extraction, the same run on two cores of an otherwise idle machine printed 1892 s (31 min 32 s), with 46.7 CPU-minutes by `/usr/bin/time -v`. pytest took 1002 s, spec 388 s and faults 310 s, and it ended in SIGNOFF OPEN with exit 0. Against commit 0a0d7de that is 303 s more pytest, most of it the power bench's check against the stated crystal (a power run with its probe levels and two envelope runs, about 5 CPU-minutes), 190 s less spec, where the reduced extraction cut every rn run and paid for the power and trim benches, and 58 s less faults with one fault more.
 
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
@@ -29,15 +29,15 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | part | runs | measured | plan's budget |
 | --- | --- | --- | --- |
 | build (netlist, layout, LEF, extraction with wire resistance) | 1 | 17 s wall, timed alone on the sources of commit 35e8c46 | 2 CPU-min |
-| pytest | 1 | 699 s wall on commit 0a0d7de, with the chirp bench's long form (123 s CPU on commit 682fa30) and its cases | 5 CPU-min |
+| pytest | 1 | 1002 s wall on commit f7ffb5b, with the chirp bench's long form (123 s CPU on commit 682fa30), the power bench's check against the stated crystal and their cases | 5 CPU-min |
 | supply currents (`spawn-kick currents`) | 27 op runs | 150 s CPU, 78 s wall | none set |
 | supply check (`spawn-kick supply`) | 1 | 4 s wall, timed alone in the same clone | none set |
 | equation (2) check (`spawn-kick twoport`, commit 0ff061c) | 2 rn and 2 two-port runs on the schematic | 28.5 s CPU, 14.7 s wall | none set |
 | drc, lvs, pex, lef | 1 | 39 s wall, summed over the four checks | 5 CPU-min |
-| spec (rn, sleep and chirp, commit 0a0d7de) | 30 rn, 12 sleep, 12 chirp and 30 chirp mismatch samples | 578 s wall, 331 s on commit ffb8cfe with 18 rn runs of three copies | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo |
-| faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, commit 0a0d7de) | 5 | 368 s wall, 290 s on commit ffb8cfe | 16 CPU-min for five faults |
+| spec (rn, sleep, chirp, power and trim, commit f7ffb5b) | 30 rn, 12 sleep, 12 chirp, 30 chirp mismatch samples, 1 power and 12 trim | 388 s wall, 578 s on commit 0a0d7de before the reduced extraction and without power and trim | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo, 3 for power |
+| faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, segment 7 halved, commit f7ffb5b) | 6 | 310 s wall, 368 s on commit 0a0d7de with five | 16 CPU-min for five faults |
 
-The longest tests are `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points (about 100 s on two cores), and the comparison of our merged netlist with Magic's flat one (about 40 s).
+The longest tests are the power bench's check against the stated crystal in `tests/test_power.py`, a power run with its probe levels and then two envelope runs side by side (about 310 s of CPU), `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points (about 100 s on two cores), and the comparison of our merged and reduced netlists with Magic's flat one.
 
 ## Benches
 

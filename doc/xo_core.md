@@ -396,12 +396,12 @@ These come from `signoff run` and `make supply` on the sources of this commit, o
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.81 (ss, 1.2 V, -30 C) |
+| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.719 (ss, 1.2 V, -30 C) |
 | Out shorted to X1 | `tests/faults/xin_short_xout.patch` adds a metal1 strap from R2's `xout` plate to the `xin` wire | lvs | caught, the ports xin and xout are shorted |
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
-| segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | FAULT_RESULT |
+| segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | caught at -84.41 LSB (tt, 1.8 V, -30 C), all twelve points under 0.1 |
 
-The results are from the CI run on commit d1ec7f6, but for segment 7 halved, which comes from the run named in `doc/budget.md`. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -8.4 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
+The results are from the CI run on commit f7ffb5b, on two cores. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -8.4 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
 
 ## Not yet done
 
