@@ -129,10 +129,7 @@ def plot_rn(arguments):
 def characterise_bands(arguments):
     sizes = sizing.load(arguments.sizes)
     limits = spec.load_limits(arguments.limits)
-    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
-    for path in (*netlists.values(), arguments.chirp_netlist):
-        if not Path(path).is_file():
-            raise bands.BandError(f"{path}: the netlist is missing (run make build)")
+    netlists = _core_netlists(arguments, bands.BandError)
     known = currents.load_points(arguments.limits)
     processes = arguments.process or list(dict.fromkeys(point.process for point in known))
     temps = arguments.temp or sorted({point.temp for point in known})
@@ -157,10 +154,7 @@ def characterise_bands(arguments):
 def characterise_power(arguments):
     sizes = sizing.load(arguments.sizes)
     limits = spec.load_limits(arguments.limits)
-    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
-    for path in (*netlists.values(), arguments.chirp_netlist):
-        if not Path(path).is_file():
-            raise power.PowerError(f"{path}: the netlist is missing (run make build)")
+    netlists = _core_netlists(arguments, power.PowerError)
     points = currents.select(currents.load_points(arguments.limits), arguments.process, arguments.vdd, arguments.temp)
     out = Path(arguments.out)
     # A stale file must never be read after a failed run.
@@ -197,10 +191,7 @@ def characterise_trim(arguments):
     sizes = sizing.load(arguments.sizes)
     limits = spec.load_limits(arguments.limits)
     library = currents.model_library(sizes.kit)
-    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
-    for path in (*netlists.values(), arguments.chirp_netlist):
-        if not Path(path).is_file():
-            raise trim.TrimError(f"{path}: the netlist is missing (run make build)")
+    netlists = _core_netlists(arguments, trim.TrimError)
 
     if arguments.every_code:
         if len(netlists) != 1:
@@ -284,6 +275,15 @@ def _point_filters(command):
     command.add_argument("--process", action="append", help="only this corner's process (repeatable)")
     command.add_argument("--vdd", action="append", type=float, help="only this supply in V (repeatable)")
     command.add_argument("--temp", action="append", type=float, help="only this temperature in C (repeatable)")
+
+
+def _core_netlists(arguments, error):
+    """The extracted cores by name, after checking that they and chirp_gen's netlist exist."""
+    netlists = dict(_netlist(text) for text in arguments.netlist or ["ours=build/pex/xo_core.spice"])
+    for path in (*netlists.values(), arguments.chirp_netlist):
+        if not Path(path).is_file():
+            raise error(f"{path}: the netlist is missing (run make build)")
+    return netlists
 
 
 def _netlist(text):
