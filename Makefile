@@ -4,7 +4,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply analyse plot-rn bands power trim trim-segments signoff unit test clean
+.PHONY: all build netlists layout extraction supply analyse plot-rn bands power pierce startup trim trim-segments signoff unit test clean
 
 all: build
 
@@ -75,6 +75,24 @@ bands: build build/extracted/xo_core.spice
 power: build
 	$(PYTHON) -m spawn_kick power --probes $(if $(JOBS),--jobs $(JOBS))
 
+# PLAIN PIERCE START-UP
+# The pierce bench's envelope growth at the default code against the rn bench's |R_N|, and the start-up
+# that each gives through equation (1), at tt. runs/pierce_full.py runs the whole start-up once.
+pierce: build
+	$(PYTHON) -m spawn_kick pierce $(if $(JOBS),--jobs $(JOBS))
+
+# START-UP
+# signoff's startup bench at every point of the limits and at tt's own point, and its spread bench at
+# each corner, outside CI. They write doc/startup.csv and the plot of the typical wake-up in doc/.
+STARTUP_RUNS = build/startup
+startup: build
+	rm -rf $(STARTUP_RUNS)
+	signoff sim $(CONFIG) startup --corner tt,ss,ff --at vdd=1.2,1.8 --at temp=-30,125 --out $(STARTUP_RUNS)/points
+	signoff sim $(CONFIG) startup --corner tt --out $(STARTUP_RUNS)/typical
+	signoff sim $(CONFIG) spread --corner tt,ss,ff --out $(STARTUP_RUNS)/spread
+	$(PYTHON) -m spawn_kick startup-table $(STARTUP_RUNS)/points/spec $(STARTUP_RUNS)/typical/spec $(STARTUP_RUNS)/spread/spec
+	$(PYTHON) -m spawn_kick plot-startup $(STARTUP_RUNS)/typical/spec/startup/tt
+
 # TRIM TRANSFER
 # The least carry step of the Inv1 bank at the thirteen points, then gm and the allowance at every code
 # at tt, outside CI. trim-segments builds one copy for each segment at half its fingers.
@@ -89,8 +107,13 @@ trim-segments: build
 signoff: build
 	signoff run $(CONFIG)
 
+# The start-up bench's test runs its long form, the whole wake-up from sleep, for some fifteen minutes
+# of CPU, so it runs beside the other tests and its log follows theirs.
 unit: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
+	test $$rest -eq 0 && test $$long -eq 0
 
 test: build unit supply analyse
 	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status

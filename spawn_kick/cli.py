@@ -1,10 +1,12 @@
 import argparse
 import math
+import os
 import shlex
 import sys
 from pathlib import Path
 
-from . import analysis, bands, currents, decks, extraction, layout, netlist, ngspice, power, sizing, spec, supply, trim, twoport, wiring
+from . import (analysis, bands, currents, decks, extraction, layout, netlist, ngspice, pierce, power, sizing, spec,
+               startup, supply, trim, twoport, wiring)
 
 
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
@@ -178,6 +180,108 @@ def characterise_power(arguments):
     print(f"{len(missed)} of {len(rows)} points over the power row's {row.maximum:g} uW"
           + ("" if not missed else ": " + "; ".join(str(miss) for miss in missed)))
     return 0
+
+
+def startup_figures(arguments):
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    process = arguments.process or os.environ.get("SIGNOFF_PROCESS")
+    temp = arguments.temp if arguments.temp is not None else _environment_number("SIGNOFF_TEMP")
+    if not folder or not process or temp is None:
+        raise startup.StartupError("needs the run folder, process and temperature, from the options or from "
+                                   "SIGNOFF_DIR, SIGNOFF_PROCESS and SIGNOFF_TEMP")
+    if arguments.spread:
+        supplies = startup.spread_supplies(folder)
+        reference = arguments.reference
+    else:
+        vdd = arguments.vdd if arguments.vdd is not None else _environment_number("SIGNOFF_VDD")
+        if vdd is None:
+            raise startup.StartupError("needs the supply, from --vdd or SIGNOFF_VDD")
+        supplies, reference = [vdd], None
+    crystal = spec.load_crystal(arguments.crystal)
+    rows = startup.steady_rows(arguments.steady)
+    results = startup.run_figures(folder, process, temp, crystal, rows, supplies, reference)
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    missing = [f"{vdd:g} V" for vdd in supplies
+               if ("t_start_us" if len(supplies) == 1 else "t_start_us_" + startup.supply_label(vdd)) not in results]
+    if missing:
+        print(f"spawn-kick: Out never reached {startup.SETTLED:.0%} of its steady amplitude after t_CI at "
+              f"{', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def startup_table(arguments):
+    folders = sorted({path.parent for root in arguments.folders for path in Path(root).rglob("run.log")})
+    if not folders:
+        raise startup.StartupError(f"no run folder under {', '.join(arguments.folders)}")
+    crystal = spec.load_crystal(arguments.crystal)
+    found = startup.collect(folders, crystal, startup.steady_rows(arguments.steady))
+    startup.write_table(found, arguments.out, arguments.command_line)
+    print(f"{_count(len(found), 'wake-up')} from {_count(len(folders), 'run folder')}; rows in {arguments.out}")
+    return 0
+
+
+def plot_startup(arguments):
+    from . import plots
+
+    folder = Path(arguments.folder)
+    crystal = spec.load_crystal(arguments.crystal)
+    steady = startup.steady_at(startup.steady_rows(arguments.steady), arguments.process, arguments.vdd, arguments.temp)
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise startup.StartupError(f"{folder / 'run.log'}: cannot read the bench's log ({error.strerror})") from None
+    printed = startup.deck_figures(log)
+    ladder = startup.ladders(log)
+    time, out, motional = startup.read_waveforms(folder / "startup.txt")
+    found = startup.figures(time, out, motional, printed, steady, crystal, ladder)
+    begin, drop = printed["time_begin_us"] * 1e-6, printed["nrb_delay_us"] * 1e-6
+    at_out = startup.envelope(time + begin, out, 1 / crystal.fosc)
+    at_crystal = startup.envelope(time + begin, motional, 1 / crystal.fosc)
+    times, currents, outs = startup.continued(at_crystal, ladder, drop, crystal)
+    shown = times <= drop + 2 * startup.AFTER_DROP
+    marks = {"t_CI": (printed["t_ci_us"] * 1e-6, None, "out"), "nrb_en falls": (drop, None, "out")}
+    if "t_start_us" in found:
+        marks[f"90% at {found['t_start_us']:.1f} us"] = (found["t_start_us"] * 1e-6, startup.SETTLED * steady.a_ss_v,
+                                                         "out")
+    if "t_start_im_us" in found:
+        marks[f"90% at {found['t_start_im_us']:.1f} us"] = (found["t_start_im_us"] * 1e-6,
+                                                            startup.SETTLED * steady.im_ss_ua, "im")
+    title = f"{arguments.process}, {arguments.vdd:g} V, {arguments.temp:g} C at the band code, {arguments.command_line}"
+    plots.startup_envelopes((at_out.end, at_out.amplitude, at_crystal.amplitude),
+                            (times[shown], outs[shown], currents[shown]), marks, arguments.out, title)
+    print(f"plot in {arguments.out}")
+    return 0
+
+
+def _environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise startup.StartupError(f"{name} should be a number, not {text!r}") from None
+
+
+def pierce_startup(arguments):
+    sizes = sizing.load(arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    crystal = spec.load_crystal(arguments.crystal)
+    corner = limits.corner(arguments.corner)
+    point = currents.Point(arguments.process or corner.process, corner.vdd if arguments.vdd is None else arguments.vdd,
+                           corner.temp if arguments.temp is None else arguments.temp)
+    figures, rn_ohm, batch = pierce.measure(point, arguments.crystal, arguments.netlist, arguments.bench,
+                                            arguments.rn_bench, currents.model_library(sizes.kit), arguments.runs,
+                                            arguments.jobs)
+    result = pierce.startup(point, crystal, figures["growth_per_s"], rn_ohm, arguments.gamma)
+    agreed = pierce.agrees(result.growth_measured, result.growth_expected)
+    print(f"plain Pierce at {point}, default code {sizes.default_code}, NRB off, {arguments.netlist}")
+    print("\n".join(pierce.summary(result)))
+    print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
+          f"the measured growth lies {'within' if agreed else 'beyond'} {pierce.GROWTH_TOLERANCE:.0%} of the expected")
+    return 0 if agreed else 1
 
 
 def characterise_trim(arguments):
@@ -405,6 +509,47 @@ def main(argv=None):
     command.add_argument("--runs", default="build/runs/power", help="folder of the ngspice workers")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
     command.set_defaults(run=characterise_power)
+    command = commands.add_parser("pierce", help="the plain Pierce start-up at the default code, against equation (1)")
+    command.add_argument("--sizes", default="design/sizing.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--bench", default="benches/pierce.sp")
+    command.add_argument("--rn-bench", default="benches/rn.sp")
+    command.add_argument("--netlist", default="build/pex/xo_core.spice", help="extracted xo_core")
+    command.add_argument("--corner", default="tt", help="corner of the limits that gives the point")
+    command.add_argument("--process", help="process (default: the corner's)")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    command.add_argument("--gamma", type=float, default=1.0, help="noise factor of the core's channel")
+    command.add_argument("--runs", default="build/runs/pierce", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=pierce_startup)
+    command = commands.add_parser("startup-figures",
+                                  help="the start-up figures of a startup or spread run, read off its waveforms")
+    command.add_argument("--folder", help="the run folder (default: SIGNOFF_DIR)")
+    command.add_argument("--process", help="process corner (default: SIGNOFF_PROCESS)")
+    command.add_argument("--vdd", type=float, help="supply in V (default: SIGNOFF_VDD)")
+    command.add_argument("--temp", type=float, help="temperature in C (default: SIGNOFF_TEMP)")
+    command.add_argument("--spread", action="store_true", help="a run of wake-ups at several supplies")
+    command.add_argument("--reference", type=float, default=1.5, help="supply that the spread is taken about")
+    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.set_defaults(run=startup_figures)
+    command = commands.add_parser("startup-table", help="the start-up figures of startup and spread run folders")
+    command.add_argument("folders", nargs="+", help="folders that hold signoff's startup and spread runs")
+    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--out", default="doc/startup.csv")
+    command.set_defaults(run=startup_table)
+    command = commands.add_parser("plot-startup", help="plot the envelope at Out and |i_M| of a startup run")
+    command.add_argument("folder", help="the startup bench's run folder")
+    command.add_argument("--process", default="tt")
+    command.add_argument("--vdd", type=float, default=1.5)
+    command.add_argument("--temp", type=float, default=27)
+    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--out", default="doc/startup.png")
+    command.set_defaults(run=plot_startup)
     command = commands.add_parser("code", help="the trim code for a supply rail and its tolerance")
     command.add_argument("--vdd", type=float, required=True, help="nominal supply of the rail in V")
     command.add_argument("--tolerance", type=float, default=0.0, help="tolerance of the rail in percent (default 0)")
@@ -419,7 +564,7 @@ def main(argv=None):
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
             decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, bands.BandError, power.PowerError,
-            trim.TrimError, KeyError) as error:
+            trim.TrimError, startup.StartupError, pierce.PierceError, KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

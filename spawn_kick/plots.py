@@ -53,3 +53,43 @@ def rn_against_gm(results, reference, crystal, out, title):
     figure.tight_layout()
     figure.savefig(out, metadata={"Software": None})
     plt.close(figure)
+
+
+def startup_envelopes(simulated, continued, marks, out_file, title):
+    """The envelope at Out and |i_M| against time from the rise of ci_en, with the marks drawn.
+
+    simulated and continued each hold times in s, the amplitude at Out and |i_M| in A, the first from the
+    transient and the second from the ladder. marks maps a label to (time, level, axes): a level of None
+    draws the time across both plots, and otherwise the level is drawn on the axes "out" or "im", the
+    latter in uA, with the time marked on it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0), dpi=100)
+    for (time_s, out, motional), style, label in ((simulated, "-", "transient"), (continued, "--", "ladder")):
+        upper.plot(time_s * 1e6, out, color="black", linewidth=1, linestyle=style, label=label)
+        lower.semilogy(time_s * 1e6, np.maximum(motional, 1e-9) * 1e6, color="black", linewidth=1, linestyle=style)
+    upper.set_ylabel("envelope at Out (V)")
+    lower.set_ylabel("|i_M| (uA)")
+    lower.set_xlabel("time from the rise of ci_en (us)")
+    upper.legend(fontsize=7, loc="center right")
+    for label, (at, level, axes) in marks.items():
+        if level is None:
+            for each in (upper, lower):
+                each.axvline(at * 1e6, color="0.5", linewidth=0.8, linestyle=":")
+            upper.annotate(label, (at * 1e6, upper.get_ylim()[1]), textcoords="offset points", xytext=(2, -10),
+                           fontsize=7, color="0.3")
+        else:
+            axes = upper if axes == "out" else lower
+            axes.axhline(level, color="tab:blue", linewidth=0.8, linestyle=":")
+            axes.plot([at * 1e6], [level], "o", color="tab:blue", markersize=4)
+            axes.annotate(label, (at * 1e6, level), textcoords="offset points", xytext=(-70, 6), fontsize=7,
+                          color="tab:blue")
+    upper.set_title(title, fontsize=7)
+    for each in (upper, lower):
+        each.grid(True, which="both", color="0.9")
+    figure.tight_layout()
+    figure.savefig(out_file, metadata={"Software": None})
+    plt.close(figure)

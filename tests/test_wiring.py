@@ -54,6 +54,22 @@ def test_star_becomes_its_delta():
     assert resistance(text, "a", "g") == pytest.approx(14 / 2)
 
 
+# WEAK PATHS
+# A resistor is left out only where it carries under a thousandth of the conductance at both ends.
+@pytest.mark.parametrize("weak, kept", [(1e4, False), (900, True)])
+def test_weak_parallel_path_is_left_out_just_past_its_share(weak, kept):
+    text = wiring.reduce_wiring(cell("R1 a d 1", f"R2 a d {weak:g}"), "top")
+    values = sorted(value for pair, value in elements(text, "Rw"))
+    assert values == ([1.0, weak] if kept else [1.0])
+
+
+def test_weak_path_that_is_a_node_only_connection_stays():
+    text = wiring.reduce_wiring(cell("R1 a m 1", "R2 d m 1", "R3 g m 10k"), "top")
+    assert resistance(text, "a", "d") == pytest.approx(20001 / 1e4)
+    assert resistance(text, "a", "g") == pytest.approx(20001)
+    assert resistance(text, "d", "g") == pytest.approx(20001)
+
+
 # COUPLING
 # A capacitor between inner nodes of two wires lands on the pairs of their kept ends.
 def test_coupling_between_two_wires_lands_on_their_ends():

@@ -26,6 +26,20 @@ The first ring had three stages with only their nfets starved. At 125 C and 1.8 
 
 With `ci_en` low the NAND holds n0 high and the mirror's source switch is open, so no current flows in R_CNT. Three hvt pfets hold the pfet bias line and the ring nodes n2 and n4 at vdd, so every ring node sits at a rail and no node of the stopped cell is left to leakage. Without them the op of the rn bench holding chirp_gen printed overflow errors at tt on its way to gmin stepping. Both drivers' gates are held off, and the cell draws leakage only. The standby current is the chirp bench's `i_off_ua`. Most of it is the ring's lvt switches of 0.35 um, and it reads at most 0.39 uA (ff, 1.8 V, 125 C).
 
+### Precharge
+
+While `ci_en` is low the hvt pfet of 1 by 0.5 um recharges C_CNT to vdd. We state that `ci_en` must have been low for at least 15 us before it rises. The precharge bench (`benches/precharge.sp`) starts C_CNT empty, as at power-up, which is deeper than anything a chirp leaves (V_CNT at 40 us lies between 0.36 and 0.54 V at the twelve points), and prints the time until V_CNT is within 1% of the rail. A V_CNT 1% short of the rail starts the sweep about 0.2 us late. Our row precharge holds that time to 15 us at the twelve points.
+
+| supply | ss, -30 C | tt, -30 C | ff, -30 C | ss, 27 C | ss, 125 C |
+| --- | --- | --- | --- | --- | --- |
+| 1.2 V | 14.19 us | 8.63 us | 5.53 us | 4.99 us | 2.29 us |
+| 1.5 V | 1.50 us | 1.24 us | 1.03 us | 1.26 us | 1.06 us |
+| 1.8 V | 0.71 us | 0.62 us | 0.54 us | 0.69 us | 0.69 us |
+
+The figures come from `signoff sim signoff/quickstart_xo.toml precharge --corner tt,ss,ff --at vdd=1.2,1.5,1.8 --at temp=-30,27,125` on the sources of commit c891e1f with this bench added. The other points of the 27 lie between these. At 1.2 V and -30 C the pfet's gate drive is little above its threshold, and the last percent takes most of the time. A wider or shorter pfet would cut it, but it leaks into V_CNT while the sweep runs, against a discharge current that is small near the end of the window. The op grid of the startup bench gave 17 nA at V_CNT = 0.45 V at tt, 1.5 V, 27 C. We leave that trade to the sizing of chirp_gen.
+
+A part that leaves sleep has had `ci_en` low for as long as it slept, so `ci_en` may rise with the trim code at once after any sleep of 15 us or more. The whole wake-up from sleep is then the start-up time of `doc/startup.md`, counted from the rise of `ci_en`.
+
 ## First-order model
 
 The mirror takes the current of R_CNT, so the ring current follows the discharge and not a transistor's threshold.

@@ -217,7 +217,9 @@ The NRB bank is on from t_CI until the amplitude at Out reaches 0.9 of its stead
 | \|i_M\|_ss | 2774 uA to 4225 uA | the power bench at each point's band code, below |
 | \|R_N\| needed | 230.99 Ohm (ss, 1.8 V, 125 C) to 239.41 Ohm (ff, 1.2 V, -30 C) | the inequality at each of the twelve points |
 
-Our row nrb_rn takes the greatest of the twelve, rounded up, 240 Ohm, on the rn bench's NRB-on copy at the default code. `tests/test_power.py` holds the row's bound to this derivation from `doc/xo_core_power.csv`, the chirp_rate row and the limits. The growth takes the small-signal |R_N| all the way to 0.9 of the steady current, while the booster compresses as i_M grows, so the bound is necessary and not sufficient. The startup bench will measure the start-up itself.
+Our row nrb_rn takes the greatest of the twelve, rounded up, 240 Ohm, on the rn bench's NRB-on copy at the default code. `tests/test_power.py` holds the row's bound to this derivation from `doc/xo_core_power.csv`, the chirp_rate row and the limits. The growth takes the small-signal |R_N| all the way to 0.9 of the steady current, while the booster compresses as i_M grows, so the bound is necessary and not sufficient.
+
+The startup bench shows how far from sufficient. Its ladder at tt, 1.5 V, 27 C, at the band code with the NRB on, gives |R_N| of 494 Ohm at 0.18 mA, 319 Ohm at 0.91 mA, 107 Ohm at 2.05 mA and 38 Ohm at 3.08 mA, where the steady current is 3.51 mA, in the run of `make startup` that `doc/startup.md` names. Above about 2 mA the growth is several times slower than the small-signal figure promises, and no point that ran starts within 158 us (`doc/startup.md`). A larger NRB bank raises the large-signal |R_N| near the steady current, and its gates load `xin` at every code, so the trade belongs to the sizing of the bank with the startup bench in the loop.
 
 With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the bound. We ran the rn bench at the allowance_supply row's thirty points on copies of the design with other bank sizes, outside CI, each on its own extraction.
 
@@ -363,9 +365,10 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 - `layout/extract_xo_core.tcl` has Magic extract a flat copy of the GDS with every coupling capacitance and with resistance, through `extresist`.
 - `spawn-kick merge` joins each set of parallel fingers into one device with m, keeping the total diffusion area and perimeter. The fingers of a set end on different pieces of their nets, so the merge ties the terminal pieces of each set into one node and keeps all the wiring between them.
 - `spawn-kick reduce` then eliminates every node of the wiring that no device, port or ground touches. Gaussian elimination of each net's resistor network keeps the DC resistance between every pair of kept nodes exactly, so the IR drop that the devices see is unchanged. Each capacitor end on an eliminated node moves to the kept nodes of its net in the shares that the node's DC voltage takes from them, so no capacitance is lost, each net pair keeps its total, and only its place along a wire moves. A wire's own time constant is a few ps, so at 39.25 MHz the moved capacitance sees the same voltage to well under 1%.
+- Eliminating a net's inner nodes joins every pair of its kept nodes, mostly through megohms beside paths of a few ohms, and those cliques cost more in the factoring of the matrix than the devices do. `spawn-kick reduce` leaves out a resistor that carries under a thousandth of the conductance at both of its nodes. No node loses more than that share of its conductance, so none is cut loose.
 - signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
 
-With the NRB bank at 160 fingers, Magic's flat netlist holds 1678 transistors and 42586 wire resistors. The merged one holds 54 transistors and the same wiring. The reduced one, which the benches sign off on, holds the same 54 transistors and seven resistor devices, with 2168 wire resistors and 215 capacitors. These counts come from `make build` on the sources of this commit. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
+With the NRB bank at 160 fingers, Magic's flat netlist holds 1678 transistors and 42586 wire resistors. The merged one holds 54 transistors and the same wiring. The reduced one, which the benches sign off on, holds the same 54 transistors and seven resistor devices, with 1282 wire resistors and 215 capacitors, where the reduction kept 2168 before it left out the weak resistors. These counts come from `make build` on the sources of this commit. Leaving out the 886 weak resistors moved allowance_supply at ss, 1.35 V, -30 C from 5.08466 to 5.08427 and the NRB-on |R_N| from 421.977 to 421.971 Ohm, when we ran signoff's rn deck of the CI run of commit c891e1f at that point on both netlists outside CI. In a 2.5 us transient of both cells with the crystal at tt, 1.5 V, 27 C it cut the analysis time by 29%, from 19.4 s to 13.8 s, most of it in the factoring of the matrix. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
 
 On the reduced netlist, ngspice's dynamic gmin stepping once ended on a false op, at tt, 1.65 V, -30 C in the rn bench: `xin` at -0.63 V, `xout` at 1.99 V and 9.3 mA flowing from vss into vdd. With the pins held at those voltages both netlists draw the same 2.3 mA into `xin`, so they agree at DC and the point is no solution of either. The rn, band and power benches therefore set `.option gminsteps=0`, so that after plain Newton ngspice steps the sources, and all thirty points of allowance_supply then gave the figures of the merged netlist. Where source stepping fails too, ngspice falls back on a transient op. That settles in the rn and band benches, whose slowest node is R1 with the pins' 12 pF, and the band bench's six such runs in `make bands` matched the rn bench to four figures. The trim bench holds its pins through 1 F, where a transient op never settles, so it keeps gmin stepping. With it off, its run at tt, 1.8 V, -30 C read gm at code 1 as 0.071 mS against 0.118 mS, and signoff noted the fallback.
 
@@ -376,7 +379,7 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 - At ss, 1.2 V, -30 C, where the allowance is least, the rn bench on our netlist lies within 2% of signoff's own extraction with resistance, on the allowance, allowance_supply and the NRB-on |R_N|. It reads 1.4% to 1.5% above.
 - At ss, 1.5 V, -30 C, the merged netlist gives the flat one's figures within 1%, and the reduced one the merged one's within 0.1%.
 
-`tests/test_wiring.py` holds the reduction to hand calculations: a series wire keeps its resistance and shares its capacitance by the inverse of its resistances, a star becomes its delta, a coupling capacitor between two wires lands on the pairs of their ends, and the total capacitance is kept.
+`tests/test_wiring.py` holds the reduction to hand calculations: a series wire keeps its resistance and shares its capacitance by the inverse of its resistances, a star becomes its delta, a coupling capacitor between two wires lands on the pairs of their ends, and the total capacitance is kept. A parallel path of a ten-thousandth of the conductance is left out, one of 1/900 is kept, and a weak resistor that is a node's only path stays.
 
 ## Sign-off
 
