@@ -45,7 +45,7 @@ Findings of the first review
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
      - serious
      - The 90% search and the ``nrb_en`` drop start after t_CI, and t_start is also taken from i_M through ``vim``.
-     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds both forms at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. At tt the short form reads 193.2 us at Out and 183.1 us from i_M, 5.5% apart, because with the NRB on Out carries less amplitude for the same i_M, and the case stays a strict xfail and ``startup:out_against_im`` in ``signoff/pending``. The long form, which would hold both marks to the whole transient, leaves Out above the rail after t_CI at tt and never starts up, which ``startup:long_form`` records.
+     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds both forms at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. At tt the short form reads 193.2 us at Out and 183.1 us from i_M, 5.2% of t_start apart, because with the NRB on Out carries less amplitude for the same i_M, and the case stays a strict xfail and ``startup:out_against_im`` in ``signoff/pending``. The long form, which would hold both marks to the whole transient, leaves Out above the rail after t_CI at tt and never starts up, which ``startup:long_form`` records.
    * - 6
      - equation (2) against the .ac impedance misses 10%
      - With the op-point gm, equation (2) read 13% high at ss, 1.2 V, -30 C and 31% high at tt, since the switches degenerate the segment and (2) has no output conductance.
@@ -115,7 +115,7 @@ Each case was tried with the shortest simulation that could show it, where its p
      - ``doc/xo_core.md`` states the sleep state and its current, ``doc/chirp_gen.md`` the precharge time, and our row precharge on ``benches/precharge.sp`` holds it at the twelve points. ``doc/startup.md`` gives the wake-up from sleep, and ``tests/test_startup_bench.py`` runs it.
    * - 3
      - the bench drops ``nrb_en`` at a moment the chip cannot know
-     - ``nrb_en`` now falls 220 us after ``ci_en`` rises at every corner and supply. With the NRB held on, i_M reached 90% of its steady current at the latest at 213.6 us (ss, 1.2 V, -30 C), and the delay is that time rounded up to the next 10 us. A drop at 180 us would stretch that start-up to 273.5 us.
+     - ``nrb_en`` now falls 230 us after ``ci_en`` rises at every corner and supply. With the NRB held on, i_M reached 90% of its steady current at the latest at 229.5 us (ff, 1.8 V, 125 C), and the delay is that time rounded up to the next 10 us. At ss, 1.2 V, -30 C a drop at 180 us would stretch the start-up from 217.4 us to 273.5 us.
      - fixed
      - ``benches/wake.cir``, which both forms of the startup bench and the spread bench include, and ``doc/startup.md``.
    * - 4

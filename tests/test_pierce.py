@@ -130,11 +130,11 @@ def test_missing_benches_fail(root, tmp_path):
 def test_rn_deck_opens_chirp_gen_with_its_own_ports(root, tmp_path):
     deck = pierce.rn_deck(POINT, root / "benches/rn.sp", root / "tests/cases/empty_models.lib", "crystal.spice",
                           "core.spice", tmp_path)
-    stub = tmp_path / pierce.OPEN_CHIRP_FILE
-    assert f".include {stub.resolve()}" in deck.text.splitlines()
+    open_chirp = tmp_path / pierce.OPEN_CHIRP_FILE
+    assert f".include {open_chirp.resolve()}" in deck.text.splitlines()
     ports = [line for line in (root / "cells/chirp_gen.spice.in").read_text().splitlines()
              if line.startswith(".subckt chirp_gen ")]
-    assert ports and ports[0] in stub.read_text().splitlines()
+    assert ports and ports[0] in open_chirp.read_text().splitlines()
     assert deck.figures == ("rn_ohm",)
 
 

@@ -103,7 +103,7 @@ def test_short_form_start_up_comes_after_t_ci(forms):
 @pytest.mark.parametrize("form", [
     pytest.param("short", marks=pytest.mark.xfail(strict=True, reason="with the NRB on, Out carries less amplitude "
                                                   "for the same i_M, and at tt t_start_us reads 193.2 us against "
-                                                  "183.1 us from i_M, 5.5% apart")),
+                                                  "183.1 us from i_M, 5.2% of t_start apart")),
     pytest.param("long", marks=pytest.mark.xfail(strict=True, reason="the long form never starts up at tt"))])
 def test_start_up_at_out_agrees_with_i_m(forms, form):
     found = forms[form]

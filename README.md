@@ -24,6 +24,7 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `make plot-rn` | the plot of \|R_N\| against gm in `doc/`, with its figures |
 | `make bands` | the allowance at every supply band's edges and middle on our extraction and signoff's, outside CI, into `doc/xo_core_bands.csv` |
 | `make power` | the steady amplitude, power and drive level at the band code at every point of the limits, outside CI, into `doc/xo_core_power.csv` |
+| `make pierce` | the plain Pierce start-up at the default code at tt, the pierce bench's growth against equation (1) with the rn bench's \|R_N\| |
 | `make startup` | signoff's startup bench at every point of the limits and at tt's own point, and its spread bench at each corner, outside CI, into `doc/startup.csv` and `doc/startup.png` |
 | `make trim` | the trim transfer at the thirteen points, then gm and the allowance at every code at tt, outside CI |
 | `make trim-segments` | one copy of the repository for each Inv1 segment at half its fingers, each run through the trim bench, outside CI |
@@ -36,6 +37,7 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
 | `spawn-kick reduce MERGED OUT` | eliminates the inner nodes of the merged netlist's wiring, keeping its DC resistance and its capacitance, for the benches |
 | `spawn-kick power` | runs the power bench at the band code of each point, and with `--probes` reads R_N at four fractions of the steady current |
+| `spawn-kick pierce` | runs the pierce and rn benches at a point and prints the plain Pierce start-up from the measured growth and from equation (1) |
 | `spawn-kick startup-figures` | reads the start-up figures off a startup or spread run folder, as signoff's post step after each run |
 | `spawn-kick startup-table DIR...` | collects the start-up figures of signoff's startup and spread run folders into a CSV |
 | `spawn-kick plot-startup DIR` | plots the envelope at Out and \|i_M\| of a startup run, with t_CI, the `nrb_en` drop and the 90% marks |

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn, sleep, power and trim benches, chirp_gen's schematic with the chirp bench, the supply-rail check, the start-up analysis with its equation (2) check, and six faults. The startup and spread benches are not built yet, so their lines in the plan's budget are still estimates.
+CI must end within 60 minutes on a machine with two cores. These are the measured figures for what exists so far, which is xo_core with its rn, sleep, power and trim benches, chirp_gen's schematic with the chirp and precharge benches, the startup and spread benches on both cells, the supply-rail check, the start-up analysis with its equation (2) check, and six faults.
 
 ## Whole runs
 
@@ -49,7 +49,12 @@ The longest tests are the power bench's check against the stated crystal in `tes
 | envelope, pytest only | 134 s for its two runs at tt, 1.5 V, 27 C | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
+| startup | 14.5 min (ff, 1.8 V, -30 C) and 9.6 min (tt, 1.8 V, -30 C), 4.7 to 6.1 min at the other points; at the corners' own points in CI 6.0 min (tt), 5.6 min (ss) and 5.4 min (ff) | 3 min |
+| spread | 16.5 min at tt, 17.2 min at ss and 15.6 min at ff | 9 min |
+| precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
+
+We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, seven ngspice runs on six cores, so each figure is the last reading, within 10 s of the end. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the three attempts that brought them here. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
 
 We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 

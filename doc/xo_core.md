@@ -387,13 +387,13 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 61 devices and 13 ports match |
-| pex | 1748 fF of wiring in our own extraction, 42586 wire resistors before the reduction and 2168 after |
+| pex | 1748 fF of wiring in our own extraction, 42586 wire resistors before the reduction and 1282 after |
 | lef | 13 pins, all metal under a PIN or OBS, 323.775 by 8.225 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
-| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch row power at 172.7 uW |
+| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch rows power at 172.7 uW, startup at 193.2 to 230.7 us against 158 (missed), drive at 79.9 uW and spread at 7.22% |
 | `make supply` | current density and IR drop pass at all 27 points |
 
-These come from `signoff run` and `make supply` on the sources of this commit, outside CI. The CI run is in `doc/budget.md`.
+These come from `signoff run` and `make supply` outside CI, on the sources of this commit except the startup rows, which come from a local `signoff run` outside CI on the benches and design of commit 31ec429. The CI run is in `doc/budget.md`.
 
 ## Faults
 
@@ -409,7 +409,7 @@ The results are from the CI run on commit f7ffb5b, on two cores. The Inv1 and se
 ## Not yet done
 
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
-- The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The NRB's share during start-up comes with the startup bench.
-- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240, and the startup bench will show which code a start-up needs.
+- The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The startup bench does not yet print the supply current while the NRB is on.
+- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 217.4 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
 - The trim row reads the major carries alone at most points. `spawn-kick trim --every-code` runs every code at tt, 1.5 V, 27 C only.
 - The carry into bit 7 keeps 0.182 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses up to 0.6% of its gm to the layout. We have not traced which wiring does it.
