@@ -107,16 +107,24 @@ trim-segments: build
 signoff: build
 	signoff run $(CONFIG)
 
-# The start-up bench's test runs its long form, the whole wake-up from sleep, for some fifteen minutes
-# of CPU, so it runs beside the other tests and its log follows theirs.
+# The start-up bench's test runs its short form and its long form, the wake-up from sleep with the
+# whole chirp, for some fifteen minutes of CPU, so it runs beside the other tests.
 unit: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	test $$rest -eq 0 && test $$long -eq 0
 
-test: build unit supply analyse
-	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# In the test command the start-up bench's test runs beside everything else and is waited for at the end,
+# since signoff's spread bench leaves one core to itself for its last minutes.
+test: build
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON); checks=$$?; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	test $$rest -eq 0 && test $$checks -eq 0 && test $$long -eq 0 && exit $$status; exit 1
 
 clean:
 	rm -rf build

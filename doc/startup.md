@@ -52,7 +52,7 @@ The 1 us means exist because the chirp leaves i_M with a ripple of some tens of 
 
 `tests/test_startup_bench.py` runs `benches/startup_long.sp` once at tt, 1.5 V, 27 C. It starts from the sleep op, applies the band code at 1 ns and raises `ci_en` and `nrb_en` after the 15 us precharge time, with V_CNT wherever the precharge holds it. It runs the whole chirp with the ring and lets the NRB grow the oscillation in the transient until i_M passes 96% of its steady current. Its t_start must agree with the short form's within 5%, and both forms must put t_start after t_CI with `t_start_im_us` within 5% of `t_start_us`. The test runs the two forms side by side, beside the rest of pytest.
 
-At tt the long form does not start up. Once `ci_en` falls, Out climbs to 2.18 V, 0.68 V above the rail, and stays there, `xout` sits near 70 mV, vdd takes in 1.5 mA, and i_M decays, from 127 uA at t_CI to 49 uA 60 us later. No source in the deck can deliver that current, so we read the state as a false solution of the transient and not as a state of the circuit. It came back unchanged with a 20 ns edge on `ci_en` in place of 1 ns. The short form's transients at every point that ran left the drivers' rail and went on to grow, so we have not seen it there. The long form now stops when Out passes 1.3 times the rail and prints the time as `out_over_rail_us`, which keeps its cost to the chirp window. Up to t_CI the two forms agree. In a run of the test outside CI, on the chirp window of commit 31ec429, the charge that the crossing leaves read 155.0 uA in the long form against 155.2 uA in the short form, and `test_long_form_crossing_leaves_the_short_form_current` holds the two within 5%. The comparison of t_start stays a strict xfail until the long form starts up, and `startup:long_form` in `signoff/pending` says so.
+At tt the long form does not start up. Once `ci_en` falls, Out climbs to 2.18 V, 0.68 V above the rail, and stays there, `xout` sits near 70 mV, vdd takes in 1.5 mA, and i_M decays, from 127 uA at t_CI to 49 uA 60 us later. No source in the deck can deliver that current, so we read the state as a false solution of the transient and not as a state of the circuit. It came back unchanged with a 20 ns edge on `ci_en` in place of 1 ns. The short form's transients at every point that ran left the drivers' rail and went on to grow, so we have not seen it there. The long form now stops when Out passes 1.3 times the rail and prints the time as `out_over_rail_us`, which keeps its cost to the chirp window. Up to t_CI the two forms should leave the same charge. In a run of the test outside CI, on the chirp window of commit 31ec429, the crossing left 155.0 uA in the long form against 155.2 uA in the short form. In the CI run of that commit it left 147.1 uA against 162.6 uA, 10% apart, and the signoff run of the short form at the same point gives 155.2 uA. The same deck thus left 162.6 uA when our test ran it and 155.2 uA when signoff did, and trtol at 20 in place of 7 gave 141.5 uA, so the current that the crossing leaves moves by 5% to 10% with the simulator's setup, and we have not found which part of the setup moves it. `test_long_form_crossing_leaves_the_short_form_current` stays a strict xfail, and the window_kept row's reading, which rests on the same current, carries that uncertainty. The comparison of t_start stays a strict xfail until the long form starts up, and `startup:long_form` in `signoff/pending` says so.
 
 ## Results
 
