@@ -115,16 +115,17 @@ unit: build
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	test $$rest -eq 0 && test $$long -eq 0
 
-# In the test command the start-up bench's test runs beside everything else and is waited for at the end,
-# since signoff's spread bench leaves one core to itself for its last minutes.
+# In the test command the supply check runs beside the unit tests, and the start-up bench's test beside
+# signoff, whose checks before spec and whose spread bench at the end each leave a core to itself.
 test: build
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
+	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
-	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON); checks=$$?; \
+	wait $$checks; supply=$$?; cat build/supply_analyse.log; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	signoff run $(CONFIG); status=$$?; \
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$rest -eq 0 && test $$checks -eq 0 && test $$long -eq 0 && exit $$status; exit 1
+	test $$rest -eq 0 && test $$supply -eq 0 && test $$long -eq 0 && exit $$status; exit 1
 
 clean:
 	rm -rf build
