@@ -20,6 +20,8 @@ On commit 0a0d7de, which publishes the trim codes as supply bands, holds allowan
 
 On commit f7ffb5b, which adds the power and trim benches, the NRB row, the segment-7 fault and the reduced extraction, the same run on two cores of an otherwise idle machine printed 1892 s (31 min 32 s), with 46.7 CPU-minutes by `/usr/bin/time -v`. pytest took 1002 s, spec 388 s and faults 310 s, and it ended in SIGNOFF OPEN with exit 0. Against commit 0a0d7de that is 303 s more pytest, most of it the power bench's check against the stated crystal (a power run with its probe levels and two envelope runs, about 5 CPU-minutes), 190 s less spec, where the reduced extraction cut every rn run and paid for the power and trim benches, and 58 s less faults with one fault more.
 
+The startup and spread benches came in with commit 31ec429, and its clean-clone run on two cores failed in pytest after 26 min 6 s. The long form's crossing left 147.1 uA against the short form's 162.6 uA, and that test is a strict xfail since. Commit 31c4f8e ran the start-up bench's test beside the rest of pytest, and its run was on course for about 65 minutes when we stopped it in the spec check: pytest took 22 min 11 s and the spread bench started 44 min into the run. Commit 3c774d4 moved the start-up bench's test beside signoff and the supply check beside pytest, and its run was stopped after 9 min by a command of ours that matched its make recipe. Commit ab289b1 put the spread bench first in the configuration, which did not change the order in which signoff started the benches. Its run on two cores was still in the spec check when we wrote this, 43 minutes in, with the spread bench started 42 minutes into the run, so it was on course to end some minutes over the hour.
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -49,12 +51,12 @@ The longest tests are the power bench's check against the stated crystal in `tes
 | envelope, pytest only | 134 s for its two runs at tt, 1.5 V, 27 C | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
-| startup | 14.5 min (ff, 1.8 V, -30 C) and 9.6 min (tt, 1.8 V, -30 C), 4.7 to 6.1 min at the other points; at the corners' own points in CI 6.0 min (tt), 5.6 min (ss) and 5.4 min (ff) | 3 min |
-| spread | 16.5 min at tt, 17.2 min at ss and 15.6 min at ff | 9 min |
+| startup | 13.0 min (ff, 1.8 V, -30 C) and 9.3 min (tt, 1.8 V, -30 C), 4.2 to 6.2 min at the other points; at the corners' own points in CI 5.8 min (tt), 5.5 min (ss) and 4.9 min (ff) | 3 min |
+| spread | 15.5 min at tt, 15.9 min at ss and 15.0 min at ff | 9 min |
 | precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
 
-We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, seven ngspice runs on six cores, so each figure is the last reading, within 10 s of the end. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the three attempts that brought them here. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
+We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, six ngspice runs on four cores beside two CI runs, so each figure is the last reading, within 10 s of the end, and the shared memory may have slowed them. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the three attempts that brought them here. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
 
 We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 

@@ -152,5 +152,5 @@ With the three-stage ring the same comparison had turned the impedance positive 
 - dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
 - The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail. Near 0.5 to 0.6 V the running ring is 2 to 4% faster than the kicked one. Reading the fourth period after the kick in place of the second, in a copy of the bench, moved t_cross at tt only to 21.36 us and raised f_end by 1% to 2% (19.24 MHz at ss, 1.8 V, 125 C), so the settling of the bias lines explains part of the gap and not all of it.
 - The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 27.5 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
-- The drivers' on-resistance is held against the 20% drain limit only through a first-order estimate. An op of one driver with its output 50 mV from the rail gave 54.0 Ohm up and 17.7 Ohm down at ss, 1.2 V, -30 C, and 13.7 and 11.9 Ohm at tt, 1.5 V, 27 C. Each pin's 12 pF is 338 Ohm at 39.25 MHz, so the two pins add about 70 Ohm to R_M at ss, 1.2 V, -30 C. That gives an envelope time constant 2 L_M / (R_M + 70 Ohm) of about 100 us, and from the crossing at 17.6 us to 40 us the motional current falls by about 20%, at the limit. The startup bench now measures it as `im_kept`, the ratio of 1 us means of |i_M| at t_CI and at their largest after the crossing. It reads 0.746 at ss, 1.2 V, -30 C, close to the estimate, and 0.599 at tt, 1.8 V, -30 C, where the drivers are stronger, so something besides their on-resistance takes charge there (`doc/startup.md`).
+- The drivers' on-resistance is held against the 20% drain limit only through a first-order estimate. An op of one driver with its output 50 mV from the rail gave 54.0 Ohm up and 17.7 Ohm down at ss, 1.2 V, -30 C, and 13.7 and 11.9 Ohm at tt, 1.5 V, 27 C. Each pin's 12 pF is 338 Ohm at 39.25 MHz, so the two pins add about 70 Ohm to R_M at ss, 1.2 V, -30 C. That gives an envelope time constant 2 L_M / (R_M + 70 Ohm) of about 100 us, and from the crossing at 17.6 us to 40 us the motional current falls by about 20%, at the limit. The startup bench now measures it as `im_kept`, the ratio of 1 us means of |i_M| at t_CI and at their largest after the crossing. It reads 0.704 at ss, 1.2 V, -30 C, a loss of 30% against the estimate's 20%, and 0.660 at tt, 1.8 V, -30 C, where the drivers are stronger, so something besides their on-resistance takes charge there. The crossing's current itself moves by 5% to 10% with the simulator's setup (`doc/startup.md`).
 - The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.2 MHz and at tt, 1.2 V, -30 C at 12.9 MHz.

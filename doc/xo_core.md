@@ -219,7 +219,7 @@ The NRB bank is on from t_CI until the amplitude at Out reaches 0.9 of its stead
 
 Our row nrb_rn takes the greatest of the twelve, rounded up, 240 Ohm, on the rn bench's NRB-on copy at the default code. `tests/test_power.py` holds the row's bound to this derivation from `doc/xo_core_power.csv`, the chirp_rate row and the limits. The growth takes the small-signal |R_N| all the way to 0.9 of the steady current, while the booster compresses as i_M grows, so the bound is necessary and not sufficient.
 
-The startup bench shows how far from sufficient. Its ladder at tt, 1.5 V, 27 C, at the band code with the NRB on, gives |R_N| of 494 Ohm at 0.18 mA, 319 Ohm at 0.91 mA, 107 Ohm at 2.05 mA and 38 Ohm at 3.08 mA, where the steady current is 3.51 mA, in the run of `make startup` that `doc/startup.md` names. Above about 2 mA the growth is several times slower than the small-signal figure promises, and no point that ran starts within 158 us (`doc/startup.md`). A larger NRB bank raises the large-signal |R_N| near the steady current, and its gates load `xin` at every code, so the trade belongs to the sizing of the bank with the startup bench in the loop.
+The startup bench shows how far from sufficient. Its ladder at tt, 1.5 V, 27 C, at the band code with the NRB on, gives |R_N| of 496 Ohm at 0.15 mA, 251 Ohm at 1.15 mA, 63 Ohm at 2.60 mA and 9 Ohm at 3.89 mA, where the steady current is 3.51 mA, in the run of `make startup` that `doc/startup.md` names. Above about 2 mA the growth is several times slower than the small-signal figure promises, and no point that ran starts within 158 us (`doc/startup.md`). A larger NRB bank raises the large-signal |R_N| near the steady current, and its gates load `xin` at every code, so the trade belongs to the sizing of the bank with the startup bench in the loop.
 
 With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the bound. We ran the rn bench at the allowance_supply row's thirty points on copies of the design with other bank sizes, outside CI, each on its own extraction.
 
@@ -390,10 +390,10 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 | pex | 1748 fF of wiring in our own extraction, 42586 wire resistors before the reduction and 1282 after |
 | lef | 13 pins, all metal under a PIN or OBS, 323.775 by 8.225 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
-| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch rows power at 172.7 uW, startup at 193.2 to 230.7 us against 158 (missed), drive at 79.9 uW and spread at 7.22% |
+| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch rows power at 172.7 uW, startup at 195.7 to 230.0 us against 158 (missed), drive at 79.3 uW and spread at 8.06% |
 | `make supply` | current density and IR drop pass at all 27 points |
 
-These come from `signoff run` and `make supply` outside CI, on the sources of this commit except the startup rows, which come from a local `signoff run` outside CI on the benches and design of commit 31ec429. The CI run is in `doc/budget.md`.
+These come from `signoff run` and `make supply` outside CI, on the sources of this commit except the startup rows, which come from the runs of `doc/startup.md` at the corners' own points, on the benches of commit 3c774d4. The CI run is in `doc/budget.md`.
 
 ## Faults
 
@@ -410,6 +410,6 @@ The results are from the CI run on commit f7ffb5b, on two cores. The Inv1 and se
 
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
 - The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The startup bench does not yet print the supply current while the NRB is on.
-- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 217.4 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
+- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 218.5 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
 - The trim row reads the major carries alone at most points. `spawn-kick trim --every-code` runs every code at tt, 1.5 V, 27 C only.
 - The carry into bit 7 keeps 0.182 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses up to 0.6% of its gm to the layout. We have not traced which wiring does it.
