@@ -20,7 +20,7 @@ On commit 0a0d7de, which publishes the trim codes as supply bands, holds allowan
 
 On commit f7ffb5b, which adds the power and trim benches, the NRB row, the segment-7 fault and the reduced extraction, the same run on two cores of an otherwise idle machine printed 1892 s (31 min 32 s), with 46.7 CPU-minutes by `/usr/bin/time -v`. pytest took 1002 s, spec 388 s and faults 310 s, and it ended in SIGNOFF OPEN with exit 0. Against commit 0a0d7de that is 303 s more pytest, most of it the power bench's check against the stated crystal (a power run with its probe levels and two envelope runs, about 5 CPU-minutes), 190 s less spec, where the reduced extraction cut every rn run and paid for the power and trim benches, and 58 s less faults with one fault more.
 
-The startup and spread benches came in with commit 31ec429, and its clean-clone run on two cores failed in pytest after 26 min 6 s. The long form's crossing left 147.1 uA against the short form's 162.6 uA, and that test is a strict xfail since. Commit 31c4f8e ran the start-up bench's test beside the rest of pytest, and its run was on course for about 65 minutes when we stopped it in the spec check: pytest took 22 min 11 s and the spread bench started 44 min into the run. Commit 3c774d4 moved the start-up bench's test beside signoff and the supply check beside pytest, and its run was stopped after 9 min by a command of ours that matched its make recipe. Commit ab289b1 put the spread bench first in the configuration, which did not change the order in which signoff started the benches. Its run on two cores was still in the spec check when we wrote this, 43 minutes in, with the spread bench started 42 minutes into the run, so it was on course to end some minutes over the hour.
+The startup and spread benches came in with commit 31ec429, and its clean-clone run on two cores failed in pytest after 26 min 6 s. The long form's crossing left 147.1 uA against the short form's 162.6 uA, and that test is a strict xfail since. Commit 31c4f8e ran the start-up bench's test beside the rest of pytest, and its run was on course for about 65 minutes when we stopped it in the spec check: pytest took 22 min 11 s and the spread bench started 44 min into the run. Commit 3c774d4 moved the start-up bench's test beside signoff and the supply check beside pytest, and its run was stopped after 9 min by a command of ours that matched its make recipe. Commit ab289b1 put the spread bench first in the configuration, which did not change the order in which signoff started the benches. Its run on two cores ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 1:00:26 by `/usr/bin/time -v`, 26 s over the hour. Spec took 2161 s and faults 305 s, and the spread bench started 42 minutes into the run.
 
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
