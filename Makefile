@@ -107,8 +107,8 @@ trim-segments: build
 signoff: build
 	signoff run $(CONFIG)
 
-# The start-up bench's test runs its short form and its long form, the wake-up from sleep with the
-# whole chirp, for some fifteen minutes of CPU, so it runs beside the other tests.
+# The start-up bench's test runs its short form at tt for some six minutes of CPU, so it runs beside
+# the other tests.
 unit: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
@@ -119,7 +119,7 @@ unit: build
 # signoff, whose checks before spec and whose spread bench at the end each leave a core to itself.
 test: build
 	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
-	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	$(PYTHON) -m pytest -q --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$checks; supply=$$?; cat build/supply_analyse.log; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	signoff run $(CONFIG); status=$$?; \

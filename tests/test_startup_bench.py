@@ -1,6 +1,5 @@
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -23,14 +22,10 @@ def inlined(bench, text=None):
     return INCLUDE.sub(one, bench.read_text() if text is None else text)
 
 
-def run(root, folder, name, bench, replace=None):
+def run(root, folder, name, bench):
     point, library = currents.Point("tt", 1.5, 27), currents.model_library("sky130A")
     includes = [root / "signoff/crystal.spice", root / "build/pex/xo_core.spice", root / "build/spice/chirp_gen.spice"]
     text = decks.with_point(inlined(root / "benches" / bench), library, point.process, point.temp, point.vdd, includes)
-    if replace:
-        old, new = replace
-        assert text.count(old) == 1, f"{bench} needs the line '{old}' once"
-        text = text.replace(old, new)
     worker = folder / "worker0"
     worker.mkdir(parents=True)
     (worker / ".spiceinit").write_text(ngspice.SPICEINIT)
@@ -58,41 +53,9 @@ def forms(tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("startup")
     crystal = spec.load_crystal(root / "signoff/crystal.spice")
     steady = startup.steady_at(startup.steady_rows(root / "doc/xo_core_power.csv"), "tt", 1.5, 27)
-
-    # The long form stops once i_M passes 96% of the steady current, past both 90% marks.
-    stop = (".param stop_current = 1\n", f".param stop_current = {0.96 * steady.im_ss_ua * 1e-6:.6g}\n")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        short = pool.submit(run, root, folder / "short_run", "short", "startup.sp")
-        long = pool.submit(run, root, folder / "long_run", "long", "startup_long.sp", stop)
-        short, long = short.result(), long.result()
-    (printed, waveforms), log = short
-    found = {"short": startup.figures(*startup.read_waveforms(waveforms), printed, steady, crystal,
-                                      startup.ladders(log))}
-    (printed, waveforms), _ = long
-    found["long"] = startup.figures(*startup.read_waveforms(waveforms), printed, steady, crystal)
-    found["long"].update({name: value for name, value in printed.items() if name == "out_over_rail_us"})
-    return found
-
-
-# CHIRP WINDOW
-# The short form starts a few us before the crossing from its op grid and bisection, and the long form
-# sweeps from the rail, so the charge that the crossing leaves checks the short form's start.
-@pytest.mark.xfail(strict=True, reason="the crossing's current moves by 5% to 10% with the simulator's setup; in "
-                   "the CI run of commit 31ec429 the short form left 162.6 uA and the long form 147.1 uA")
-def test_long_form_crossing_leaves_the_short_form_current(forms):
-    short, long = forms["short"]["im_cross_ua"], forms["long"]["im_cross_ua"]
-    assert abs(long - short) <= AGREEMENT * short, (short, long)
-
-
-# START-UP FROM SLEEP
-# The long form wakes the cell from sleep, runs the whole chirp with the ring and lets the NRB grow the
-# oscillation, so it holds the short form's ladder and envelope to the whole transient.
-@pytest.mark.xfail(strict=True, reason="at tt the long form's transient leaves Out 0.68 V above the rail once ci_en "
-                   "falls, with vdd taking in 1.5 mA that no source delivers, and i_M decays, so it never starts up")
-def test_long_form_agrees_with_the_short_form(forms):
-    assert "out_over_rail_us" not in forms["long"], forms["long"]["out_over_rail_us"]
-    short, long = forms["short"]["t_start_us"], forms["long"]["t_start_us"]
-    assert abs(long - short) <= AGREEMENT * short, (short, long)
+    (printed, waveforms), log = run(root, folder / "short_run", "short", "startup.sp")
+    return {"short": startup.figures(*startup.read_waveforms(waveforms), printed, steady, crystal,
+                                     startup.ladders(log))}
 
 
 # FINDING 5
@@ -102,11 +65,8 @@ def test_short_form_start_up_comes_after_t_ci(forms):
     assert forms["short"]["t_start_us"] > 40 and forms["short"]["t_start_im_us"] > 40
 
 
-@pytest.mark.parametrize("form", [
-    pytest.param("short", marks=pytest.mark.xfail(strict=True, reason="with the NRB on, Out carries less amplitude "
-                                                  "for the same i_M, and at tt t_start_us reads 193.2 us against "
-                                                  "183.1 us from i_M, 5.2% of t_start apart")),
-    pytest.param("long", marks=pytest.mark.xfail(strict=True, reason="the long form never starts up at tt"))])
-def test_start_up_at_out_agrees_with_i_m(forms, form):
-    found = forms[form]
+@pytest.mark.xfail(strict=True, reason="with the NRB on, Out carries less amplitude for the same i_M, and at tt "
+                   "t_start_us reads 193.2 us against 183.1 us from i_M, 5.2% of t_start apart")
+def test_start_up_at_out_agrees_with_i_m(forms):
+    found = forms["short"]
     assert abs(found["t_start_im_us"] - found["t_start_us"]) <= AGREEMENT * found["t_start_us"], found

@@ -17,7 +17,7 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | command | does |
 | --- | --- |
 | `make analyse` | `spawn-kick analyse` and `spawn-kick twoport` on the stated crystal |
-| `make test` | the test command: the build, unit tests (the startup bench's long form beside the rest), the supply-rail check, `make analyse`, `signoff run` whole, then prints `signoff/pending` |
+| `make test` | the test command: the build, unit tests (the startup bench's short form at tt beside signoff), the supply-rail check, `make analyse`, `signoff run` whole, then prints `signoff/pending` |
 | `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
 | `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
