@@ -1,19 +1,45 @@
-PYTHON ?= python3
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all build netlists layout extraction supply analyse plot-rn bands power pierce startup trim trim-segments signoff unit test clean
+.PHONY: all environment build netlists layout extraction supply analyse plot-rn bands power pierce startup trim trim-segments signoff unit test clean
 
 all: build
+
+# PYTHON
+# The tool runs from its own environment in .venv, made on first use. A PYTHON given from outside
+# is taken as set up already, and no environment is made for it.
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
+
+ifeq ($(PYTHON),$(VENV)/bin/python)
+ENVIRONMENT = $(VENV)/installed
+
+# signoff's post steps call python3, so the environment stands first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+
+environment: $(VENV)/installed
+
+# The stamp is a copy of pyproject.toml. The fault builds run make -B, which remakes every target,
+# so the recipe installs only when the copy differs.
+$(VENV)/installed: pyproject.toml
+	if cmp -s pyproject.toml $@; then \
+		touch $@; \
+	else \
+		python3 -m venv $(VENV) && \
+		$(VENV)/bin/python -m pip install -q --upgrade pip && \
+		$(VENV)/bin/python -m pip install -q -e '.[test,plot]' && \
+		cp pyproject.toml $@; \
+	fi
 
 build: netlists layout extraction
 
 # NETLISTS AND SIZES
 netlists: build/spice/xo_core.spice build/spice/chirp_gen.spice
 
-build/spice/xo_core.spice build/spice/chirp_gen.spice &: design/sizing.toml cells/xo_core.spice.in cells/chirp_gen.spice.in $(wildcard spawn_kick/*.py)
+build/spice/xo_core.spice build/spice/chirp_gen.spice &: design/sizing.toml cells/xo_core.spice.in cells/chirp_gen.spice.in $(wildcard spawn_kick/*.py) | $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick netlist
 
 # LAYOUT AND LEF
@@ -32,7 +58,7 @@ extraction: build/pex/xo_core.spice
 
 # The inner nodes of the wiring are eliminated after the merge. The DC resistance between kept nodes
 # stays exact, and transients run about ten times faster than on the full network.
-build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py)
+build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wildcard spawn_kick/*.py) | $(ENVIRONMENT)
 	rm -f build/pex/xo_core.flat.spice build/pex/xo_core.merged.spice $@
 	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
 	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice build/pex/xo_core.merged.spice --cell xo_core_flat --name xo_core
@@ -40,18 +66,18 @@ build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wild
 
 # SUPPLY RAILS
 # Segment currents at every point of the limits, then current density and IR drop on the built layout.
-supply: build
+supply: build $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick currents $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) -m spawn_kick supply
 
 # START-UP ANALYSIS
 # The analysis of the stated crystal, then equation (2) against the rn bench on the schematic.
-analyse: netlists
+analyse: netlists $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick analyse
 	$(PYTHON) -m spawn_kick twoport $(if $(JOBS),--jobs $(JOBS))
 
-# The plot of |R_N| against gm in doc/, which needs matplotlib (pip install -e '.[plot]').
-plot-rn: netlists
+# The plot of |R_N| against gm in doc/.
+plot-rn: netlists $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick plot-rn $(if $(JOBS),--jobs $(JOBS))
 
 # SUPPLY BANDS
@@ -65,27 +91,27 @@ build/extracted/xo_core.spice: build/gds/xo_core.gds
 	grep -q '^parasitics = "rc"$$' build/quickstart_xo_rc.toml
 	signoff extract build/quickstart_xo_rc.toml xo_core
 
-bands: build build/extracted/xo_core.spice
+bands: build build/extracted/xo_core.spice $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick bands --netlist ours=build/pex/xo_core.spice --netlist signoff=build/extracted/xo_core.spice \
 		$(foreach temp,$(BAND_TEMPS),--temp $(temp)) $(if $(JOBS),--jobs $(JOBS))
 
 # STEADY STATE
 # The power bench at every point of the limits, with R_N read at four fractions of the steady current,
 # outside CI. It writes doc/xo_core_power.csv.
-power: build
+power: build $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick power --probes $(if $(JOBS),--jobs $(JOBS))
 
 # PLAIN PIERCE START-UP
 # The pierce bench's envelope growth at the default code against the rn bench's |R_N|, and the start-up
 # that each gives through equation (1), at tt. runs/pierce_full.py runs the whole start-up once.
-pierce: build
+pierce: build $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick pierce $(if $(JOBS),--jobs $(JOBS))
 
 # START-UP
 # signoff's startup bench at every point of the limits and at tt's own point, and its spread bench at
 # each corner, outside CI. They write doc/startup.csv and the plot of the typical wake-up in doc/.
 STARTUP_RUNS = build/startup
-startup: build
+startup: build $(ENVIRONMENT)
 	rm -rf $(STARTUP_RUNS)
 	signoff sim $(CONFIG) startup --corner tt,ss,ff --at vdd=1.2,1.8 --at temp=-30,125 --out $(STARTUP_RUNS)/points
 	signoff sim $(CONFIG) startup --corner tt --out $(STARTUP_RUNS)/typical
@@ -96,20 +122,20 @@ startup: build
 # TRIM TRANSFER
 # The least carry step of the Inv1 bank at the thirteen points, then gm and the allowance at every code
 # at tt, outside CI. trim-segments builds one copy for each segment at half its fingers.
-trim: build
+trim: build $(ENVIRONMENT)
 	$(PYTHON) -m spawn_kick trim $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) -m spawn_kick trim --every-code $(if $(JOBS),--jobs $(JOBS))
 
-trim-segments: build
+trim-segments: build $(ENVIRONMENT)
 	tests/fault_segments.sh
 
 # SIGN-OFF
-signoff: build
+signoff: build $(ENVIRONMENT)
 	signoff run $(CONFIG)
 
 # The start-up bench's test runs its short form at tt for some six minutes of CPU, so it runs beside
 # the other tests.
-unit: build
+unit: build $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
@@ -117,7 +143,7 @@ unit: build
 
 # In the test command the supply check runs beside the unit tests, and the start-up bench's test beside
 # signoff, whose checks before spec and whose spread bench at the end each leave a core to itself.
-test: build
+test: build $(ENVIRONMENT)
 	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
 	$(PYTHON) -m pytest -q --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$checks; supply=$$?; cat build/supply_analyse.log; \

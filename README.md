@@ -8,16 +8,17 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 - The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
 - `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 or later. `pip install -e '.[test,plot]'` installs the tool with NumPy, SciPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`.
+- Python 3.11 or later as `python3`. On first use make builds a virtual environment in `.venv` and installs the tool there with `pip install -e '.[test,plot]'`, which brings NumPy, SciPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`. It installs again only when `pyproject.toml` changes. With `make PYTHON=python` the targets run an interpreter that is already set up, and no environment is made.
 
 ## Commands
 
-The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`, and asks for the trim code of its supply rail with `spawn-kick code --vdd 1.5 --tolerance 10`. `doc/analysis.md` gives the figures. The test command is `make test`.
+The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`, and asks for the trim code of its supply rail with `spawn-kick code --vdd 1.5 --tolerance 10`. `doc/analysis.md` gives the figures. The `spawn-kick` command stands in `.venv/bin` once make has built the environment. The test command is `make test`.
 
 | command | does |
 | --- | --- |
 | `make analyse` | `spawn-kick analyse` and `spawn-kick twoport` on the stated crystal |
 | `make test` | the test command: the build, unit tests (the startup bench's short form at tt beside signoff), the supply-rail check, `make analyse`, `signoff run` whole, then prints `signoff/pending` |
+| `make environment` | builds `.venv` and installs the tool into it, which every target that runs Python does first |
 | `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
 | `make supply` | the supply-rail check: segment currents at every point, then current density and IR drop on the layout |
@@ -45,7 +46,7 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `spawn-kick currents` | simulates each segment's supply current at code 255 with the NRB on, at every point of the limits |
 | `spawn-kick supply` | checks current density and IR drop on the vdd and vss rails of the built layout, and writes a report |
 
-CI runs `.ci/run`, which installs what it uses into a fresh virtual environment and then calls `make test`.
+CI runs `.ci/run`, which checks the tools, builds the environment with `make environment` and then calls `make test`.
 
 ## Layout of the repository
 
