@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RISE_AT = 1e-6
 PIECES = (("window", 43e-6, 100e-12), ("growth", 260e-6, 500e-12))
 
+# Figures of the startup bench's reading that the record keeps.
+RECORDED = ("t_start_us", "t_start_im_us", "im_cross_ua", "im_window_ua", "im_kept", "drive_peak_uw", "a_drop_ratio")
+
 # Levels of i_M that split the start-up for the note.
 SPLIT_CURRENT = 1e-3
 
@@ -68,6 +71,7 @@ def main():
     parser = argparse.ArgumentParser(prog="runs/startup_whole.py")
     parser.add_argument("--read", action="store_true", help="read the last run in the folder again")
     parser.add_argument("--out", default=ROOT / "build/startup-whole", type=Path, help="the run folder")
+    parser.add_argument("--record", default=ROOT / "runs/startup-whole.csv", type=Path)
     arguments = parser.parse_args()
     folder = arguments.out.resolve()
     sizes = sizing.load(ROOT / "design/sizing.toml")
@@ -75,12 +79,15 @@ def main():
     crystal = spec.load_crystal(ROOT / "signoff/crystal.spice")
     typical = limits.corner("tt")
     point = currents.Point(typical.process, typical.vdd, typical.temp)
-    if not arguments.read:
+    if arguments.read:
+        commit = (folder / "commit").read_text().strip()
+    else:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
         commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
+        (folder / "commit").write_text(commit + "\n")
         print(f"commit {commit}, point {point}", flush=True)
         run_pieces(folder, point, currents.model_library(sizes.kit))
 
@@ -115,6 +122,15 @@ def main():
     print(f"last 2 us: Out {np.mean(at_out.amplitude[last]) * 1e3:.1f} mV, |i_M| "
           f"{np.mean(at_crystal.amplitude[last]) * 1e6:.1f} uA, at {at_out.end[-1] * 1e6:.1f} us from the rise of ci_en")
     print(f"steady state of the power bench: {steady.a_ss_v * 1e3:.1f} mV, {steady.im_ss_ua:.1f} uA")
+
+    # RECORD
+    record = {name: found[name] for name in RECORDED if name in found}
+    record.update({"t_crossing_us": crossing * 1e6, "im_least_after_ci_ua": means[least] * 1e6,
+                   "t_least_after_ci_us": ends[least] * 1e6, "t_one_ma_us": reach * 1e6 if reach else float("nan"),
+                   "a_last_v": float(np.mean(at_out.amplitude[last])),
+                   "im_last_ua": float(np.mean(at_crystal.amplitude[last])) * 1e6})
+    startup.write_record(arguments.record, f"runs/startup_whole.py on commit {commit}", record)
+    print(f"record in {arguments.record}")
 
 
 if __name__ == "__main__":

@@ -198,8 +198,7 @@ def startup_figures(arguments):
             raise startup.StartupError("needs the supply, from --vdd or SIGNOFF_VDD")
         supplies, reference = [vdd], None
     crystal = spec.load_crystal(arguments.crystal)
-    rows = startup.steady_rows(arguments.steady)
-    results = startup.run_figures(folder, process, temp, crystal, rows, supplies, reference)
+    results = startup.run_figures(folder, crystal, supplies, reference)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     missing = [f"{vdd:g} V" for vdd in supplies
@@ -216,7 +215,7 @@ def startup_table(arguments):
     if not folders:
         raise startup.StartupError(f"no run folder under {', '.join(arguments.folders)}")
     crystal = spec.load_crystal(arguments.crystal)
-    found = startup.collect(folders, crystal, startup.steady_rows(arguments.steady))
+    found = startup.collect(folders, crystal)
     startup.write_table(found, arguments.out, arguments.command_line)
     print(f"{_count(len(found), 'wake-up')} from {_count(len(folders), 'run folder')}; rows in {arguments.out}")
     return 0
@@ -227,13 +226,13 @@ def plot_startup(arguments):
 
     folder = Path(arguments.folder)
     crystal = spec.load_crystal(arguments.crystal)
-    steady = startup.steady_at(startup.steady_rows(arguments.steady), arguments.process, arguments.vdd, arguments.temp)
     try:
         log = (folder / "run.log").read_text()
     except OSError as error:
         raise startup.StartupError(f"{folder / 'run.log'}: cannot read the bench's log ({error.strerror})") from None
     printed = startup.deck_figures(log)
     ladder = startup.ladders(log)
+    steady = startup.steady_from_ladder(ladder[1], crystal)
     time, out, motional = startup.read_waveforms(folder / "startup.txt")
     found = startup.figures(time, out, motional, printed, steady, crystal, ladder)
     begin, drop = printed["time_begin_us"] * 1e-6, printed["nrb_delay_us"] * 1e-6
@@ -532,12 +531,10 @@ def main(argv=None):
     command.add_argument("--temp", type=float, help="temperature in C (default: SIGNOFF_TEMP)")
     command.add_argument("--spread", action="store_true", help="a run of wake-ups at several supplies")
     command.add_argument("--reference", type=float, default=1.5, help="supply that the spread is taken about")
-    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
     command.add_argument("--crystal", default="signoff/crystal.spice")
     command.set_defaults(run=startup_figures)
     command = commands.add_parser("startup-table", help="the start-up figures of startup and spread run folders")
     command.add_argument("folders", nargs="+", help="folders that hold signoff's startup and spread runs")
-    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
     command.add_argument("--crystal", default="signoff/crystal.spice")
     command.add_argument("--out", default="doc/startup.csv")
     command.set_defaults(run=startup_table)
@@ -546,7 +543,6 @@ def main(argv=None):
     command.add_argument("--process", default="tt")
     command.add_argument("--vdd", type=float, default=1.5)
     command.add_argument("--temp", type=float, default=27)
-    command.add_argument("--steady", default="doc/xo_core_power.csv", help="the power bench's characterisation")
     command.add_argument("--crystal", default="signoff/crystal.spice")
     command.add_argument("--out", default="doc/startup.png")
     command.set_defaults(run=plot_startup)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import power
+from . import power, tables
 
 # Samples of a cycle when the waveforms are put on an even time grid.
 SAMPLES = 32
@@ -265,7 +265,9 @@ def continued(at_crystal, ladder, drop, crystal):
     start_time = float(at_crystal.end[-1] - DROP_CYCLES * period / 2)
     times, currents = integrate(start_time, start_current, booster, core, drop, crystal,
                                 max(drop + AFTER_DROP, start_time) + LONGEST)
-    outs = np.array([(booster if moment < drop else core).out_at(level) for moment, level in zip(times, currents)])
+    # The point at the drop itself is the booster's, since the integration can stop there when i_M lies
+    # under the NRB-off ladder.
+    outs = np.array([(booster if moment <= drop else core).out_at(level) for moment, level in zip(times, currents)])
     return times, currents, outs
 
 
@@ -325,6 +327,15 @@ def deck_figures(log):
     return found
 
 
+def steady_from_ladder(core, crystal):
+    """The steady state where the NRB-off ladder crosses R_N = -R_M, with Out and the drive level there."""
+    root = core.root(crystal.rm)
+    if root is None:
+        raise StartupError(f"the NRB-off ladder from {core.current[0] * 1e6:.4g} to {core.current[-1] * 1e6:.4g} uA "
+                           "never crosses R_N = -R_M, so the run gives no steady state")
+    return Steady(core.out_at(root), root * 1e6, root ** 2 * crystal.rm / 2 * 1e6)
+
+
 def steady_at(rows, process, vdd, temp, netlist="ours"):
     """The power bench's steady state at one point of its characterisation."""
     for row in rows:
@@ -338,11 +349,12 @@ def supply_label(vdd):
     return f"{vdd:g}".replace(".", "v")
 
 
-def run_figures(folder, process, temp, crystal, rows, supplies, reference=None):
+def run_figures(folder, crystal, supplies, reference=None):
     """Every start-up figure of a run folder, one wake-up for each supply.
 
-    With one supply the names are plain. With several, each name ends in the supply's label, and the
-    spread about the reference supply is added."""
+    The 90% marks come from the steady state of each wake-up's own NRB-off ladder. With one supply the
+    names are plain. With several, each name ends in the supply's label, and the spread about the
+    reference supply is added."""
     folder = Path(folder)
     try:
         log = (folder / "run.log").read_text()
@@ -354,7 +366,10 @@ def run_figures(folder, process, temp, crystal, rows, supplies, reference=None):
         suffix = "" if len(supplies) == 1 else "_" + supply_label(vdd)
         file = folder / ("startup.txt" if len(supplies) == 1 else f"startup_{vdd:g}.txt")
         deck = {name: printed[name + suffix] for name in DECK_FIGURES if name + suffix in printed}
-        one = figures(*read_waveforms(file), deck, steady_at(rows, process, vdd, temp), crystal, ladders(log, suffix))
+        ladder = ladders(log, suffix)
+        steady = steady_from_ladder(ladder[1], crystal)
+        one = figures(*read_waveforms(file), deck, steady, crystal, ladder)
+        one["a_ss_ladder_v"] = steady.a_ss_v
         results.update({name + suffix: value for name, value in one.items()})
         if "t_start_us" in one:
             starts[vdd] = one["t_start_us"]
@@ -382,11 +397,11 @@ def spread_supplies(folder):
 # CHARACTERISATION FILE
 RUN_HEADER = re.compile(r"^\* run at (\w+), ([-+\d.]+) V, ([-+\d.]+) C")
 TABLE_FIGURES = ("time_begin_us", "t_start_us", "t_start_im_us", "drive_uw", "drive_peak_uw", "im_cross_ua",
-                 "im_window_ua", "im_kept", "im_settled_ua", "im_ss_ladder_ua", "a_drop_ratio")
+                 "im_window_ua", "im_kept", "im_settled_ua", "im_ss_ladder_ua", "a_ss_ladder_v", "a_drop_ratio")
 TABLE_HEADER = ("bench", "process", "vdd", "temp", *TABLE_FIGURES)
 
 
-def collect(folders, crystal, rows):
+def collect(folders, crystal):
     """A row of start-up figures for every wake-up in the run folders of a startup or spread run."""
     found = []
     for folder in folders:
@@ -401,7 +416,7 @@ def collect(folders, crystal, rows):
         process, vdd, temp = match.group(1), float(match.group(2)), float(match.group(3))
         spread_run = any(folder.glob("startup_*.txt"))
         supplies = spread_supplies(folder) if spread_run else [vdd]
-        results = run_figures(folder, process, temp, crystal, rows, supplies)
+        results = run_figures(folder, crystal, supplies)
         for supply in supplies:
             suffix = "_" + supply_label(supply) if spread_run else ""
             printed = deck_figures((folder / "run.log").read_text())
@@ -415,8 +430,31 @@ def write_table(found, out, command):
     for bench, process, vdd, temp, values in sorted(found, key=lambda row: (row[1], row[2], row[3], row[0])):
         cells = [f"{values[name]:.6g}" if values[name] is not None else "" for name in TABLE_FIGURES]
         lines.append(",".join([bench, process, f"{vdd:g}", f"{temp:g}", *cells]))
-    from . import tables
     tables.write_csv(out, command, TABLE_HEADER, lines)
+
+
+# RECORDS
+# A run outside CI leaves its figures in a record under runs/, which the tests hold the short form to.
+RECORD_HEADER = ("figure", "value")
+
+
+def write_record(out, command, figures):
+    tables.write_csv(out, command, RECORD_HEADER, [f"{name},{value:.6g}" for name, value in figures.items()])
+
+
+def read_record(path, wanted=()):
+    """The figures of a record, every name in wanted among them."""
+    found = {}
+    for where, (name, text) in tables.read_csv(path, RECORD_HEADER, StartupError, "record"):
+        if not re.fullmatch(r"\w+", name):
+            raise StartupError(f"{where}: the figure's name should be a word, not {name!r}")
+        if name in found:
+            raise StartupError(f"{where}: {name} is given twice")
+        found[name] = tables.number(text, where, name, StartupError)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise StartupError(f"{path}: the record holds no {missing[0]}")
+    return found
 
 
 def steady_rows(path):

@@ -260,15 +260,15 @@ def test_no_start_up_where_both_ladders_settle_short(crystal):
 
 
 # RUN FOLDER
-def write_run(folder, supplies, level=0.85, suffixes=True):
+def write_run(folder, supplies, level=0.85, suffixes=True, motional_top=3400e-6, drop_us=60):
     lines = []
     for vdd in supplies:
         suffix = "_" + startup.supply_label(vdd) if suffixes else ""
-        lines += [f"time_begin_us{suffix} = 18", f"t_ci_us{suffix} = 40", f"nrb_delay_us{suffix} = 60"]
+        lines += [f"time_begin_us{suffix} = 18", f"t_ci_us{suffix} = 40", f"nrb_delay_us{suffix} = {drop_us:g}"]
         lines.append(ladder_log(suffix, on=((1e-4, -10.0 * level, 0.02), (8e-3, -10.0 * level, 1.6))).strip())
         rate = 4e5 * vdd / 1.5
         time, out = wave(growth(0.08, rate, level), 47.0)
-        _, motional = wave(growth(350e-6, rate, 3400e-6), 47.0)
+        _, motional = wave(growth(350e-6, rate, motional_top), 47.0)
         name = f"startup_{vdd:g}.txt" if suffixes else "startup.txt"
         body = "\n".join(f"{t:.9e} {o:.6e} {m:.6e}" for t, o, m in zip(time, out, motional))
         (folder / name).write_text(" time v(xin) i(v.xcrystal.vim)\n" + body + "\n")
@@ -277,15 +277,49 @@ def write_run(folder, supplies, level=0.85, suffixes=True):
 
 def test_spread_run_reads_one_wake_up_a_supply(tmp_path, root, crystal):
     write_run(tmp_path, [1.2, 1.5, 1.8])
-    rows = startup.steady_rows(root / "doc/xo_core_power.csv")
     supplies = startup.spread_supplies(tmp_path)
     assert supplies == [1.2, 1.5, 1.8]
-    found = startup.run_figures(tmp_path, "tt", 27, crystal, rows, supplies, 1.5)
+    found = startup.run_figures(tmp_path, crystal, supplies, 1.5)
     assert {"t_start_us_1v2", "t_start_us_1v5", "t_start_us_1v8", "spread_pct"} <= set(found)
 
 
+# STEADY STATE FROM THE LADDER
+# The NRB-off ladder of write_run crosses R_N = -R_M at 3 mA with Out at 0.6 V, so the 90% marks sit at
+# 0.54 V and 2.7 mA, and the steady drive level is (3 mA)^2 10 Ohm / 2 = 45 uW.
+def test_run_takes_its_steady_state_from_its_own_ladder(tmp_path, crystal):
+    write_run(tmp_path, [1.5], suffixes=False)
+    found = startup.run_figures(tmp_path, crystal, [1.5])
+    assert found["im_ss_ladder_ua"] == pytest.approx(3000.0, rel=1e-6)
+    assert found["a_ss_ladder_v"] == pytest.approx(0.6, rel=1e-6)
+    assert found["drive_uw"] >= 45.0 * (1 - 1e-9)
+    rate = 4e5
+    assert found["t_start_us"] == pytest.approx(40 + math.log(0.54 / 0.08) / rate * 1e6, abs=2 * PERIOD * 1e6)
+
+
+def test_steady_state_from_the_ladder_is_its_root(crystal):
+    steady = startup.steady_from_ladder(core_ladder(crystal), crystal)
+    assert steady.im_ss_ua == pytest.approx(3000.0, rel=1e-6)
+    assert steady.a_ss_v == pytest.approx(0.6, rel=1e-6)
+    assert steady.drive_ss_uw == pytest.approx(45.0, rel=1e-6)
+
+
+def test_ladder_without_a_root_gives_no_steady_state(crystal):
+    with pytest.raises(startup.StartupError, match="never crosses"):
+        startup.steady_from_ladder(flat_ladder(3e4, crystal), crystal)
+
+
+def test_run_whose_ladder_has_no_root_fails(tmp_path, crystal):
+    write_run(tmp_path, [1.5], suffixes=False)
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text(log.replace("rn -10 ", "rn -12 ").replace("rn -7.5 ", "rn -11 "))
+    with pytest.raises(startup.StartupError, match="never crosses"):
+        startup.run_figures(tmp_path, crystal, [1.5])
+
+
+# With |R_N| of 5 Ohm the NRB lets i_M fall from 1 mA until its drop at 100 us, under the NRB-off
+# ladder's first level, so the envelope never reaches the steady 3 mA and Out stays under 0.54 V.
 def test_startup_figures_command_fails_where_out_never_settles(tmp_path, root, monkeypatch, capsys):
-    write_run(tmp_path, [1.5], level=0.5, suffixes=False)
+    write_run(tmp_path, [1.5], level=0.5, suffixes=False, motional_top=1000e-6, drop_us=100)
     monkeypatch.chdir(root)
     status = cli.main(["startup-figures", "--folder", str(tmp_path), "--process", "tt", "--vdd", "1.5", "--temp", "27"])
     captured = capsys.readouterr()
@@ -309,8 +343,7 @@ def test_table_collects_a_startup_and_a_spread_run(tmp_path, root, crystal):
     write_run(spread_run, [1.2, 1.5, 1.8])
     (single / "run.sp").write_text("* run at tt, 1.5 V, 27 C\n")
     (spread_run / "run.sp").write_text("* run at tt, 1.5 V, 27 C\n")
-    rows = startup.steady_rows(root / "doc/xo_core_power.csv")
-    found = startup.collect([single, spread_run], crystal, rows)
+    found = startup.collect([single, spread_run], crystal)
     assert [(bench, vdd) for bench, _, vdd, _, _ in found] == [("startup", 1.5), ("spread", 1.2), ("spread", 1.5),
                                                                ("spread", 1.8)]
     assert all(values["t_start_us"] > 40 for *_, values in found)
@@ -323,4 +356,30 @@ def test_table_refuses_a_run_without_its_point(tmp_path, root, crystal):
     write_run(tmp_path, [1.5], suffixes=False)
     (tmp_path / "run.sp").write_text("startup bench\n")
     with pytest.raises(startup.StartupError, match="names no point"):
-        startup.collect([tmp_path], crystal, startup.steady_rows(root / "doc/xo_core_power.csv"))
+        startup.collect([tmp_path], crystal)
+
+
+# RECORDS
+def test_record_gives_back_its_figures(tmp_path):
+    out = tmp_path / "record.csv"
+    startup.write_record(out, "runs/startup_whole.py", {"im_cross_ua": 163.2, "t_start_us": 194.9})
+    assert startup.read_record(out, ("im_cross_ua",)) == {"im_cross_ua": 163.2, "t_start_us": 194.9}
+
+
+@pytest.mark.parametrize("body, message", [
+    ("figure,value\nim_cross_ua,abc\n", "should be a number"),
+    ("figure,value\nim_cross_ua,1\nim_cross_ua,2\n", "given twice"),
+    ("figure,value\nim cross,1\n", "should be a word"),
+    ("name,value\nim_cross_ua,1\n", "header"),
+    ("figure,value\nt_start_us,194.9\n", "holds no im_cross_ua"),
+])
+def test_garbled_record_fails(tmp_path, body, message):
+    out = tmp_path / "record.csv"
+    out.write_text(body)
+    with pytest.raises(startup.StartupError, match=message):
+        startup.read_record(out, ("im_cross_ua",))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(startup.StartupError, match="cannot read"):
+        startup.read_record(tmp_path / "none.csv")

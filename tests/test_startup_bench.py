@@ -10,6 +10,7 @@ from spawn_kick import currents, decks, ngspice, spec, startup
 FAILED_TRIAL = re.compile(r"^Error: measure\s+t[ab]\s+when\(WHEN\) : out of interval\s*$")
 INCLUDE = re.compile(r"(?m)^\.include (\S+)$")
 AGREEMENT = 0.05
+STEADY_AGREEMENT = 0.02
 
 
 def inlined(bench, text=None):
@@ -40,8 +41,7 @@ def run(root, folder, name, bench):
         errors = [line for line in log.splitlines()
                   if ngspice.ERROR_LINE.search(line) and not FAILED_TRIAL.match(line)]
         assert not errors, f"{name}: ngspice reports '{errors[0].strip()}', log {log_path}"
-    log = log_path.read_text()
-    return (startup.deck_figures(log), worker / "startup.txt"), log
+    return worker
 
 
 @pytest.fixture(scope="module")
@@ -52,10 +52,18 @@ def forms(tmp_path_factory, request):
         assert (root / built).exists(), "run make build first"
     folder = tmp_path_factory.mktemp("startup")
     crystal = spec.load_crystal(root / "signoff/crystal.spice")
-    steady = startup.steady_at(startup.steady_rows(root / "doc/xo_core_power.csv"), "tt", 1.5, 27)
-    (printed, waveforms), log = run(root, folder / "short_run", "short", "startup.sp")
-    return {"short": startup.figures(*startup.read_waveforms(waveforms), printed, steady, crystal,
-                                     startup.ladders(log))}
+    worker = run(root, folder / "short_run", "run", "startup.sp")
+    return {"short": startup.run_figures(worker, crystal, [1.5])}
+
+
+# SECOND READING OF THE STEADY STATE
+# The 90% marks come from the run's own NRB-off ladder, and the power bench's characterisation at the
+# same point is the second reading.
+def test_ladder_steady_state_agrees_with_the_power_bench(forms, request):
+    power = startup.steady_at(startup.steady_rows(request.config.rootpath / "doc/xo_core_power.csv"), "tt", 1.5, 27)
+    found = forms["short"]
+    assert abs(found["im_ss_ladder_ua"] - power.im_ss_ua) <= STEADY_AGREEMENT * power.im_ss_ua, found
+    assert abs(found["a_ss_ladder_v"] - power.a_ss_v) <= STEADY_AGREEMENT * power.a_ss_v, found
 
 
 # FINDING 5
