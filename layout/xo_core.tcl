@@ -95,7 +95,12 @@ proc shapes {cell} {
     set file [open build/magic/$cell.mag]
     set text [read $file]
     close $file
-    regexp {magscale (\d+) (\d+)} $text -> numerator denominator
+    # Magic leaves out the magscale line when every coordinate falls on a whole
+    # lambda, as it does for some lengths such as 0.5 um, and the file is then in lambda.
+    if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set numerator 1
+        set denominator 1
+    }
     set unit [expr {0.01 * $numerator / $denominator}]
     set result [dict create]
     set layer ""
@@ -209,16 +214,22 @@ proc place_at {device x_left y_bottom} {
 # fingers, keep that current path short.
 set switch_piece 8
 
-proc place_under {inverter fingers y_bottom} {
+# A switch longer than the inverter, finger for finger, cannot sit under its
+# share, so each piece then keeps the diffusion spacing to the one before it and
+# the switch runs on past the inverter.
+proc place_under {inverter fingers y_bottom x_least} {
     set contacts [dict get $inverter contacts]
     set pieces {}
+    set x_free $x_least
     for {set first 0} {$first < $fingers} {incr first $::switch_piece} {
         set count [expr {min($::switch_piece, $fingers - $first)}]
         set device [mos switch_n $count]
         set own [bounds [dict get $device contacts]]
         set share [bounds [lrange $contacts $first [expr {$first + $count}]]]
-        set x [expr {[center_x $share] - [center_x $own]}]
-        lappend pieces [place $device $x [expr {$y_bottom - [lindex [dict get $device bbox] 1]}]]
+        lassign [dict get $device bbox] box_x0 box_y0 box_x1
+        set x [expr {max([center_x $share] - [center_x $own], $x_free - $box_x0)}]
+        lappend pieces [place $device $x [expr {$y_bottom - $box_y0}]]
+        set x_free [expr {$x + $box_x1 + 0.27}]
     }
     set merged [dict create]
     foreach key {bbox diff} {
@@ -272,7 +283,28 @@ proc via_column {contacts y0 y1} {
 
 proc gate_strap {pads x_start} {
     lassign [bounds $pads] x0 y0 x1 y1
-    rect locali [expr {min($x_start - 0.085, $x0 - 0.08)}] $y0 [expr {$x1 + 0.08}] $y1
+    set strap [list [expr {min($x_start - 0.085, $x0 - 0.08)}] $y0 [expr {$x1 + 0.08}] $y1]
+    rect locali {*}$strap
+    return $strap
+}
+
+# Devices whose pads stand at different heights take a strap each, and the
+# space between two straps is filled over their common length, so that no gap
+# under the li spacing opens between them.
+proc gate_straps {groups x_start} {
+    set straps {}
+    foreach pads $groups {
+        if {[llength $pads]} {
+            lappend straps [gate_strap $pads $x_start]
+        }
+    }
+    set straps [lsort -real -index 1 $straps]
+    foreach lower [lrange $straps 0 end-1] upper [lrange $straps 1 end] {
+        if {[lindex $upper 1] > [lindex $lower 3]} {
+            rect locali [expr {max([lindex $lower 0], [lindex $upper 0])}] [lindex $lower 3] \
+                [expr {min([lindex $lower 2], [lindex $upper 2])}] [lindex $upper 1]
+        }
+    }
 }
 
 # ROW HEIGHTS
@@ -284,19 +316,95 @@ for {set bit [expr {[llength $sizes(fingers)] - 1}]} {$bit >= 0} {incr bit -1} {
 lappend segments [list nrb_en $sizes(nrb_fingers)]
 
 foreach role {switch_n inverter_n inverter_p switch_p logic_n logic_p} {
-    lassign [dict get [mos $role 1] bbox] - y0 - y1
+    set unit [mos $role 1]
+    lassign [dict get $unit bbox] - y0 - y1
+    lassign [dict get $unit diff] - diff_y0 - diff_y1
     set height($role) [expr {$y1 - $y0}]
+    set below($role) [expr {$diff_y0 - $y0}]
+    set above($role) [expr {$y1 - $diff_y1}]
+    set width($role) [expr {$diff_y1 - $diff_y0}]
+}
+set logic_pad [lindex [dict get [mos logic_p 1] bottom] 0]
+set logic_pad_depth [expr {[lindex [dict get [mos logic_p 1] diff] 3] - [center_y $logic_pad]}]
+
+# The pfet drain row keeps 0.1 um inside the diffusion, but no less than 0.36 um
+# high, which the via stacks to metal4 need on a narrow pfet.
+proc drain_band {y0 y1 least} {
+    if {$y1 - $y0 - 0.2 >= $least} {
+        return [list [expr {$y0 + 0.1}] [expr {$y1 - 0.1}]]
+    }
+    set middle [expr {($y0 + $y1) / 2.0}]
+    return [list [expr {$middle - $least / 2.0}] [expr {$middle + $least / 2.0}]]
+}
+
+proc need {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "xo_core: $message"
+    }
 }
 
 set rail_half 0.2
 set rail_gap 0.3
 set vss_y $rail_half
-set base(switch_n) [expr {2 * $rail_half + $rail_gap}]
-set base(inverter_n) [expr {$base(switch_n) + $height(switch_n) + 0.25}]
+
+# The control nfet shares its diffusion's bottom edge with the nfet switch.
+set n_edge [expr {2 * $rail_half + $rail_gap + max($below(switch_n), $below(logic_n))}]
+set base(switch_n) [expr {$n_edge - $below(switch_n)}]
+set n_top [expr {max($base(switch_n) + $height(switch_n), $n_edge + $width(logic_n) + $above(logic_n))}]
+set base(inverter_n) [expr {$n_top + 0.25}]
 set base(inverter_p) [expr {$base(inverter_n) + $height(inverter_n) + 0.3}]
-set base(switch_p) [expr {$base(inverter_p) + $height(inverter_p)}]
-set vdd_y [expr {$base(switch_p) + $height(switch_p) + $rail_gap + $rail_half}]
+
+set n_diff [expr {$base(inverter_n) + $below(inverter_n)}]
+set drv_n [list [expr {$n_diff + ($width(inverter_n) - 0.26) / 2.0}] \
+    [expr {$n_diff + ($width(inverter_n) + 0.26) / 2.0}]]
+set p_diff [expr {$base(inverter_p) + $below(inverter_p)}]
+set drv_p [drain_band $p_diff [expr {$p_diff + $width(inverter_p)}] 0.36]
+
+# The control pfet shares its diffusion's top edge with the pfet switch. A
+# narrow switch is raised off the inverter, so that the trim stack at the
+# control pfet's gate clears the drv bus on metal2.
+set p_edge [expr {max($base(inverter_p) + $height(inverter_p) + $below(switch_p) + $width(switch_p), \
+    [lindex $drv_p 1] + 0.33 + $logic_pad_depth)}]
+set base(switch_p) [expr {$p_edge - $width(switch_p) - $below(switch_p)}]
+set p_top [expr {$p_edge + max($above(switch_p), $above(logic_p))}]
+set vdd_y [expr {$p_top + $rail_gap + $rail_half}]
 set top_y [expr {$vdd_y + $rail_half + 0.2}]
+
+# STRAP LEVELS
+
+# metal4 carries vss, drv and vdd side by side over the row, and metal5 carries
+# vss and vdd again. Under the supply pins each supply takes two rows of via4 at
+# their least spacing, vss from the bottom and vdd from the top, and drv narrows
+# between them. The cell grows at the top where the rows would not fit. The drv
+# bus over the nfet drains is wider than its vias, so that the strap stacks below
+# can land on it.
+set drv_n_bus [list [expr {[lindex $drv_n 0] - 0.16}] [expr {[lindex $drv_n 1] + 0.16}]]
+set drv_n_y [expr {([lindex $drv_n 0] + [lindex $drv_n 1]) / 2.0}]
+set drv_p_y [expr {([lindex $drv_p 0] + [lindex $drv_p 1]) / 2.0}]
+set m4_drv [list [lindex $drv_n_bus 0] [expr {[lindex $drv_p 1] + 0.11}]]
+set m4_vss [list 0 [expr {[lindex $m4_drv 0] - 0.4}]]
+set feed_vss [list 0 [expr {max(2.95, [lindex $m4_vss 1])}]]
+set m5_vss {0 3.02}
+
+# metal4 wider than 3 um needs 0.4 um to its neighbours, where the rest needs 0.3 um.
+foreach m4_gap {0.3 0.4} {
+    set top_y [expr {max($top_y, $drv_p_y + 0.165 + $m4_gap + 2.9, [lindex $m4_drv 1] + 0.4 + 1.18, \
+        [lindex $m5_vss 1] + 1.6 + 3.02)}]
+    set m4_vdd [list [expr {[lindex $m4_drv 1] + 0.4}] $top_y]
+    set feed_vdd [list [expr {min($top_y - 2.9, [lindex $m4_vdd 0])}] $top_y]
+    set feed_drv [list [expr {[lindex $feed_vss 1] + $m4_gap}] [expr {[lindex $feed_vdd 0] - $m4_gap}]]
+    set widest 0.0
+    foreach strap [list $m4_vss $m4_drv $m4_vdd $feed_vss $feed_drv $feed_vdd] {
+        set widest [expr {max($widest, [lindex $strap 1] - [lindex $strap 0])}]
+    }
+    if {$widest <= 3.0} {
+        break
+    }
+}
+set m5_vdd [list [expr {[lindex $m5_vss 1] + 1.6}] $top_y]
+need {[lindex $m4_vss 1] >= 1.18} "the vss strap on metal4 is too low for its via4"
+need {[lindex $feed_drv 0] <= $drv_p_y - 0.165 && [lindex $feed_drv 1] >= $drv_p_y + 0.165} \
+    "the pfet drv row at $drv_p_y um leaves the drv strap under the supply pins"
 
 # COLUMNS
 
@@ -311,12 +419,8 @@ foreach segment $segments {
     set x_inverse [expr {$x_trim + 0.8}]
     set column [dict create gate $gate x_trim $x_trim x_inverse $x_inverse]
 
-    set switch_n [mos switch_n [expr {min($fingers, $switch_piece)}]]
-    set switch_p [mos switch_p $fingers]
-    set level(logic_n) [expr {$base(switch_n) - [lindex [dict get $switch_n bbox] 1] \
-        + [lindex [dict get $switch_n diff] 1]}]
-    set level(logic_p) [expr {$base(switch_p) - [lindex [dict get $switch_p bbox] 1] \
-        + [lindex [dict get $switch_p diff] 3]}]
+    set level(logic_n) $n_edge
+    set level(logic_p) $p_edge
     set left 0.0
     foreach role {logic_n logic_p} edge {1 3} {
         set device [mos $role 1]
@@ -333,7 +437,8 @@ foreach segment $segments {
         dict set column $role $placed
         set right [expr {max($right, [lindex [dict get $placed bbox] 2])}]
     }
-    dict set column switch_n [place_under [dict get $column inverter_n] $fingers $base(switch_n)]
+    dict set column switch_n [place_under [dict get $column inverter_n] $fingers $base(switch_n) $left]
+    set right [expr {max($right, [lindex [dict get $column switch_n bbox] 2])}]
     dict set column span [list $left $right]
     lappend columns $column
     set x [expr {$right + 0.4}]
@@ -349,11 +454,6 @@ rect nwell -0.3 $base(inverter_p) [expr {$row_right + 0.3}] $top_y
 # BANK WIRING
 
 set first [lindex $columns 0]
-lassign [dict get $first inverter_n diff] - y0 - y1
-set inset [expr {($y1 - $y0 - 0.26) / 2.0}]
-set drv_n [list [expr {$y0 + $inset}] [expr {$y1 - $inset}]]
-lassign [dict get $first inverter_p diff] - y0 - y1
-set drv_p [list [expr {$y0 + 0.1}] [expr {$y1 - 0.1}]]
 set xin_bottom [expr {[lindex [bounds [dict get $first inverter_n top]] 1] - 0.03}]
 set xin_top [expr {[lindex [bounds [dict get $first inverter_p bottom]] 3] + 0.03}]
 
@@ -383,11 +483,11 @@ foreach column $columns {
     rect metal2 [expr {$x_inverse + 0.24}] [lindex $drv_n 0] [expr {$x_inverse + 0.64}] [lindex $drv_p 1]
 
     # trim gates
-    set pads_top [concat [dict get $logic_n top] [dict get $switch_n top]]
-    set pads_bottom [concat [dict get $logic_n bottom] [dict get $switch_n bottom]]
-    gate_strap $pads_top $x_trim
-    gate_strap $pads_bottom $x_trim
-    lassign [bounds [concat $pads_top $pads_bottom]] - y0 - y1
+    gate_straps [list [dict get $logic_n top] [dict get $switch_n top]] $x_trim
+    gate_straps [list [dict get $logic_n bottom] [dict get $switch_n bottom]] $x_trim
+    set pads [concat [dict get $logic_n top] [dict get $switch_n top] [dict get $logic_n bottom] \
+        [dict get $switch_n bottom]]
+    lassign [bounds $pads] - y0 - y1
     rect locali [expr {$x_trim - 0.085}] $y0 [expr {$x_trim + 0.085}] $y1
     set trim_y [center_y [dict get $switch_n diff]]
     stack_to_metal3 $x_trim $trim_y
@@ -411,39 +511,26 @@ foreach column $columns {
 
 # ROW BUSES
 
-# The drv bus over the nfet drains is wider than its vias, so that the strap
-# stacks below can land on it.
-set drv_n_bus [list [expr {[lindex $drv_n 0] - 0.16}] [expr {[lindex $drv_n 1] + 0.16}]]
 rect metal1 -1.2 $xin_bottom $row_right $xin_top
 rect metal2 -2.0 [lindex $drv_n_bus 0] $row_right [lindex $drv_n_bus 1]
 rect metal2 -2.0 [lindex $drv_p 0] $row_right [lindex $drv_p 1]
 
 # SUPPLY AND DRV STRAPS
 
-# metal4 carries vss, drv and vdd side by side over the row, and metal5 carries
-# vss and vdd again. The supply pins sit on metal5 at the middle of the row, so no
-# segment is more than half a row from its feed.
-set m4_vss {0 1.9}
-set m4_drv {2.3 5.1}
-set m4_vdd [list 5.5 $top_y]
-set m5_vss {0 3.02}
-set m5_vdd [list 4.62 $top_y]
+# The supply pins sit on metal5 at the middle of the row, so no segment is more
+# than half a row from its feed. Under the pins metal4 takes the share of the
+# supply current that it carries along the row, so there the supply straps widen
+# to two rows of via4 and drv narrows.
 set middle [expr {$row_right / 2.0}]
-
-# Under the pins metal4 takes the share of the supply current that it carries along
-# the row, so there the supply straps widen to two rows of via4 and drv narrows.
 set feed_left [expr {$middle - 6.4}]
 set feed_right [expr {$middle + 6.4}]
-set feed_vss {0 2.95}
-set feed_drv {3.25 4.96}
-set feed_vdd [list 5.26 $top_y]
 
 rect metal4 0 [lindex $m4_vss 0] $row_right [lindex $m4_vss 1]
-rect metal4 0 [lindex $m4_drv 0] [expr {$feed_left - 0.3}] [lindex $m4_drv 1]
-rect metal4 [expr {$feed_right + 0.3}] [lindex $m4_drv 0] $row_right [lindex $m4_drv 1]
+rect metal4 0 [lindex $m4_drv 0] [expr {$feed_left - $m4_gap}] [lindex $m4_drv 1]
+rect metal4 [expr {$feed_right + $m4_gap}] [lindex $m4_drv 0] $row_right [lindex $m4_drv 1]
 rect metal4 0 [lindex $m4_vdd 0] $row_right [lindex $m4_vdd 1]
 rect metal4 $feed_left [lindex $feed_vss 0] $feed_right [lindex $feed_vss 1]
-rect metal4 [expr {$feed_left - 0.3}] [lindex $feed_drv 0] [expr {$feed_right + 0.3}] [lindex $feed_drv 1]
+rect metal4 [expr {$feed_left - $m4_gap}] [lindex $feed_drv 0] [expr {$feed_right + $m4_gap}] [lindex $feed_drv 1]
 rect metal4 $feed_left [lindex $feed_vdd 0] $feed_right [lindex $feed_vdd 1]
 rect metal5 0 [lindex $m5_vss 0] $row_right [lindex $m5_vss 1]
 rect metal5 0 [lindex $m5_vdd 0] $row_right [lindex $m5_vdd 1]
@@ -475,8 +562,6 @@ foreach column $columns {
 }
 
 # drv buses to metal4
-set drv_n_y [expr {([lindex $drv_n 0] + [lindex $drv_n 1]) / 2.0}]
-set drv_p_y [expr {([lindex $drv_p 0] + [lindex $drv_p 1]) / 2.0}]
 foreach column $columns {
     lassign [dict get $column span] x0 x1
     for {set stack_x [expr {$x0 + 0.6}]} {$stack_x < $x1 - 0.5} {set stack_x [expr {$stack_x + 2.0}]} {
@@ -484,8 +569,8 @@ foreach column $columns {
         foreach y [list $drv_n_y $drv_p_y] {
             rect_at via2 $stack_x $y 0.28 0.28
         }
-        # Under the pins the nfet drain row lies below metal4 vss, so drv goes up at the pfet row alone.
-        if {$stack_x < $feed_left - 0.5 || $stack_x > $feed_right + 0.5} {
+        # Under the pins the nfet drain row can lie under metal4 vss, so drv goes up at the pfet row alone.
+        if {$stack_x < $feed_left - $m4_gap - 0.2 || $stack_x > $feed_right + $m4_gap + 0.2} {
             rect_at via3 $stack_x $drv_n_y 0.32 0.32
         }
         rect_at via3 $stack_x $drv_p_y 0.32 0.32
@@ -494,16 +579,20 @@ foreach column $columns {
 
 # metal5 to metal4
 # Under the pins each supply takes two rows of via4 at their least spacing.
+# Elsewhere one via4 a supply sits at the middle of its metal4 strap, moved in
+# where a tall strap reaches past its metal5 strap.
 set vss_rows [list [expr {[lindex $m5_vss 0] + 0.71}] [expr {[lindex $m5_vss 1] - 0.71}]]
-set vdd_rows [list [expr {[lindex $feed_vdd 0] + 0.59}] [expr {[lindex $m5_vdd 1] - 0.71}]]
+set vdd_rows [list [expr {[lindex $m5_vdd 1] - 2.31}] [expr {[lindex $m5_vdd 1] - 0.71}]]
+set vss_via_y [expr {min(([lindex $m4_vss 0] + [lindex $m4_vss 1]) / 2.0, [lindex $m5_vss 1] - 0.71)}]
+set vdd_via_y [expr {max(([lindex $m4_vdd 0] + [lindex $m4_vdd 1]) / 2.0, [lindex $m5_vdd 0] + 0.71)}]
 for {set via_x 1.0} {$via_x < $row_right - 1.0} {set via_x [expr {$via_x + 1.6}]} {
     if {$via_x - 0.59 > $feed_left && $via_x + 0.59 < $feed_right} {
         foreach y [concat $vss_rows $vdd_rows] {
             rect_at via4 $via_x $y 1.18 1.18
         }
     } elseif {$via_x + 0.59 < $feed_left - 0.42 || $via_x - 0.59 > $feed_right + 0.42} {
-        rect_at via4 $via_x [expr {([lindex $m4_vss 0] + [lindex $m4_vss 1]) / 2.0}] 1.18 1.18
-        rect_at via4 $via_x [expr {([lindex $m4_vdd 0] + [lindex $m4_vdd 1]) / 2.0}] 1.18 1.18
+        rect_at via4 $via_x $vss_via_y 1.18 1.18
+        rect_at via4 $via_x $vdd_via_y 1.18 1.18
     }
 }
 

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -216,3 +217,151 @@ def _number(table, key, path, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise SizingError(f"{path}: {where}.{key} should be a positive number of um, not {value!r}")
     return float(value)
+
+
+# SEARCH RANGES
+# Each ranged size of xo_core, as its section and key in sizing.toml. R1's body is l times segments.
+RANGED_DEVICES = ("inverter_n", "inverter_p", "switch_n", "switch_p")
+RANGED_KEYS = ("w", "l")
+
+
+@dataclass(frozen=True)
+class Range:
+    least: float
+    greatest: float
+
+    def holds(self, value):
+        return self.least - 1e-9 <= value <= self.greatest + 1e-9
+
+    def __str__(self):
+        return f"{self.least:g} to {self.greatest:g}"
+
+
+@dataclass
+class Ranges:
+    path: Path
+    devices: dict
+    nrb_fingers: Range
+    r1_segments: Range
+    r1_body: Range
+
+    def ends(self, end):
+        """Every ranged size at its least or greatest end, as sizing.toml's keys and their values."""
+        if end not in ("least", "greatest"):
+            raise ValueError(f"an end is least or greatest, not {end!r}")
+        values = {f"xo_core.{name}.{key}": getattr(span, end) for (name, key), span in self.devices.items()}
+        values["xo_core.nrb_fingers"] = int(getattr(self.nrb_fingers, end))
+        segments = int(getattr(self.r1_segments, end))
+        values["xo_core.r1.segments"] = segments
+        values["xo_core.r1.l"] = r1_length(getattr(self.r1_body, end), segments, self.r1_body)
+        return values
+
+
+def r1_length(body, segments, body_range):
+    """R1's segment length for a body over its segments, on the 0.01 um grid and inside the body's range."""
+    length = round(body / segments, 2)
+    if length * segments > body_range.greatest + 1e-9:
+        length = round(length - 0.01, 2)
+    elif length * segments < body_range.least - 1e-9:
+        length = round(length + 0.01, 2)
+    return length
+
+
+def load_ranges(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the ranges ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    return search_ranges(table, path)
+
+
+def search_ranges(table, path):
+    path = Path(path)
+    _only(table, {"xo_core"}, path, "the file")
+    core = _need(table, "xo_core", dict, path)
+    _only(core, {"nrb_fingers", "r1", *RANGED_DEVICES}, path, "xo_core")
+    devices = {}
+    for name in RANGED_DEVICES:
+        entry = _need(core, name, dict, path, f"xo_core.{name}")
+        _only(entry, set(RANGED_KEYS), path, f"xo_core.{name}")
+        for key in RANGED_KEYS:
+            devices[name, key] = _range(entry, key, path, f"xo_core.{name}.{key}")
+    nrb = _range(core, "nrb_fingers", path, "xo_core.nrb_fingers", whole=True)
+    r1 = _need(core, "r1", dict, path, "xo_core.r1")
+    _only(r1, {"segments", "body"}, path, "xo_core.r1")
+    segments = _range(r1, "segments", path, "xo_core.r1.segments", whole=True)
+    body = _range(r1, "body", path, "xo_core.r1.body")
+    return Ranges(path, devices, nrb, segments, body)
+
+
+def check_ranges(sizes, ranges, sizes_path):
+    """Fails on the first size of xo_core outside its range, or on a range under the kit's least."""
+    where = f"{sizes_path}: xo_core"
+    for (name, key), span in ranges.devices.items():
+        device = sizes.devices[name]
+        least = KITS[sizes.kit][device.model][RANGED_KEYS.index(key)]
+        if span.least < least - 1e-9:
+            raise SizingError(f"{ranges.path}: xo_core.{name}.{key} starts at {span.least:g} um, under the "
+                              f"{least:g} um that {device.model} needs")
+        value = getattr(device, key)
+        if not span.holds(value):
+            raise SizingError(f"{where}.{name}.{key} is {value:g} um, outside its range of {span} um in "
+                              f"{ranges.path}")
+    if not ranges.nrb_fingers.holds(sizes.nrb_fingers):
+        raise SizingError(f"{where}.nrb_fingers is {sizes.nrb_fingers}, outside its range of {ranges.nrb_fingers} "
+                          f"in {ranges.path}")
+    if not ranges.r1_segments.holds(sizes.r1_segments):
+        raise SizingError(f"{where}.r1.segments is {sizes.r1_segments}, outside its range of {ranges.r1_segments} "
+                          f"in {ranges.path}")
+    body = sizes.devices["r1"].l * sizes.r1_segments
+    if not ranges.r1_body.holds(body):
+        raise SizingError(f"{where}.r1.l times segments is {body:g} um of body, outside its range of "
+                          f"{ranges.r1_body} um in {ranges.path}")
+
+
+def with_sizes(text, values):
+    """sizing.toml's text with the given keys set, each written where the key already stands."""
+    sections = {}
+    section = ""
+    lines = text.splitlines(keepends=True)
+    for index, line in enumerate(lines):
+        header = re.match(r"^\[([\w.]+)\]\s*(#.*)?$", line)
+        if header:
+            section = header.group(1)
+            continue
+        entry = re.match(r"^(\w+)\s*=", line)
+        if entry:
+            sections[f"{section}.{entry.group(1)}".lstrip(".")] = index
+    for name, value in values.items():
+        if name not in sections:
+            raise SizingError(f"sizing.toml has no key {name} to set")
+        key = name.rpartition(".")[2]
+        lines[sections[name]] = f"{key} = {value!r}\n"
+    return "".join(lines)
+
+
+def _range(table, key, path, where, whole=False):
+    if key not in table:
+        raise SizingError(f"{path}: {where} is missing")
+    value = table[key]
+    kind = "whole numbers" if whole else "positive numbers"
+    numbers = isinstance(value, list) and len(value) == 2 and all(
+        (_whole(number) if whole else isinstance(number, (int, float)) and not isinstance(number, bool))
+        and number > 0 for number in value)
+    if not numbers:
+        raise SizingError(f"{path}: {where} should be two {kind}, the least and the greatest, not {value!r}")
+    least, greatest = value
+    if least > greatest:
+        raise SizingError(f"{path}: {where} should give the least first, not {value!r}")
+    return Range(least, greatest) if whole else Range(float(least), float(greatest))
+
+
+def _only(table, keys, path, where):
+    unknown = sorted(set(table) - keys)
+    if unknown:
+        raise SizingError(f"{path}: {where} names {', '.join(unknown)}, which is no size that this tool searches")

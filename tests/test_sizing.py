@@ -245,3 +245,151 @@ def test_committed_characterisation_is_of_the_published_codes(root):
         assert {row.netlist for row in found} == {"ours", "signoff"}
         assert {row.process for row in found} == {"ss", "tt", "ff"}
         assert bands.worst(found).allowance >= 5, band
+
+
+# SEARCH RANGES
+@pytest.fixture
+def ranges_table(root):
+    return tomllib.loads((root / "design/ranges.toml").read_text())
+
+
+def test_design_sizes_lie_in_their_ranges(root):
+    sizes = sizing.load(root / "design/sizing.toml")
+    sizing.check_ranges(sizes, sizing.load_ranges(root / "design/ranges.toml"), "design/sizing.toml")
+
+
+def test_ranges_start_at_the_kit_least_or_the_unit_length(root):
+    ranges = sizing.load_ranges(root / "design/ranges.toml")
+    assert {key: span.least for key, span in ranges.devices.items()} == {
+        ("inverter_n", "w"): 0.42, ("inverter_n", "l"): 0.35, ("inverter_p", "w"): 0.42, ("inverter_p", "l"): 0.35,
+        ("switch_n", "w"): 0.42, ("switch_n", "l"): 0.15, ("switch_p", "w"): 0.42, ("switch_p", "l"): 0.35}
+
+
+def test_ranges_hold_pairs_alone(ranges_table):
+    def leaves(table):
+        for value in table.values():
+            yield from leaves(value) if isinstance(value, dict) else [value]
+
+    assert all(isinstance(value, list) and len(value) == 2 and value[0] < value[1] for value in leaves(ranges_table))
+
+
+@pytest.mark.parametrize("name, key, value, words", [
+    ("switch_n", "l", 1.2, r"xo_core.switch_n.l is 1.2 um, outside its range of 0.15 to 1 um"),
+    ("inverter_n", "l", 0.15, r"xo_core.inverter_n.l is 0.15 um, outside its range of 0.35 to 1 um"),
+    ("inverter_p", "w", 4.5, r"xo_core.inverter_p.w is 4.5 um, outside its range of 0.42 to 4 um"),
+])
+def test_size_outside_its_range_fails(root, sizing_table, name, key, value, words):
+    sizing_table["xo_core"][name][key] = value
+    sizes = sizing.core_sizes(sizing_table, "sizing.toml")
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.check_ranges(sizes, sizing.load_ranges(root / "design/ranges.toml"), "sizing.toml")
+
+
+@pytest.mark.parametrize("fingers, good", [(63, False), (64, True), (480, True), (481, False)])
+def test_nrb_fingers_range(root, sizing_table, fingers, good):
+    sizing_table["xo_core"]["nrb_fingers"] = fingers
+    sizes = sizing.core_sizes(sizing_table, "sizing.toml")
+    ranges = sizing.load_ranges(root / "design/ranges.toml")
+    if good:
+        sizing.check_ranges(sizes, ranges, "sizing.toml")
+    else:
+        with pytest.raises(sizing.SizingError, match=f"nrb_fingers is {fingers}, outside its range of 64 to 480"):
+            sizing.check_ranges(sizes, ranges, "sizing.toml")
+
+
+@pytest.mark.parametrize("segments, length, words", [
+    (13, 5.3, "r1.segments is 13, outside its range of 1 to 12"),
+    (6, 12.0, "r1.l times segments is 72 um of body, outside its range of 64.4 to 71.1 um"),
+    (1, 11.3, "r1.l times segments is 11.3 um of body"),
+])
+def test_r1_outside_its_range_fails(root, sizing_table, segments, length, words):
+    sizing_table["xo_core"]["r1"].update(segments=segments, l=length)
+    sizes = sizing.core_sizes(sizing_table, "sizing.toml")
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.check_ranges(sizes, sizing.load_ranges(root / "design/ranges.toml"), "sizing.toml")
+
+
+def test_range_under_the_kit_least_fails(root, sizing_table, ranges_table):
+    ranges_table["xo_core"]["switch_p"]["l"] = [0.15, 1.0]
+    ranges = sizing.search_ranges(ranges_table, "ranges.toml")
+    sizes = sizing.core_sizes(sizing_table, "sizing.toml")
+    with pytest.raises(sizing.SizingError, match="switch_p.l starts at 0.15 um, under the 0.35 um that pfet_01v8_lvt"):
+        sizing.check_ranges(sizes, ranges, "sizing.toml")
+
+
+def test_garbled_ranges_fail(root):
+    with pytest.raises(sizing.SizingError, match="ranges_garbled.toml: not valid TOML"):
+        sizing.load_ranges(root / "tests/cases/ranges_garbled.toml")
+
+
+def test_absent_ranges_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read the ranges"):
+        sizing.load_ranges(tmp_path / "absent.toml")
+
+
+def drop_switch_p(table):
+    del table["xo_core"]["switch_p"]
+
+
+def misspell_width(table):
+    table["xo_core"]["inverter_n"]["wdith"] = table["xo_core"]["inverter_n"].pop("w")
+
+
+def one_end(table):
+    table["xo_core"]["switch_n"]["w"] = [0.42]
+
+
+def reversed_ends(table):
+    table["xo_core"]["inverter_p"]["l"] = [1.0, 0.35]
+
+
+def fractional_fingers(table):
+    table["xo_core"]["nrb_fingers"] = [64, 480.5]
+
+
+def text_end(table):
+    table["xo_core"]["r1"]["body"] = [64.4, "long"]
+
+
+def unknown_section(table):
+    table["xo_core"]["logic_n"] = {"w": [0.42, 1.0]}
+
+
+@pytest.mark.parametrize("change, words", [
+    (drop_switch_p, "xo_core.switch_p is missing"),
+    (misspell_width, "xo_core.inverter_n names wdith, which is no size that this tool searches"),
+    (one_end, r"xo_core.switch_n.w should be two positive numbers, the least and the greatest, not \[0.42\]"),
+    (reversed_ends, r"xo_core.inverter_p.l should give the least first, not \[1.0, 0.35\]"),
+    (fractional_fingers, "xo_core.nrb_fingers should be two whole numbers"),
+    (text_end, "xo_core.r1.body should be two positive numbers"),
+    (unknown_section, "xo_core names logic_n"),
+])
+def test_bad_ranges_fail(ranges_table, change, words):
+    change(ranges_table)
+    with pytest.raises(sizing.SizingError, match=words):
+        sizing.search_ranges(ranges_table, "ranges.toml")
+
+
+def test_ends_lie_in_their_ranges(root):
+    ranges = sizing.load_ranges(root / "design/ranges.toml")
+    text = (root / "design/sizing.toml").read_text()
+    for end in ("least", "greatest"):
+        values = ranges.ends(end)
+        sizes = sizing.core_sizes(tomllib.loads(sizing.with_sizes(text, values)), "sizing.toml")
+        sizing.check_ranges(sizes, ranges, "sizing.toml")
+        assert sizes.nrb_fingers == getattr(ranges.nrb_fingers, end)
+        assert sizes.devices["switch_n"].l == getattr(ranges.devices["switch_n", "l"], end)
+        assert sizes.devices["r1"].l == pytest.approx(round(sizes.devices["r1"].l, 2))
+
+
+def test_setting_a_size_keeps_the_rest_of_the_file(root):
+    text = (root / "design/sizing.toml").read_text()
+    changed = sizing.with_sizes(text, {"xo_core.switch_n.l": 0.5})
+    lines = [(old, new) for old, new in zip(text.splitlines(), changed.splitlines()) if old != new]
+    assert lines == [("l = 0.15", "l = 0.5")]
+    assert tomllib.loads(changed)["xo_core"]["switch_n"]["l"] == 0.5
+
+
+def test_setting_a_key_that_is_not_there_fails(root):
+    with pytest.raises(sizing.SizingError, match="no key xo_core.switch_n.fingers"):
+        sizing.with_sizes((root / "design/sizing.toml").read_text(), {"xo_core.switch_n.fingers": 8})
