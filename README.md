@@ -53,7 +53,7 @@ CI runs `.ci/run`, which checks the tools, builds the environment with `make env
 | folder | holds |
 | --- | --- |
 | `spawn_kick/` | the Python tool |
-| `design/` | `sizing.toml`, the single source of every size |
+| `design/` | `sizing.toml`, the single source of every size, and `ranges.toml`, the range of each size that the sizing searches |
 | `cells/` | schematic netlist templates |
 | `layout/` | Magic scripts that draw the cells |
 | `benches/` | ngspice decks, one a bench |

@@ -25,7 +25,7 @@ Every device is a kit device. The schematic netlist is written into `build/spice
 
 ## Sizes
 
-All sizes are in `design/sizing.toml`, which is the only place they are written. The unit keeps L = 0.35 um and the kit's narrowest lvt width of 0.42 um, so the full bank puts little gate on `xin` and the top codes are headroom.
+All sizes are in `design/sizing.toml`, which is the only place they are written. `design/ranges.toml` gives the range of each size that the sizing tool will search, and the layout script draws every size in those ranges clean in DRC and LVS, as `runs/layout-ranges.md` records. The unit keeps L = 0.35 um and the kit's narrowest lvt width of 0.42 um, so the full bank puts little gate on `xin` and the top codes are headroom.
 
 | device | model | finger W (um) | L (um) | fingers |
 | --- | --- | --- | --- | --- |
@@ -380,6 +380,40 @@ Two tests in `tests/test_rn_bench.py` hold the netlist.
 - At ss, 1.5 V, -30 C, the merged netlist gives the flat one's figures within 1%, and the reduced one the merged one's within 0.1%.
 
 `tests/test_wiring.py` holds the reduction to hand calculations: a series wire keeps its resistance and shares its capacitance by the inverse of its resistances, a star becomes its delta, a coupling capacitor between two wires lands on the pairs of their ends, and the total capacitance is kept. A parallel path of a ten-thousandth of the conductance is left out, one of 1/900 is kept, and a weak resistor that is a node's only path stays.
+
+### The op over the ranges
+
+The op of the rn, band and power benches must be the self-biased point at every supply and temperature of the specification, not only at the twelve points of the limits. `signoff sim signoff/quickstart_xo.toml rn --corner ss --at vdd=1.65 --at temp=85` gave no figures on commit 59830e8. There plain Newton from the guess at mid-supply needed 106 iterations, six over ngspice's limit, and the source stepping after it stopped on `Error: 8.35062e+255, 2 out of range for ^` in R1's model. The transient op that ngspice ran next drew 2.8% more supply current than the settled op and left the pins up to 5.2 mV off it, so signoff was right to refuse the run. The transient op, which the paragraph above found settled in six runs of the band bench, is no safe fallback here.
+
+Newton loses its way in the stopped chirp_gen. Without chirp_gen on the pins it reaches the band bench's op within 25 iterations at the thirteen hardest points that we tried. With it, and a guess on the pins alone, it ran out of iterations at 15 of the 90 points of the rn bench's grid below, and at tt, 1.65 V, -30 C it had not converged after 1000.
+
+The three benches now also guess each node that `ci_en` low holds at a rail, in the ring, the phase split, the bias chain and the gates of both drivers, 27 nodes in each copy of chirp_gen. The ten at ground take 0 V and the seventeen at vdd take 1.5 V, the middle of the supply range. A guess at vdd itself would be closer, but ngspice stops a run on a syntax error when a nodeset takes its value from a parameter and its node does not exist, as in the open chirp_gen of the unit tests. With the ten alone plain Newton took up to 95 iterations, and with all 27 it takes up to 44. At the true op each of these nodes lay within 0.7 mV of its rail in our runs at ff, 1.8 V and 1.2 V, 125 C, at ss, 1.2 V, -30 C and at tt, 1.5 V, 27 C. The benches keep `gminsteps=0`, so a point where plain Newton fails still goes on to source stepping and not to gmin stepping.
+
+We tried other settings on the rn bench's op at nine of the points where plain Newton had failed. Dynamic gmin stepping ended on false ops at three of them, with `xin` between -0.87 V and -0.63 V and 9.3 to 18.2 mA flowing from vss into vdd. A limit of 400 iterations let plain Newton finish at three and left six to source stepping. Source stepping in 20 fixed steps failed at five, `noopiter` overflowed as before, and `rshunt=1e12` sent three to the transient op. A gmin of 1e-10 converged but moved the supply current by up to 0.04%. Node damping with a limit of 1000 iterations held all nine, but on the whole grid it fell through to the transient op at ff, 1.35 V, 0 C, which left the band bench drawing 580 uA against 345 uA.
+
+We ran the op of each bench at the three corners, at 1.2 V to 1.8 V in steps of 0.15 V and at -30, 0, 21.67, 73.33, 85 and 125 C, which is 90 points, in 259 s of CPU. The reference holds the pins at mid-supply through `.ic`, which an op ignores, and releases them in a 20 us transient with the gear method, whose last 5 us move `xin` by under a microvolt. All 270 ops came from plain Newton within 44 iterations. They lay within 19 uV of the released state on every pin and within 0.0053% on the supply current, with the pins at 0.501 to 0.643 of the supply and every supply current returning through vss. Before the change the rn bench's op differed from the released state only at ss, 1.65 V, 85 C, where it came from the transient op. On the merged netlist the rn bench's op at ss, 1.65 V, 85 C and tt, 1.65 V, -30 C gave that of the reduced netlist within 14 uV and 0.006%.
+
+`tests/test_op_grid.py` runs the band bench's op and the released reference at 75 points, the three corners at the five supplies and at -30, 8.75, 47.5, 86.25 and 125 C, and the rn and power benches' ops at ss, 1.65 V, 85 C and tt, 1.65 V, -30 C. Each op must come from plain Newton without an ngspice error line, with the pins at 0.4 to 0.75 of the supply, the supply current inside a band around the grid's and returning through vss, and within 1 mV and 0.2% of the released state. The rn bench with its op lines as they stood before is a strict xfail at ss, 1.65 V, 85 C, where it still stops on the overflow. On two cores the file took 67 s and 127 s of CPU.
+
+The rn bench's figures at the twelve points of the limits, before and after the change, come from ngspice runs of the bench on our extraction through spawn_kick, not from signoff.
+
+| point | allowance, before | after | allowance_supply, before | after | NRB-on \|R_N\| (Ohm), before | after |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, -30 C | 14.7781 | 14.7781 | 10.2753 | 10.2753 | 426.40 | 426.40 |
+| tt, 1.2 V, 125 C | 16.8823 | 16.8823 | 11.9418 | 11.9418 | 419.27 | 419.27 |
+| tt, 1.8 V, -30 C | 34.7906 | 34.7906 | 8.7470 | 8.7470 | 528.42 | 528.42 |
+| tt, 1.8 V, 125 C | 26.6148 | 26.6147 | 6.6406 | 6.6406 | 461.34 | 461.35 |
+| ss, 1.2 V, -30 C | 7.4010 | 7.4001 | 5.0930 | 5.0923 | 245.06 | 245.03 |
+| ss, 1.2 V, 125 C | 13.4931 | 13.4931 | 9.4534 | 9.4534 | 384.15 | 384.15 |
+| ss, 1.8 V, -30 C | 29.6030 | 29.6030 | 7.1180 | 7.1180 | 541.24 | 541.24 |
+| ss, 1.8 V, 125 C | 23.4068 | 23.4067 | 5.6930 | 5.6930 | 481.29 | 481.29 |
+| ff, 1.2 V, -30 C | 21.9539 | 21.9539 | 15.5145 | 15.5145 | 516.47 | 516.47 |
+| ff, 1.2 V, 125 C | 18.8653 | 18.8653 | 13.6385 | 13.6385 | 380.44 | 380.44 |
+| ff, 1.8 V, -30 C | 38.6537 | 38.6533 | 10.3295 | 10.3292 | 488.63 | 488.64 |
+| ff, 1.8 V, 125 C | 28.2650 | 28.2650 | 7.5264 | 7.5264 | 401.09 | 401.09 |
+| ss, 1.65 V, 85 C | none | 22.7162 | none | 5.3582 | none | 497.48 |
+
+The largest change is 128 parts per million, at ss, 1.2 V, -30 C, and the others are under 35. With reltol at 1e-6 both settings give an allowance of 7.40009 there, so the new figure is the better converged one. The sign-off table's 7.401 and the band table's 5.093 at that point read 7.400 and 5.092 with the new setting. These runs used the build of commit 59830e8 and its benches, with this commit's changes to the three benches uncommitted.
 
 ## Sign-off
 
