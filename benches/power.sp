@@ -24,9 +24,16 @@ bmotional xin xout i = v(amplitude) * cos(2 * pi * xtal_fosc * time) * (time > 0
 
 * A guess at mid-supply keeps plain Newton near the self-biased point, as in the rn bench.
 .nodeset v(xin)={vdd/2} v(xout)={vdd/2}
+* The guess also puts each node that ci_en low holds at a rail in the stopped chirp_gen near that rail,
+* as in the rn bench, without which plain Newton ran out of iterations at one point in six.
+.nodeset v(xchirp.en_b)=1.5 v(xchirp.vcnt)=1.5 v(xchirp.rc1)=1.5 v(xchirp.rc2)=1.5 v(xchirp.rc3)=1.5
++ v(xchirp.rx)=1.5 v(xchirp.ry)=1.5 v(xchirp.n0)=1.5 v(xchirp.n1)=0 v(xchirp.n2)=1.5 v(xchirp.n3)=0
++ v(xchirp.n4)=1.5 v(xchirp.b1)=0 v(xchirp.dp)=1.5 v(xchirp.dn)=0 v(xchirp.xdp.pg1)=1.5 v(xchirp.xdp.pg2)=0
++ v(xchirp.xdp.pg)=1.5 v(xchirp.xdp.ng1)=0 v(xchirp.xdp.ng2)=1.5 v(xchirp.xdp.ng)=0 v(xchirp.xdn.pg1)=1.5
++ v(xchirp.xdn.pg2)=0 v(xchirp.xdn.pg)=1.5 v(xchirp.xdn.ng1)=0 v(xchirp.xdn.ng2)=1.5 v(xchirp.xdn.ng)=0
 * Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
 * nodes eliminated, with xin at -0.63 V, xout above the rail and milliamps of unbalanced current at
-* the pins. Without it ngspice goes from plain Newton to source stepping, which finds the self-bias.
+* the pins. Without it, a point where plain Newton fails goes on to source stepping.
 .option gminsteps=0
 
 * SUPPLY AND BAND CODE

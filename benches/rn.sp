@@ -44,9 +44,42 @@ iprobe_high xin_high xout_high dc 0 ac 1
 * A guess at mid-supply keeps plain Newton near the self-biased point.
 .nodeset v(xin_off)={vdd/2} v(xout_off)={vdd/2} v(xin_on)={vdd/2} v(xout_on)={vdd/2}
 + v(xin_low)={vdd/2} v(xout_low)={vdd/2} v(xin_high)={vdd/2} v(xout_high)={vdd/2}
+* The guess also puts each node that ci_en low holds at a rail in the stopped chirp_gen near that rail,
+* at 0 V or at 1.5 V, the middle of the supply range. From the pins alone, plain Newton wandered in its
+* drivers and bias chain and ran out of its 100 iterations at one point in six, and the source
+* stepping after it overflowed in R1's model at ss, 1.65 V, 85 C. The guess is a number and not vdd,
+* because ngspice stops the run on a nodeset taken from a parameter where a stub cell lacks the node.
+.nodeset v(xchirp_off.en_b)=1.5 v(xchirp_off.vcnt)=1.5 v(xchirp_off.rc1)=1.5 v(xchirp_off.rc2)=1.5
++ v(xchirp_off.rc3)=1.5 v(xchirp_off.rx)=1.5 v(xchirp_off.ry)=1.5 v(xchirp_off.n0)=1.5 v(xchirp_off.n1)=0
++ v(xchirp_off.n2)=1.5 v(xchirp_off.n3)=0 v(xchirp_off.n4)=1.5 v(xchirp_off.b1)=0 v(xchirp_off.dp)=1.5
++ v(xchirp_off.dn)=0 v(xchirp_off.xdp.pg1)=1.5 v(xchirp_off.xdp.pg2)=0 v(xchirp_off.xdp.pg)=1.5
++ v(xchirp_off.xdp.ng1)=0 v(xchirp_off.xdp.ng2)=1.5 v(xchirp_off.xdp.ng)=0 v(xchirp_off.xdn.pg1)=1.5
++ v(xchirp_off.xdn.pg2)=0 v(xchirp_off.xdn.pg)=1.5 v(xchirp_off.xdn.ng1)=0 v(xchirp_off.xdn.ng2)=1.5
++ v(xchirp_off.xdn.ng)=0
+.nodeset v(xchirp_on.en_b)=1.5 v(xchirp_on.vcnt)=1.5 v(xchirp_on.rc1)=1.5 v(xchirp_on.rc2)=1.5
++ v(xchirp_on.rc3)=1.5 v(xchirp_on.rx)=1.5 v(xchirp_on.ry)=1.5 v(xchirp_on.n0)=1.5 v(xchirp_on.n1)=0
++ v(xchirp_on.n2)=1.5 v(xchirp_on.n3)=0 v(xchirp_on.n4)=1.5 v(xchirp_on.b1)=0 v(xchirp_on.dp)=1.5
++ v(xchirp_on.dn)=0 v(xchirp_on.xdp.pg1)=1.5 v(xchirp_on.xdp.pg2)=0 v(xchirp_on.xdp.pg)=1.5
++ v(xchirp_on.xdp.ng1)=0 v(xchirp_on.xdp.ng2)=1.5 v(xchirp_on.xdp.ng)=0 v(xchirp_on.xdn.pg1)=1.5
++ v(xchirp_on.xdn.pg2)=0 v(xchirp_on.xdn.pg)=1.5 v(xchirp_on.xdn.ng1)=0 v(xchirp_on.xdn.ng2)=1.5
++ v(xchirp_on.xdn.ng)=0
+.nodeset v(xchirp_low.en_b)=1.5 v(xchirp_low.vcnt)=1.5 v(xchirp_low.rc1)=1.5 v(xchirp_low.rc2)=1.5
++ v(xchirp_low.rc3)=1.5 v(xchirp_low.rx)=1.5 v(xchirp_low.ry)=1.5 v(xchirp_low.n0)=1.5 v(xchirp_low.n1)=0
++ v(xchirp_low.n2)=1.5 v(xchirp_low.n3)=0 v(xchirp_low.n4)=1.5 v(xchirp_low.b1)=0 v(xchirp_low.dp)=1.5
++ v(xchirp_low.dn)=0 v(xchirp_low.xdp.pg1)=1.5 v(xchirp_low.xdp.pg2)=0 v(xchirp_low.xdp.pg)=1.5
++ v(xchirp_low.xdp.ng1)=0 v(xchirp_low.xdp.ng2)=1.5 v(xchirp_low.xdp.ng)=0 v(xchirp_low.xdn.pg1)=1.5
++ v(xchirp_low.xdn.pg2)=0 v(xchirp_low.xdn.pg)=1.5 v(xchirp_low.xdn.ng1)=0 v(xchirp_low.xdn.ng2)=1.5
++ v(xchirp_low.xdn.ng)=0
+.nodeset v(xchirp_high.en_b)=1.5 v(xchirp_high.vcnt)=1.5 v(xchirp_high.rc1)=1.5 v(xchirp_high.rc2)=1.5
++ v(xchirp_high.rc3)=1.5 v(xchirp_high.rx)=1.5 v(xchirp_high.ry)=1.5 v(xchirp_high.n0)=1.5 v(xchirp_high.n1)=0
++ v(xchirp_high.n2)=1.5 v(xchirp_high.n3)=0 v(xchirp_high.n4)=1.5 v(xchirp_high.b1)=0 v(xchirp_high.dp)=1.5
++ v(xchirp_high.dn)=0 v(xchirp_high.xdp.pg1)=1.5 v(xchirp_high.xdp.pg2)=0 v(xchirp_high.xdp.pg)=1.5
++ v(xchirp_high.xdp.ng1)=0 v(xchirp_high.xdp.ng2)=1.5 v(xchirp_high.xdp.ng)=0 v(xchirp_high.xdn.pg1)=1.5
++ v(xchirp_high.xdn.pg2)=0 v(xchirp_high.xdn.pg)=1.5 v(xchirp_high.xdn.ng1)=0 v(xchirp_high.xdn.ng2)=1.5
++ v(xchirp_high.xdn.ng)=0
 * Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
 * nodes eliminated, with xin at -0.63 V, xout above the rail and milliamps of unbalanced current at
-* the pins. Without it ngspice goes from plain Newton to source stepping, which finds the self-bias.
+* the pins. Without it, a point where plain Newton fails goes on to source stepping.
 .option gminsteps=0
 
 * SUPPLY AND TRIM

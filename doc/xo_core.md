@@ -393,7 +393,7 @@ We tried other settings on the rn bench's op at nine of the points where plain N
 
 We ran the op of each bench at the three corners, at 1.2 V to 1.8 V in steps of 0.15 V and at -30, 0, 21.67, 73.33, 85 and 125 C, which is 90 points, in 259 s of CPU. The reference holds the pins at mid-supply through `.ic`, which an op ignores, and releases them in a 20 us transient with the gear method, whose last 5 us move `xin` by under a microvolt. All 270 ops came from plain Newton within 44 iterations. They lay within 19 uV of the released state on every pin and within 0.0053% on the supply current, with the pins at 0.501 to 0.643 of the supply and every supply current returning through vss. Before the change the rn bench's op differed from the released state only at ss, 1.65 V, 85 C, where it came from the transient op. On the merged netlist the rn bench's op at ss, 1.65 V, 85 C and tt, 1.65 V, -30 C gave that of the reduced netlist within 14 uV and 0.006%.
 
-`tests/test_op_grid.py` runs the band bench's op and the released reference at 75 points, the three corners at the five supplies and at -30, 8.75, 47.5, 86.25 and 125 C, and the rn and power benches' ops at ss, 1.65 V, 85 C and tt, 1.65 V, -30 C. Each op must come from plain Newton without an ngspice error line, with the pins at 0.4 to 0.75 of the supply, the supply current inside a band around the grid's and returning through vss, and within 1 mV and 0.2% of the released state. The rn bench with its op lines as they stood before is a strict xfail at ss, 1.65 V, 85 C, where it still stops on the overflow. On two cores the file took 67 s and 127 s of CPU.
+`tests/test_op_grid.py` runs the band bench's op and the released reference at 75 points, which are the three corners at the five supplies and at -30, 8.75, 47.5, 86.25 and 125 C. It runs the rn bench's op at ss, 1.65 V, 85 C and the power bench's at tt, 1.65 V, -30 C in the same way. Each op must come from plain Newton without an ngspice error line, with the pins at 0.4 to 0.75 of the supply, the supply current inside a band around the grid's and returning through vss, and within 1 mV and 0.2% of the released state. The rn bench with its op lines as they stood before is a strict xfail at ss, 1.65 V, 85 C, where it still stops on the overflow. On two cores, with the machine's other six busy, the file took 88 s and 167 s of CPU.
 
 The rn bench's figures at the twelve points of the limits, before and after the change, come from ngspice runs of the bench on our extraction through spawn_kick, not from signoff.
 
