@@ -59,10 +59,6 @@ vtrim7 trim7 0 {vdd*trim_low7}
 * Dynamic gmin stepping ended on a false op at tt, 1.65 V, -30 C on the extraction with its inner wiring
 * nodes eliminated. Without it ngspice goes from plain Newton to source stepping.
 .option gminsteps=0
-* The ring's edges set the time step through the chirp window. A looser truncation-error tolerance cuts
-* that part of a run by about a third. At tt it moved the current that the crossing leaves from 155.2 to
-* 141.5 uA, inside the 5% to 10% by which the simulator's setup moves that current anyway.
-.option trtol=20
 
 .csparam xtal_fosc={xtal_fosc}
 .csparam xtal_rm={xtal_rm}

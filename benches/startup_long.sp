@@ -46,15 +46,15 @@ vtrim7 trim7 0 pwl(0 0 1n {vdd*trim_low7})
 
 .control
 let period = 1 / xtal_fosc
-let max_step = period / 24
+let max_step = period / 48
 let stop_time = precharge + nrb_delay + after_drop
 save v(xin) i(v.xcrystal.vim)
 set stop_level = "$&stop_current"
 stop when i(v.xcrystal.vim) > $stop_level
 
-* At tt the transient has been seen to leave Out 0.68 V above the rail once ci_en falls, with the
-* supply taking in 1.5 mA that no source delivers, and i_M then decays. The run stops there, since
-* nothing after it is a start-up, and prints the time.
+* At a 24th of the period as its step limit the transient left Out 0.68 V above the rail once ci_en
+* fell, in a false state of the kit's R1 model, and i_M then decayed. A 48th carried it through t_CI.
+* Should the run land there, it stops and prints the time, since nothing after it is a start-up.
 let over_rail = 1.3 * rail
 set over_text = "$&over_rail"
 stop when v(xin) > $over_text
@@ -73,6 +73,7 @@ let figure = t_ci * 1e6
 echo "t_ci_us = $&figure"
 let figure = nrb_delay * 1e6
 echo "nrb_delay_us = $&figure"
+echo "rail_v = $&rail"
 .endc
 
 .end

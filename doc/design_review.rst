@@ -151,3 +151,55 @@ Cases found after the first layout
      - The rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, so 1.35 V ran code 16 and 1.65 V code 13, and allowance_supply ran at those three supplies alone. At ss the allowance fell to 3.709 at 1.35 V and -30 C and to 4.841 at 1.65 V and 125 C. We now publish three supply bands, 1.2 to 1.35 V with code 44, 1.35 to 1.65 V with code 22 and 1.65 to 1.8 V with code 14. The middle band is a 1.5 V rail at ±10%. Each code is the least that holds an allowance of 5 at both edges of its band at ss, tt and ff and at -30 and 125 C, on our extraction and on signoff's own.
      - fixed
      - The row allowance_supply at 1.2, 1.35, 1.5, 1.65 and 1.8 V and at -30 and 125 C in ``signoff run``, where the rn bench runs both codes on an edge between two bands. ``make bands`` writes ``doc/xo_core_bands.csv``, which ``spawn-kick code`` reads, and ``tests/test_sizing.py`` holds it to the published codes.
+
+Findings of the review of the start-up plan
+-------------------------------------------
+
+The start-up part of the plan was reviewed once more after the first start-up measurements. Finding 15 came from measurements at review, and 16 to 20 from the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 15
+     - the chirp holds only at nominal passives and without mismatch
+     - With R_CNT and C_CNT low the rate reached 3.68 MHz/us, with both high the sweep ended at 24.8 MHz, and 30 mismatch samples at tt gave an end of 20.41 MHz and a rate of 3.24 MHz/us.
+     - serious
+     - chirp_gen sized by the tool over passive corners and mismatch, with a trim where none holds without one.
+     - Not built. ``runs/crossings-chirp.md`` records the passive crossings, and ``chirp_gen:crossings`` in ``signoff/pending`` lists them.
+   * - 16
+     - a shorter chirp window fails chirp_end
+     - On an RC sweep the rate only falls after the crossing, so a window cut to 30 us ends the chirp near 35 MHz.
+     - serious
+     - t_CI stays at 40 us, the latest time at which the sweep reaches 19.6 MHz, and the chirp bench reads f_end at the t_CI of ``benches/wake.cir``.
+     - The row chirp_end at every corner in ``signoff run``. The passive extremes and mismatch samples wait on finding 15.
+   * - 17
+     - the chirp_rate bound is too loose
+     - A rate of 0.95 to 1.31 MHz/us at the crossing would let a halved C_CNT pass.
+     - checked, not a fault
+     - None. The chirp bench measures 2.26 MHz/us at tt, and with C_CNT halved the rate reached 5.65 MHz/us (tt, 1.8 V, -30 C) in the two-core CI run of commit 59830e8 and failed chirp_rate.
+     - The fault c_cnt_halved in ``signoff run``.
+   * - 18
+     - the 90% mark away from tt came from a stored file
+     - The startup and spread benches took the steady amplitude from ``doc/xo_core_power.csv``, so a design change would leave their marks stale.
+     - moderate
+     - Each wake-up takes its steady current where its own NRB-off ladder crosses R_N = -R_M, and its amplitude at Out from the same ladder. The power bench's figure is the second reading.
+     - ``tests/test_startup.py`` holds a run folder's marks to its own ladder and fails a ladder with no root. ``tests/test_startup_bench.py`` holds the ladder's steady current and amplitude at tt within 2% of ``doc/xo_core_power.csv``.
+   * - 19
+     - the start-up split did not add up
+     - With tau near 16 us the growth from 150 uA to 1 mA takes some 35 us, so most of the start-up lies above 1 mA.
+     - moderate
+     - The split is measured on a whole transient at tt, and the work is aimed at the part above 1 mA.
+     - ``runs/startup_whole.py`` and its record ``runs/startup-whole.md``, whose split ``doc/startup.md`` carries. ``tests/test_startup_bench.py`` holds the short form's t_start_us and t_start_im_us within 5% of it.
+   * - 20
+     - the NRB lever is not used up at the slow corner
+     - The NRB-on \|R_N\| at ss, 1.2 V, -30 C rises from 245 Ohm with 160 fingers to 370 Ohm with 320, while the bank's gates cost allowance at the band codes.
+     - moderate
+     - The NRB is to be sized for the least start-up at the slowest point, with the gate load counted in the same run.
+     - Not built, it belongs to the sizing of the NRB in ``spawn-kick size``. ``startup:t_start`` in ``signoff/pending`` carries the miss.

@@ -72,6 +72,7 @@ def main():
     parser.add_argument("--read", action="store_true", help="read the last run in the folder again")
     parser.add_argument("--out", default=ROOT / "build/startup-whole", type=Path, help="the run folder")
     parser.add_argument("--record", default=ROOT / "runs/startup-whole.csv", type=Path)
+    parser.add_argument("--short", type=Path, help="a startup bench run folder at the same point, compared part by part")
     arguments = parser.parse_args()
     folder = arguments.out.resolve()
     sizes = sizing.load(ROOT / "design/sizing.toml")
@@ -96,7 +97,7 @@ def main():
     time, out, motional = waveforms(folder)
     printed = startup.deck_figures((folder / f"0_{PIECES[0][0]}/piece.log").read_text())
     t_ci, nrb_delay = printed["t_ci_us"], printed["nrb_delay_us"]
-    deck_figures = {"time_begin_us": -RISE_AT * 1e6, "t_ci_us": t_ci, "nrb_delay_us": nrb_delay}
+    deck_figures = {"time_begin_us": -RISE_AT * 1e6, "t_ci_us": t_ci, "nrb_delay_us": nrb_delay, "rail_v": point.vdd}
     steady = startup.steady_at(startup.steady_rows(ROOT / "doc/xo_core_power.csv"), point.process, point.vdd,
                                point.temp)
     found = startup.figures(time, out, motional, deck_figures, steady, crystal)
@@ -131,6 +132,47 @@ def main():
                    "im_last_ua": float(np.mean(at_crystal.amplitude[last])) * 1e6})
     startup.write_record(arguments.record, f"runs/startup_whole.py on commit {commit}", record)
     print(f"record in {arguments.record}")
+    if arguments.short:
+        compare(arguments.short, at_crystal, at_out, crystal)
+
+
+def compare(folder, at_crystal, at_out, crystal):
+    """The short form's envelope against the whole transient's, at the same times from the rise of ci_en."""
+    log = (folder / "run.log").read_text()
+    printed = startup.deck_figures(log)
+    ladder = startup.ladders(log)
+    steady = startup.steady_from_ladder(ladder[1], crystal)
+    time, out, motional = startup.read_waveforms(folder / "startup.txt")
+    begin, drop = printed["time_begin_us"] * 1e-6, printed["nrb_delay_us"] * 1e-6
+    short_crystal = startup.envelope(time + begin, motional, 1 / crystal.fosc)
+    short_out = startup.envelope(time + begin, out, 1 / crystal.fosc)
+    times, currents, outs = startup.continued(short_crystal, ladder, drop, crystal)
+    found = startup.figures(time, out, motional, printed, steady, crystal, ladder)
+    print(f"short form: {folder}, steady {steady.im_ss_ua:.1f} uA and {steady.a_ss_v * 1e3:.1f} mV from its ladder")
+
+    # TRANSIENT PART
+    print("time (us)  |i_M| whole  short (uA)   Out whole  short (mV)")
+    for moment in (30e-6, 39e-6, 41e-6, 43e-6, 45e-6, 47e-6, 49e-6, 51e-6):
+        whole = np.interp(moment, at_crystal.end, at_crystal.amplitude)
+        short = np.interp(moment, short_crystal.end, short_crystal.amplitude)
+        print(f"{moment * 1e6:9.1f}  {whole * 1e6:11.1f}  {short * 1e6:10.1f}   "
+              f"{np.interp(moment, at_out.end, at_out.amplitude) * 1e3:9.1f}  "
+              f"{np.interp(moment, short_out.end, short_out.amplitude) * 1e3:10.1f}")
+
+    # LADDER PART
+    # From the hand-over on, the time each takes to reach the same currents.
+    start_time, start_current = times[0], currents[0]
+    whole_at_start = np.interp(start_time, at_crystal.end, at_crystal.amplitude)
+    print(f"hand-over at {start_time * 1e6:.2f} us: short {start_current * 1e6:.1f} uA, whole "
+          f"{whole_at_start * 1e6:.1f} uA")
+    later = at_crystal.end > start_time
+    for level in (0.3e-3, 1e-3, 2e-3, 3e-3, 0.9 * steady.im_ss_ua * 1e-6):
+        short_time = np.interp(level, currents, times) if currents[-1] >= level else float("nan")
+        reached = np.flatnonzero(at_crystal.amplitude[later] >= level)
+        whole_time = at_crystal.end[later][reached[0]] if reached.size else float("nan")
+        print(f"|i_M| {level * 1e6:7.1f} uA: short {short_time * 1e6:7.2f} us, whole {whole_time * 1e6:7.2f} us")
+    for name in ("t_start_us", "t_start_im_us", "im_cross_ua", "im_window_ua", "im_settled_ua"):
+        print(f"short form {name} = {found.get(name, float('nan')):.6g}")
 
 
 if __name__ == "__main__":

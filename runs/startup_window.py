@@ -35,22 +35,33 @@ def window_deck(point, library, max_step, trtol, settle):
     return decks.with_point(text, library, point.process, point.temp, point.vdd, includes)
 
 
-def one(folder, point, library, max_step, trtol, settle, crystal, steady):
+def one(folder, point, library, max_step, trtol, settle, crystal, steady, read=False):
     name = f"{point.process}_{point.vdd:g}_{point.temp:g}_{max_step * 1e12:.0f}ps_trtol{trtol or 7:g}"
     work = folder / name / "worker0"
+    if read:
+        return name, window_figures(work, crystal, steady), None
     work.mkdir(parents=True)
     (work / ".spiceinit").write_text(ngspice.SPICEINIT)
     (folder / name / "build/spice").mkdir(parents=True)
     shutil.copy(ROOT / "build/spice/xo_core_code.spice", folder / name / "build/spice/xo_core_code.spice")
     (work / "window.sp").write_text(window_deck(point, library, max_step, trtol, settle))
+    (folder / name / "commit").write_text(commit_of() + "\n")
     process = subprocess.Popen(["ngspice", "-b", "window.sp"], cwd=work, stdout=open(work / "window.log", "w"),
                                stderr=subprocess.STDOUT)
     _, status, usage = __import__("os").wait4(process.pid, 0)
     if status:
         raise SystemExit(f"{name}: ngspice failed, log {work / 'window.log'}")
+    return name, window_figures(work, crystal, steady), usage.ru_utime + usage.ru_stime
+
+
+def window_figures(work, crystal, steady):
     printed = startup.deck_figures((work / "window.log").read_text())
-    found = startup.figures(*startup.read_waveforms(work / "startup.txt"), printed, steady, crystal)
-    return name, found, usage.ru_utime + usage.ru_stime
+    return startup.figures(*startup.read_waveforms(work / "startup.txt"), printed, steady, crystal)
+
+
+def commit_of():
+    return subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                          check=True).stdout.strip()
 
 
 def main():
@@ -63,6 +74,8 @@ def main():
     parser.add_argument("--settle", type=float, default=1e-6, help="time run past t_CI")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=ROOT / "build/startup-window")
+    parser.add_argument("--read", action="store_true", help="read the runs in the folder again")
+    parser.add_argument("--record", type=Path, help="write the first step's window figures here")
     arguments = parser.parse_args()
     limits = spec.load_limits(ROOT / "signoff/quickstart_xo.limits.toml")
     corner = limits.corner(arguments.corner)
@@ -73,16 +86,22 @@ def main():
     library = currents.model_library(sizing.load(ROOT / "design/sizing.toml").kit)
     folder = arguments.out.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            check=True).stdout.strip()
+    commit = commit_of()
     print(f"commit {commit}, {point}, trtol {arguments.trtol or 'default'}", flush=True)
     with ThreadPoolExecutor(arguments.jobs) as pool:
         runs = [pool.submit(one, folder, point, library, step * 1e-12, arguments.trtol, arguments.settle, crystal,
-                            steady) for step in arguments.step]
-        for run in runs:
-            name, found, cpu = run.result()
-            print(f"{name}: im_cross_ua {found['im_cross_ua']:.2f}, im_window_ua {found['im_window_ua']:.2f}, "
-                  f"im_kept {found['im_kept']:.4f}, {cpu:.1f} s of CPU", flush=True)
+                            steady, arguments.read) for step in arguments.step]
+        results = [run.result() for run in runs]
+    for name, found, cpu in results:
+        cost = "" if cpu is None else f", {cpu:.1f} s of CPU"
+        print(f"{name}: im_cross_ua {found['im_cross_ua']:.2f}, im_window_ua {found['im_window_ua']:.2f}, "
+              f"im_kept {found['im_kept']:.4f}{cost}", flush=True)
+    if arguments.record:
+        name, found, _ = results[0]
+        record = {key: found[key] for key in ("im_cross_ua", "im_window_ua", "im_kept")}
+        source = (folder / name / "commit").read_text().strip() if (folder / name / "commit").exists() else commit
+        startup.write_record(arguments.record, f"runs/startup_window.py, run {name} on commit {source}", record)
+        print(f"record in {arguments.record}")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,12 @@ SMOOTHING = 1e-6
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 LADDER_LINE = re.compile(r"^ladder(\w*) nrb (on|off): im (\S+) rn (\S+) out (\S+)\s*$")
-DECK_FIGURES = ("time_begin_us", "t_ci_us", "nrb_delay_us")
+DECK_FIGURES = ("time_begin_us", "t_ci_us", "nrb_delay_us", "rail_v")
+
+# The kit's res_xhigh_po model admits a false solution in which R1's inner nodes sit at hundreds of
+# volts and the pins are clamped a diode drop beyond the rails. Out beyond a rail by more than this
+# after t_CI marks a run that settled there.
+RAIL_MARGIN = 0.3
 
 # The envelope is integrated in steps of this, about four cycles, far under its growth time.
 ENVELOPE_STEP = 0.1e-6
@@ -214,6 +219,11 @@ def figures(time, out, motional, deck, steady, crystal, ladder=None):
         raise StartupError(f"the run must begin before t_CI and t_CI come before the nrb_en drop, not "
                            f"{begin * 1e6:g}, {t_ci * 1e6:g} and {drop * 1e6:g} us")
     time = np.asarray(time) + begin
+    rail = deck["rail_v"]
+    after = np.asarray(out)[time > t_ci]
+    if after.size and (after.min() < -RAIL_MARGIN or after.max() > rail + RAIL_MARGIN):
+        raise StartupError(f"Out reaches {after.min():.3g} to {after.max():.3g} V after t_CI, beyond the "
+                           f"{rail:g} V rails by more than {RAIL_MARGIN:g} V, so the run settled in a false state")
     period = 1 / crystal.fosc
     rm = crystal.rm
     at_out = envelope(time, np.asarray(out), period)

@@ -8,7 +8,7 @@ from spawn_kick import cli, spec, startup
 FOSC = 39.25e6
 PERIOD = 1 / FOSC
 STEADY = startup.Steady(a_ss_v=0.8, im_ss_ua=3500.0, drive_ss_uw=61.25)
-DECK = {"time_begin_us": 18.0, "t_ci_us": 40.0, "nrb_delay_us": 60.0}
+DECK = {"time_begin_us": 18.0, "t_ci_us": 40.0, "nrb_delay_us": 60.0, "rail_v": 1.5}
 
 
 @pytest.fixture
@@ -33,10 +33,14 @@ def growth(level_at_ci, rate, top):
     return amplitude_of
 
 
+# Out swings about the trip point between the rails.
+TRIP = 0.75
+
+
 def run(out_of, motional_of, span_us=47.0, deck=DECK, steady=STEADY, crystal=None, ladder=None):
     time, out = wave(out_of, span_us)
     _, motional = wave(motional_of, span_us)
-    return startup.figures(time, out, motional, deck, steady, crystal, ladder)
+    return startup.figures(time, out + TRIP, motional, deck, steady, crystal, ladder)
 
 
 # ENVELOPE
@@ -264,10 +268,11 @@ def write_run(folder, supplies, level=0.85, suffixes=True, motional_top=3400e-6,
     lines = []
     for vdd in supplies:
         suffix = "_" + startup.supply_label(vdd) if suffixes else ""
-        lines += [f"time_begin_us{suffix} = 18", f"t_ci_us{suffix} = 40", f"nrb_delay_us{suffix} = {drop_us:g}"]
+        lines += [f"time_begin_us{suffix} = 18", f"t_ci_us{suffix} = 40", f"nrb_delay_us{suffix} = {drop_us:g}", f"rail_v{suffix} = 1.5"]
         lines.append(ladder_log(suffix, on=((1e-4, -10.0 * level, 0.02), (8e-3, -10.0 * level, 1.6))).strip())
         rate = 4e5 * vdd / 1.5
         time, out = wave(growth(0.08, rate, level), 47.0)
+        out = out + TRIP
         _, motional = wave(growth(350e-6, rate, motional_top), 47.0)
         name = f"startup_{vdd:g}.txt" if suffixes else "startup.txt"
         body = "\n".join(f"{t:.9e} {o:.6e} {m:.6e}" for t, o, m in zip(time, out, motional))
@@ -383,3 +388,30 @@ def test_garbled_record_fails(tmp_path, body, message):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(startup.StartupError, match="cannot read"):
         startup.read_record(tmp_path / "none.csv")
+
+
+# FALSE STATE
+# Out swings 0.2 V about the trip point, moved by offset once t_CI has passed, so it reaches
+# 0.95 V + offset at the top and 0.55 V + offset at the bottom, against 1.8 V and -0.3 V.
+def offset_after_t_ci(offset):
+    time, out = wave(lambda t: 0.2, 47.0)
+    absolute = time + DECK["time_begin_us"] * 1e-6
+    return time, out + TRIP + np.where(absolute > 40e-6, offset, 0.0)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0, False), (0.8, False), (0.9, True), (-0.8, False), (-0.9, True)])
+def test_out_beyond_a_rail_after_t_ci_fails(crystal, offset, fails):
+    time, out = offset_after_t_ci(offset)
+    _, motional = wave(lambda t: 350e-6, 47.0)
+    if fails:
+        with pytest.raises(startup.StartupError, match="false state"):
+            startup.figures(time, out, motional, DECK, STEADY, crystal)
+    else:
+        assert "im_cross_ua" in startup.figures(time, out, motional, DECK, STEADY, crystal)
+
+
+def test_deck_without_its_rail_fails(crystal):
+    time, out = wave(lambda t: 0.2, 47.0)
+    deck = {name: value for name, value in DECK.items() if name != "rail_v"}
+    with pytest.raises(startup.StartupError, match="rail_v"):
+        startup.figures(time, out + TRIP, out * 1e-3, deck, STEADY, crystal)

@@ -10,6 +10,7 @@ from spawn_kick import currents, decks, ngspice, spec, startup
 FAILED_TRIAL = re.compile(r"^Error: measure\s+t[ab]\s+when\(WHEN\) : out of interval\s*$")
 INCLUDE = re.compile(r"(?m)^\.include (\S+)$")
 AGREEMENT = 0.05
+CROSSING_AGREEMENT = 0.03
 STEADY_AGREEMENT = 0.02
 
 
@@ -64,6 +65,22 @@ def test_ladder_steady_state_agrees_with_the_power_bench(forms, request):
     found = forms["short"]
     assert abs(found["im_ss_ladder_ua"] - power.im_ss_ua) <= STEADY_AGREEMENT * power.im_ss_ua, found
     assert abs(found["a_ss_ladder_v"] - power.a_ss_v) <= STEADY_AGREEMENT * power.a_ss_v, found
+
+
+# RUNS OUTSIDE CI
+# runs/startup_whole.py ran the whole wake-up at tt once, with a 100 ps step limit through the chirp
+# window and trtol at its default, and the short form is held to it.
+def test_crossing_current_agrees_with_the_whole_transient(forms, request):
+    record = startup.read_record(request.config.rootpath / "runs/startup-whole.csv", ("im_cross_ua",))
+    found = forms["short"]["im_cross_ua"]
+    assert abs(found - record["im_cross_ua"]) <= CROSSING_AGREEMENT * record["im_cross_ua"], (found, record)
+
+
+@pytest.mark.parametrize("figure", ["t_start_us", "t_start_im_us"])
+def test_start_up_agrees_with_the_whole_transient(forms, request, figure):
+    record = startup.read_record(request.config.rootpath / "runs/startup-whole.csv", (figure,))
+    found = forms["short"][figure]
+    assert abs(found - record[figure]) <= AGREEMENT * record[figure], (found, record[figure])
 
 
 # FINDING 5

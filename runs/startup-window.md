@@ -1,0 +1,27 @@
+# Chirp window of the startup bench against its step limit
+
+The startup bench's short form runs its chirp window, from a few us before the crossing to past t_CI, with a step limit of a 24th of the crystal's period (1.06 ns) and ngspice's trtol at 20. We ran that window alone at tt, 1.5 V, 27 C with other step controls, to see how far the motional current that the crossing leaves, `im_cross_ua`, lies from a resolved run.
+
+## Runs
+
+`runs/startup_window.py` builds the bench's sweep start and chirp window from `benches/startup.cir` and `benches/startup.control`, stops it 1 us after t_CI and leaves out the ladder. It changes only the step limit and trtol, and reads the window's figures with the same code as `spawn-kick startup-figures`. Each run was one ngspice process on one core, while other simulations shared the machine, so the CPU times are upper bounds.
+
+| step limit | trtol | im_cross_ua | im_window_ua | im_kept | CPU (s) | commit |
+| --- | --- | --- | --- | --- | --- | --- |
+| 100 ps | 7 | 166.60 | 139.24 | 0.836 | 1090.5 | 97f4ef7 |
+| 265 ps | 7 | 160.28 | 133.40 | 0.832 | 692.8 | cd1bcc7 |
+| 531 ps, a 48th of the period | 7 | 167.81 | 131.85 | 0.786 | 470.9 | cd1bcc7 |
+| 1.06 ns, a 24th of the period | 7 | 120.37 | 117.33 | 0.975 | 305.5 | 1b24625 |
+| 1.06 ns, the bench's setting | 20 | 154.85 | 147.76 | 0.954 | 257.0 | b4f054b |
+
+The benches and cells were the same at each of these commits. `python3 runs/startup_window.py --read --step 100 --record runs/startup-window.csv` wrote the 100 ps run's figures to `runs/startup-window.csv`, which `tests/test_startup_bench.py` holds the short form to.
+
+## What the runs show
+
+- At a 24th of the period the crossing's current is 7% to 28% under the 100 ps run, and the bench's setting gave 154.85 uA here against 141.5 uA in the CI run of commit 63869fb. A 48th of the period with trtol at its default comes within 0.7% of the 100 ps run.
+- Below a 48th of the period the current still moves by about 4% from one step limit to the next (160.28 uA at 265 ps). We read this as the few uA that the start of the run leaves in the crystal, which add to the crossing's injection at a phase that any change of the step moves. We have not shown it, and it puts 3% agreement close to what the window can resolve.
+- The current that the window keeps at t_CI moves far more. After the crossing i_M falls by about 0.45% a us through the drivers' on-resistance, and then the sweep passes 19.6 MHz, where its second harmonic crosses 39.25 MHz. In the 100 ps run that happened at 35.5 us, with the drivers at a duty of 0.53, and i_M fell from 153.8 to 140.0 uA within 2 us. In the whole transient of `runs/startup-whole.md` the same crossing raised i_M from 149.4 to 160.9 uA. The second crossing adds or takes up to about a tenth of the current, at a phase that the chirp's whole history sets, so `im_kept` reads one phase of it in each run.
+
+## Cost
+
+A window at a 48th of the period costs about 470 s of CPU to 1 us past t_CI, against about 260 s at the bench's setting, so each wake-up would take some 3.5 minutes more. CI holds seven wake-ups, three startup runs, three in the spread run and one in `tests/test_startup_bench.py`, and `doc/budget.md` shows that CI cannot carry that yet. The bench keeps its setting, and `tests/test_startup_bench.py` keeps the comparison with the 100 ps run as a strict xfail.
