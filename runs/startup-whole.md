@@ -28,7 +28,7 @@ Times are from the rise of `ci_en`, and the 90% marks are taken against the powe
 | Out 5 us after the `nrb_en` drop, against the steady amplitude | 0.990 |
 | last 2 us, ending at 259 us | Out 793.2 mV, \|i_M\| 3464.3 uA |
 
-During the chirp the sweep passes 19.6 MHz near 35.5 us, where its second harmonic crosses the crystal's frequency. In this run it raised i_M from 149.4 to 160.9 uA within about 2 us. After t_CI the drivers leave `xin` near the bottom rail, and R1 brings it back to the trip point in about 5 us, during which i_M falls from 158 to 148 uA. With the NRB on the growth then runs at a time constant near 19 us up to 1 mA and slows as the banks compress. The NRB's drop at 230 us takes Out from its NRB-on level to within 1% of the steady amplitude, with no collapse.
+During the chirp the sweep passes 19.6 MHz near 35.5 us, where its second harmonic crosses the crystal's frequency. In this run it raised i_M from 149.4 to 160.9 uA within about 2 us. After t_CI the drivers leave `xin` near the bottom rail, and R1 brings it back to the trip point in about 5 us, during which i_M falls from 158 to 148 uA. With the NRB on the growth then runs at a time constant near 19.5 us up to 1 mA and slows as the banks compress. The NRB's drop at 230 us takes Out from its NRB-on level to within 1% of the steady amplitude, with no collapse.
 
 ## Against the short form
 

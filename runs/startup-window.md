@@ -22,6 +22,8 @@ The benches and cells were the same at each of these commits. `python3 runs/star
 - Below a 48th of the period the current still moves by about 4% from one step limit to the next (160.28 uA at 265 ps). We read this as the few uA that the start of the run leaves in the crystal, which add to the crossing's injection at a phase that any change of the step moves. We have not shown it, and it puts 3% agreement close to what the window can resolve.
 - The current that the window keeps at t_CI moves far more. After the crossing i_M falls by about 0.45% a us through the drivers' on-resistance, and then the sweep passes 19.6 MHz, where its second harmonic crosses 39.25 MHz. In the 100 ps run that happened at 35.5 us, with the drivers at a duty of 0.53, and i_M fell from 153.8 to 140.0 uA within 2 us. In the whole transient of `runs/startup-whole.md` the same crossing raised i_M from 149.4 to 160.9 uA. The second crossing adds or takes up to about a tenth of the current, at a phase that the chirp's whole history sets, so `im_kept` reads one phase of it in each run.
 
-## Cost
+## Choice and cost
 
-A window at a 48th of the period costs about 470 s of CPU to 1 us past t_CI, against about 260 s at the bench's setting, so each wake-up would take some 3.5 minutes more. CI holds seven wake-ups, three startup runs, three in the spread run and one in `tests/test_startup_bench.py`, and `doc/budget.md` shows that CI cannot carry that yet. The bench keeps its setting, and `tests/test_startup_bench.py` keeps the comparison with the 100 ps run as a strict xfail.
+The bench now runs its window at a 48th of the period with trtol at its default. At tt it gave 160.87 uA in `signoff sim signoff/quickstart_xo.toml startup --corner tt`, within 0.6% of the whole transient's 161.9 uA, and that is the comparison that `tests/test_startup_bench.py` makes, within 3%. At a 24th of the period the window also settled in the false state of R1 when `ci_en` fell, in the run at the bench's old setting above and in a run of the test, so the finer step is also what carries the run through t_CI.
+
+A window at a 48th of the period costs about 470 s of CPU to 1 us past t_CI, against about 260 s at the old setting, so each wake-up takes some 3.5 minutes more. CI holds seven wake-ups, three startup runs, three in the spread run and one in `tests/test_startup_bench.py`, and `doc/budget.md` gives what that does to the CI time.
