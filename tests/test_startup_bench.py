@@ -90,8 +90,6 @@ def test_short_form_start_up_comes_after_t_ci(forms):
     assert forms["short"]["t_start_us"] > 40 and forms["short"]["t_start_im_us"] > 40
 
 
-@pytest.mark.xfail(strict=True, reason="with the NRB on, Out carries less amplitude for the same i_M, and at tt "
-                   "t_start_us reads 193.2 us against 183.1 us from i_M, 5.2% of t_start apart")
 def test_start_up_at_out_agrees_with_i_m(forms):
     found = forms["short"]
     assert abs(found["t_start_im_us"] - found["t_start_us"]) <= AGREEMENT * found["t_start_us"], found

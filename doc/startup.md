@@ -22,12 +22,14 @@ Asleep, every trim bit, `nrb_en` and `ci_en` are low. A part that has slept for 
 `benches/startup.sp` holds both cells at the band code of its supply, C1, C2 and `crystal_39m25`. A run has three parts.
 
 - **Sweep start.** The transient begins a few us before the crossing, where the ring runs at 1.15 times xtal_fosc. The deck bisects V_CNT for that frequency on short runs with V_CNT held by a switch, and finds the time at which C_CNT reaches it from ops at sixteen held values of V_CNT. Each op gives the current that R_CNT draws, and C_CNT comes from an .ac probe of the node. The time integrates C dV / I with the current straight in V_CNT between the ops. At tt, 1.5 V, 27 C the start is 18.88 us after the rise of `ci_en`, at 0.630 V and 46.06 MHz, with C_CNT at 7.485 pF, in the run of Results.
-- **Chirp window.** The transient runs from there, with V_CNT set through the op and the ring kicked as in the chirp bench, past t_CI until 12 us after it. The ring's edges set its time step, and the deck takes ngspice's trtol at 20 in place of 7. In a test deck of the window that cut a microsecond of the ring from 17.5 s to 11.6 s, and whole runs at the corners' own points came 2% to 9% under those without it, on a shared machine. The drivers leave `xin` at a rail when they let go, and R1 takes about 6 us to bring it back to the trip point, during which i_M does not grow. The deck writes Out and i_M to the run folder.
+- **Chirp window.** The transient runs from there, with V_CNT set through the op and the ring kicked as in the chirp bench, past t_CI until 12 us after it, with a 48th of the crystal's period as its step limit and ngspice's trtol at its default. The drivers leave `xin` at a rail when they let go, and R1 takes about 5 us to bring it back to the trip point, during which i_M does not grow. The deck writes Out and i_M to the run folder. The step limit is the subject of Chirp window below.
 - **Ladder.** With the motional branch cut and a sine current in its place, as in the power bench, one transient climbs the level of i_M with the NRB on from what the window leaves in steps of 1.5 up to 6.5 mA, and then with the NRB off from 2 to 5 mA in steps of 0.5 mA. Each level settles for 60 cycles and is read over 20 for R_N and the amplitude at Out.
 
-`spawn-kick startup-figures`, which signoff runs after each run, reads the figures off the waveforms. From the window's end it integrates the envelope, d ln|i_M| / dt = (|R_N(i_M)| - R_M) / 2 L_M, over the NRB-on ladder until `nrb_en` falls and over the NRB-off ladder after, and reads Out from the same ladders. The 90% marks use the power bench's steady amplitude and current at the same point, from `doc/xo_core_power.csv`, so the drivers' rail-to-rail swing can never count.
+`spawn-kick startup-figures`, which signoff runs after each run, reads the figures off the waveforms. From the window's end it integrates the envelope, d ln|i_M| / dt = (|R_N(i_M)| - R_M) / 2 L_M, over the NRB-on ladder until `nrb_en` falls and over the NRB-off ladder after, and reads Out from the same ladders. The 90% marks use the steady state of the same run, where its NRB-off ladder crosses R_N = -R_M, and the amplitude at Out that the ladder gives there. The drivers' rail-to-rail swing can never count, and a design change cannot leave the marks on a stale figure. The power bench's steady state in `doc/xo_core_power.csv` is the second reading.
 
-The transient itself cannot run to 90% within CI. A first version of the deck ran the transient from 18.9 us to 165 us at tt, 1.5 V, 27 C in 11 minutes of wall time on one core, on the extraction before the weak resistors were left out, and i_M had then reached only 81% of its steady current. About 4.5 minutes of that went to the ring's edges in the chirp window. The long form below was meant to hold the short form to the whole transient.
+A run whose Out lies more than 0.3 V beyond a rail after t_CI fails. The kit's res_xhigh_po model has a voltage coefficient that turns its resistance negative beyond about 144 V across one of R1's 11.3 um segments, and the circuit equations then have a false solution. R1's inner nodes sit at up to 430 V, 2.3 mA circulates through R1 from `xout` at -0.55 V to `xin` at 2.2 V, and the pins are clamped by the drivers' junctions one diode drop beyond the rails. We found it by an op from the node voltages of such a run, and the op converged to it. A transient can settle there when `ci_en` falls, and at a 24th of the period as the window's step limit it did at tt.
+
+The transient itself cannot run to 90% within CI. The whole transient below took 78 minutes of CPU.
 
 | figure | meaning |
 | --- | --- |
@@ -39,8 +41,8 @@ The transient itself cannot run to 90% within CI. A first version of the deck ra
 | `im_kept` | their ratio, which our row window_kept holds to 0.8 or more |
 | `a_drop_v`, `a_drop_ratio` | the amplitude at Out 5 us after the `nrb_en` drop, and its share of the steady amplitude |
 | `im_settled_ua` | \|i_M\| where the transient hands over to the ladder |
-| `im_ss_ladder_ua` | where the NRB-off ladder crosses R_N = -R_M, a second reading of the steady current |
-| `time_begin_us`, `v_begin_v`, `f_begin_mhz`, `cap_cnt_pf` | the sweep start and C_CNT, printed by the deck |
+| `im_ss_ladder_ua`, `a_ss_ladder_v` | where the NRB-off ladder crosses R_N = -R_M, the steady current and the amplitude at Out that the 90% marks use |
+| `time_begin_us`, `v_begin_v`, `f_begin_mhz`, `cap_cnt_pf`, `rail_v` | the sweep start, C_CNT and the supply, printed by the deck |
 
 The 1 us means exist because the chirp leaves i_M with a ripple of some tens of percent for a few us after the crossing. In the first round the single largest cycle at tt read 177.8 uA against a mean of about 150 uA.
 
@@ -48,11 +50,34 @@ The 1 us means exist because the chirp leaves i_M with a ripple of some tens of 
 
 `benches/spread.sp` runs the same wake-up at 1.2, 1.5 and 1.8 V in one deck, each at its own band code, through alterparam. `spread_pct` is the largest deviation of t_start from its value at 1.5 V, in percent of it.
 
-### The long form
+### The whole transient
 
-`tests/test_startup_bench.py` runs `benches/startup_long.sp` once at tt, 1.5 V, 27 C. It starts from the sleep op, applies the band code at 1 ns and raises `ci_en` and `nrb_en` after the 15 us precharge time, with V_CNT wherever the precharge holds it. It runs the whole chirp with the ring and lets the NRB grow the oscillation in the transient until i_M passes 96% of its steady current. Its t_start must agree with the short form's within 5%, and both forms must put t_start after t_CI with `t_start_im_us` within 5% of `t_start_us`. The test runs the two forms side by side, beside the rest of pytest.
+`runs/startup_whole.py` ran the whole wake-up once at tt, 1.5 V, 27 C on our extraction, with the deck `runs/startup_whole.sp`. It starts from the settled op at the band code, raises `ci_en` and `nrb_en` at 1 us and lets `ci_en` fall 40 us later and `nrb_en` 230 us later. The chirp window runs at a 100 ps step limit to 43 us, and the rest at 500 ps to 260 us. ngspice keeps one step limit for a transient, so the run is two pieces, and the second starts with uic from the node voltages and the motional current that the first left. `runs/startup-whole.md` records the run, and `runs/startup-whole.csv` holds its figures, to which `tests/test_startup_bench.py` holds the short form.
 
-At tt the long form does not start up. Once `ci_en` falls, Out climbs to 2.18 V, 0.68 V above the rail, and stays there, `xout` sits near 70 mV, vdd takes in 1.5 mA, and i_M decays, from 127 uA at t_CI to 49 uA 60 us later. No source in the deck can deliver that current, so we read the state as a false solution of the transient and not as a state of the circuit. It came back unchanged with a 20 ns edge on `ci_en` in place of 1 ns. The short form's transients at every point that ran left the drivers' rail and went on to grow, so we have not seen it there. The long form now stops when Out passes 1.3 times the rail and prints the time as `out_over_rail_us`, which keeps its cost to the chirp window. Up to t_CI the two forms should leave the same charge. In a run of the test outside CI, on the chirp window of commit 31ec429, the crossing left 155.0 uA in the long form against 155.2 uA in the short form. In the CI run of that commit it left 147.1 uA against 162.6 uA, 10% apart, and the signoff run of the short form at the same point gives 155.2 uA. Without the trtol setting the same deck thus left 162.6 uA when our test ran it and 155.2 uA when signoff did, and with trtol at 20 signoff's run gave 141.5 uA, so the current that the crossing leaves moves by 5% to 10% with the simulator's setup, and we have not found which part of the setup moves it. We took trtol at 20 for its cost, since its shift lies inside that scatter. `test_long_form_crossing_leaves_the_short_form_current` stays a strict xfail, and the window_kept row's reading, which rests on the same current, carries that uncertainty. The comparison of t_start stays a strict xfail until the long form starts up, and `startup:long_form` in `signoff/pending` says so.
+| part at tt | from the whole transient |
+| --- | --- |
+| chirp window, to the fall of `ci_en` | 40 us, the largest 1 us mean of \|i_M\| 161.9 uA, 158.0 uA at t_CI |
+| re-bias, to the least \|i_M\| after t_CI | 5.5 us, 148.1 uA at 45.5 us |
+| growth to 1 mA | 37.2 us, to 82.7 us |
+| from 1 mA to 90% at Out | 114.9 us, to 197.6 us |
+| 90% of i_M | 188.1 us |
+| after the `nrb_en` drop | Out 793 mV and \|i_M\| 3464 uA at 259 us |
+
+The split agrees with the review's own whole transient to within 3 us in each part. Most of the start-up lies above 1 mA, where the banks compress.
+
+### Out against i_M
+
+In the whole transient Out reaches 90% of its steady amplitude 9.6 us after i_M reaches 90% of its steady current, 4.8% of t_start. The short form gives the same lag, because its NRB-on ladder reads less Out for the same i_M than its NRB-off ladder does, and the marks are taken against the NRB-off steady state while the NRB is still on. The review saw the marks 0.4% apart on the schematic core and 3.6% apart on the extraction. We have not yet found which part of the extraction's load on `xin` makes the difference, and `startup:out_against_im` in `signoff/pending` keeps it open.
+
+### The long form from sleep
+
+`benches/startup_long.sp` wakes the cells from the sleep op, applies the band code at 1 ns and raises `ci_en` and `nrb_en` after the 15 us precharge time. It no longer runs in CI, since it took about 12 minutes of CPU there. At a 24th of the period as its step limit it left Out at 2.18 V once `ci_en` fell, in the false state of R1 described above, and a run from the settled op with `ci_en` rising at 1 us did the same at that step limit, so the sleep start is not the cause. At a 48th of the period the deck ran from sleep through t_CI to 5 us past it without leaving the rails, and its crossing left 167.5 uA. The whole wake-up from sleep at that step limit has not run to 90%.
+
+## Chirp window
+
+`runs/startup-window.md` ran the window alone at tt at five step controls. At a 24th of the period the crossing left 7% to 28% less current than at a 100 ps step limit, and with trtol at 20 the window settled in the false state of R1 when `ci_en` fell. From a 48th of the period down to 100 ps the current moved by about 4% from one step limit to the next, with no trend, so the window resolves the crossing to about that. The bench takes a 48th with trtol at its default, the cheapest step that holds the crossing within 3% of the whole transient at tt.
+
+The current that the window keeps until t_CI depends on more than the drivers' on-resistance. After the crossing i_M falls by about 0.45% a us, and near 35.5 us at tt the sweep passes 19.6 MHz, where its second harmonic crosses the crystal's frequency. The drivers run at a duty near 0.53, so the second harmonic is about a tenth of the fundamental. With the sweep there at about 0.8 MHz/us, so that the harmonic sweeps at 1.6 MHz/us, equation (11) puts its crossing at up to about 18 uA, added or taken at a phase that the chirp's whole history sets. The short form took 14 uA there at 100 ps, and the whole transient gained 11.5 uA. `im_kept` therefore reads one phase of that crossing in each run, and a part may see any other.
 
 ## Results
 
@@ -121,19 +146,18 @@ Equation (8) gives t_STARTUP_MIN = 11.15 us for the stated crystal, the least st
 
 ## Checks
 
-- `tests/test_startup.py` holds the figures' code to synthetic envelopes. A sine gives back its amplitude. An envelope above 90% only before t_CI is no start-up, and one that never reaches 90% fails the run. Amplitudes just under and just over 90% fall either side. The drive, the window's currents and the spread each pick their worst in both orders. A flat ladder gives back its growth rate through the integration, a ladder's root is its steady current, and a missing deck figure, a garbled waveform or ladder line and a missing file each fail with their place.
-- The NRB-off ladder's root is a second reading of the steady current. At tt it gives 3529 uA against the power bench's 3508 uA, 0.6% apart, in the run of Results.
-- The chirp window of the short form against the long form is in The long form above.
+- `tests/test_startup.py` holds the figures' code to synthetic envelopes. A sine gives back its amplitude. An envelope above 90% only before t_CI is no start-up, and one that never reaches 90% fails the run. Amplitudes just under and just over 90% fall either side. The drive, the window's currents and the spread each pick their worst in both orders. A flat ladder gives back its growth rate through the integration, a ladder's root is its steady current and sets the 90% marks of its run, a ladder without a root fails, and Out just within and just beyond 0.3 V past either rail after t_CI falls either side. A missing deck figure, a garbled waveform, ladder line or record and a missing file each fail with their place.
+- `tests/test_startup_bench.py` runs the short form at tt and holds its steady state within 2% of the power bench's in `doc/xo_core_power.csv`, its crossing's current within 3% of the whole transient's and its t_start_us and t_start_im_us within 5% of it.
 - The plain Pierce growth against equation (1) with the rn bench's |R_N| is in Plain Pierce baseline.
 
 ## Not yet done
 
 - The start-up row's 158 us is missed at every point. The NRB bank would have to hold its |R_N| far higher near the steady current, which is the sizing of the bank with this bench in the loop.
-- The long form does not start up at tt, so the short form's ladder is held to a whole transient nowhere yet.
-- t_start_us and t_start_im_us lie over 5% apart at several points, as Results shows.
-- window_kept misses at ss, 1.2 V, -30 C and, outside CI, at tt, 1.8 V, -30 C.
+- The short form is held to a whole transient at tt alone, where its low hand-over and its fast ladder cancel.
+- window_kept reads one phase of the second harmonic's crossing, and misses at points of Results.
 - The bench runs over its CPU budget, as `doc/budget.md` shows.
 - The bench prints no `energy_nj`, since the short form does not simulate the supply before the sweep's start.
-- The amplitude after the `nrb_en` drop comes from the ladder, which cannot show a collapse that only a transient would. No long form has yet run past the drop.
+- Away from tt the amplitude after the `nrb_en` drop comes from the ladder, which cannot show a collapse that only a transient would.
+- The wake-up from sleep has not run to 90% in one transient.
 
 Each stands in `signoff/pending`.
