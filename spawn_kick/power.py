@@ -1,8 +1,10 @@
+import hashlib
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import analysis, decks, ngspice, tables
+from . import analysis, decks, ngspice, startup, tables
 from .bands import codes_at
 
 FIGURES = ("p_steady_uw", "im_ss_ua", "a_ss_v", "drive_ss_uw", "i_chirp_off_ua", "rn_ss_ohm", "xin_op_v", "xout_op_v")
@@ -12,6 +14,18 @@ PROBES_OFF = "let probes = 0"
 PROBES_ON = "let probes = 1"
 HEADER = ("netlist", "process", "vdd", "temp", "code", *FIGURES, *PROBE_FIGURES)
 ENVELOPE_FIGURES = ("im_first_ua", "im_last_ua", "growth_per_s")
+
+# The envelope runs start the crystal at two fractions of the steady current, each with the probe
+# figure of the power bench at that fraction, and read the growth between the ends of two windows.
+ENVELOPE_STARTS = (("low", 0.8, "rn_at_80pct_ohm"), ("high", 1.2, "rn_at_120pct_ohm"))
+ENVELOPE_WINDOWS = (1.5e-6, 8e-6)
+ENVELOPE_RECORD = "runs/power-envelope.csv"
+ENVELOPE_SCRIPT = "runs/power_envelope.py"
+ENVELOPE_RECORDED = ("growth_low_per_s", "growth_high_per_s", "rn_at_80pct_ohm", "rn_at_120pct_ohm", "im_ss_ua",
+                     "power_cpu_s", "envelope_cpu_s")
+ENVELOPE_SOURCES = ("design/sizing.toml", "cells/xo_core.spice.in", "cells/chirp_gen.spice.in", "layout/xo_core.tcl",
+                    "layout/extract_xo_core.tcl", "signoff/crystal.spice", "benches/power.sp", "benches/envelope.sp")
+SOURCES_LINE = re.compile(r"^# written by .*, sources ([0-9a-f]{64})$")
 
 
 class PowerError(Exception):
@@ -61,6 +75,14 @@ def envelope_deck(point, bench, library, includes, start, pins, first_end, last_
     values = (f".param im_start={start:.6g} xin_start={pins[0]:.6g} xout_start={pins[1]:.6g} "
               f"first_end={first_end:.6g} last_end={last_end:.6g}")
     return ngspice.Deck(name, "\n".join([title, values, body]), ENVELOPE_FIGURES)
+
+
+def envelope_decks(point, bench, library, includes, figures):
+    """The envelope runs at ENVELOPE_STARTS of the steady current that a power run with probes found."""
+    steady = figures["im_ss_ua"] * 1e-6
+    pins = (figures["xin_op_v"], figures["xout_op_v"])
+    return [envelope_deck(point, bench, library, includes, fraction * steady, pins, *ENVELOPE_WINDOWS,
+                          f"envelope_{name}") for name, fraction, _ in ENVELOPE_STARTS]
 
 
 def characterise(bands, points, netlists, bench, library, crystal, chirp, folder, jobs=None, probes=False):
@@ -122,6 +144,42 @@ def growth_agrees(measured, expected, factor):
         raise PowerError(f"cannot compare the growth rates {measured!r} and {expected!r}")
     ratio = measured / expected
     return 1 / factor <= ratio <= factor
+
+
+# ENVELOPE RECORD
+def envelope_digest(root):
+    """SHA-256 over the sources of the envelope runs and their starts and windows."""
+    hashed = hashlib.sha256()
+    for name in ENVELOPE_SOURCES:
+        path = Path(root) / name
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise PowerError(f"{path}: cannot read a source of the envelope runs ({error.strerror})") from None
+        hashed.update(f"{name}\n{len(data)}\n".encode())
+        hashed.update(data)
+    hashed.update(repr((ENVELOPE_STARTS, ENVELOPE_WINDOWS)).encode())
+    return hashed.hexdigest()
+
+
+def write_envelope_record(out, commit, figures, digest):
+    startup.write_record(out, f"{ENVELOPE_SCRIPT} on commit {commit}, sources {digest}",
+                         {name: figures[name] for name in ENVELOPE_RECORDED})
+
+
+def read_envelope_record(root):
+    """The envelope runs' recorded figures, refused when the sources they ran on have changed since."""
+    path = Path(root) / ENVELOPE_RECORD
+    try:
+        found = startup.read_record(path, ENVELOPE_RECORDED)
+    except startup.StartupError as error:
+        raise PowerError(str(error)) from None
+    match = SOURCES_LINE.match(path.read_text().partition("\n")[0])
+    if not match:
+        raise PowerError(f"{path}: the first line names no hash of the sources")
+    if match[1] != envelope_digest(root):
+        raise PowerError(f"{ENVELOPE_RECORD} is stale: rerun {ENVELOPE_SCRIPT}")
+    return found
 
 
 # NRB BOUND

@@ -2,52 +2,21 @@ import re
 import resource
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from spawn_kick import currents, decks, netlist, ngspice, sizing, spec
+from spawn_kick import chirp, currents, decks, ngspice, spec
 
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_MHZ = 39.25
-WINDOW_US = 40
 CHIRP_FIGURES = ("i_off_ua", "f_start_mhz", "v_cross_v", "t_cross_us", "dfdt_mhz_us", "v_cnt_40_v", "f_end_mhz")
 BOUND_LINE = re.compile(r"^f_end is the bound at ([-+\d.e]+) V", re.MULTILINE)
 
 # The bench measures the period with rise=2 and rise=3 and tests the result, so a slow or stopped
 # ring leaves these lines in its log. They are let through here and every other error line fails.
 FAILED_MEASURE = re.compile(r"^Error: measure\s+\w+\s+when\(WHEN\) : out of interval\s*$")
-
-LOADS = """\
-c1 inj_n vss {xtal_c1}
-c2 inj_p vss {xtal_c2}
-c3 inj_n inj_p {xtal_c3}
-rbias_n inj_n mid 500k
-rbias_p inj_p mid 500k
-vmid mid 0 {vdd/2}
-vdd vdd 0 {vdd}
-vss vss 0 0
-"""
-
-LONG_FORM = """\
-chirp long form: the whole window with the ring running from ci_en rising at t = 0
-xdut ci_en inj_p inj_n vdd vss chirp_gen
-{loads}ven ci_en 0 pwl 0 0 10p {{vdd}} 40.5u {{vdd}}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(inj_p) v(xdut.vcnt)
-tran 0.5n 40.5u
-meas tran vcnt_end find v(xdut.vcnt) at={window}u
-let v_cnt_40_v = vcnt_end
-print v_cnt_40_v
-wrdata long_form.data v(inj_p) v(xdut.vcnt)
-.endc
-.end
-"""
 
 # The combined library's corner section sets MC_MM_SWITCH=0 itself, so the switch goes after the
 # .lib line; placed before it, the mismatch stays off.
@@ -89,15 +58,6 @@ class Bench:
     cpu_s: float
 
 
-@dataclass
-class Forms:
-    long_t_cross_us: float
-    long_v_cnt_40_v: float
-    long_dfdt_mhz_us: float
-    long_cpu_s: float
-    short: Bench
-
-
 @pytest.fixture(scope="module")
 def limits():
     return spec.load_limits(ROOT / "signoff/quickstart_xo.limits.toml")
@@ -110,14 +70,7 @@ def typical(limits):
 
 # HELPERS
 def chirp_netlist(folder, note="", **changes):
-    """chirp_gen written into folder from the committed sizes, with whole parts changed as part={key: value}."""
-    table = tomllib.loads((ROOT / "design/sizing.toml").read_text())
-    for part, values in changes.items():
-        table["chirp_gen"][part].update(values)
-    sizes = sizing.chirp_sizes(table, ROOT / "design/sizing.toml")
-    out = folder / "chirp_gen.spice"
-    netlist.write_chirp(sizes, ROOT / "cells/chirp_gen.spice.in", f"design/sizing.toml{note}", out)
-    return out
+    return chirp.write_cell(ROOT, folder / "chirp_gen.spice", note, **changes)
 
 
 def with_point(text, netlist_path, corner):
@@ -167,33 +120,6 @@ def passes(row, value):
     return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
 
 
-def periods(time, inj_p, half):
-    """Frequency from successive rising edges, at the middle of each period."""
-    rising = np.flatnonzero((inj_p[:-1] < half) & (inj_p[1:] >= half))
-    edges = time[rising] + (half - inj_p[rising]) * (time[rising + 1] - time[rising]) / (inj_p[rising + 1] - inj_p[rising])
-    return (edges[:-1] + edges[1:]) / 2, 1 / np.diff(edges)
-
-
-def sweep_rate(time, inj_p, half, crossing_s, span_s=1e-6):
-    """-df/dt in MHz/us at the crossing, from a parabola through the periods within span of it."""
-    middle, frequency = periods(time, inj_p, half)
-    near = np.abs(middle - crossing_s) < span_s
-    assert near.sum() >= 10, "too few periods near the crossing"
-    slope = np.polyfit(middle[near] - crossing_s, frequency[near], 2)[1]
-    return -slope / 1e12
-
-
-def crossing_time(time, inj_p, half, target_hz):
-    """When the frequency from successive rising edges first falls below target, between period middles."""
-    middle, frequency = periods(time, inj_p, half)
-    below = np.flatnonzero(frequency < target_hz)
-    assert below.size, f"the ring never fell below {target_hz / 1e6:g} MHz"
-    k = below[0]
-    assert k > 0, "the first period is already below the target"
-    share = (frequency[k - 1] - target_hz) / (frequency[k - 1] - frequency[k])
-    return middle[k - 1] + share * (middle[k] - middle[k - 1])
-
-
 # WAVEFORM READERS
 def chirp_wave(start_hz, rate_hz_s, stop_s, step_s=0.05e-9):
     """A 0 to 1 V square wave whose frequency moves linearly from start_hz at rate_hz_s."""
@@ -205,64 +131,151 @@ def chirp_wave(start_hz, rate_hz_s, stop_s, step_s=0.05e-9):
 @pytest.mark.parametrize("rate_mhz_us", [2.5, -2.5])
 def test_sweep_rate_reads_a_linear_chirp_in_both_senses(rate_mhz_us):
     time, wave = chirp_wave(45e6, -rate_mhz_us * 1e12, 6e-6)
-    crossing = crossing_time(time, wave, 0.5, 39.25e6) if rate_mhz_us > 0 else 3e-6
-    assert sweep_rate(time, wave, 0.5, crossing) == pytest.approx(rate_mhz_us, rel=0.01)
+    crossing = chirp.crossing_time(time, wave, 0.5, 39.25e6) if rate_mhz_us > 0 else 3e-6
+    assert chirp.sweep_rate(time, wave, 0.5, crossing) == pytest.approx(rate_mhz_us, rel=0.01)
 
 
 def test_crossing_of_a_linear_chirp():
     time, wave = chirp_wave(45e6, -2.5e12, 4e-6)
-    assert crossing_time(time, wave, 0.5, 39.25e6) == pytest.approx((45 - 39.25) / 2.5 * 1e-6, rel=0.01)
+    assert chirp.crossing_time(time, wave, 0.5, 39.25e6) == pytest.approx((45 - 39.25) / 2.5 * 1e-6, rel=0.01)
 
 
 def test_sweep_rate_needs_periods_near_the_crossing():
     time, wave = chirp_wave(45e6, -2.5e12, 1e-6)
-    with pytest.raises(AssertionError, match="too few periods"):
-        sweep_rate(time, wave, 0.5, 5e-6)
+    with pytest.raises(chirp.ChirpError, match="too few periods"):
+        chirp.sweep_rate(time, wave, 0.5, 5e-6)
+
+
+def test_crossing_needs_a_ring_that_falls_below_the_target():
+    time, wave = chirp_wave(45e6, -1e12, 2e-6)
+    with pytest.raises(chirp.ChirpError, match="never fell below 39.25 MHz"):
+        chirp.crossing_time(time, wave, 0.5, 39.25e6)
+
+
+def test_crossing_needs_a_first_period_above_the_target():
+    time, wave = chirp_wave(39e6, -1e12, 2e-6)
+    with pytest.raises(chirp.ChirpError, match="first period is already below"):
+        chirp.crossing_time(time, wave, 0.5, 39.25e6)
 
 
 # LONG FORM AGAINST THE SHORT FORM
+# The long form runs outside CI in runs/chirp_long.py, and its record stands in runs/chirp-long.csv.
 @pytest.fixture(scope="module")
-def forms(tmp_path_factory, typical):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("chirp_forms")
-    cell = chirp_netlist(folder)
-
-    text = with_point(LONG_FORM.format(loads=LOADS, window=WINDOW_US), cell, typical)
-    batch = ngspice.run([ngspice.Deck("long_form", text, ("v_cnt_40_v",))], folder / "long", 1)
-    data = np.loadtxt(folder / "long/worker0/long_form.data", skiprows=1)
-    t_cross = crossing_time(data[:, 0], data[:, 1], typical.vdd / 2, TARGET_MHZ * 1e6)
-    rate = sweep_rate(data[:, 0], data[:, 1], typical.vdd / 2, t_cross)
-
-    short = run_bench(folder / "short", cell, typical)
-    return Forms(t_cross * 1e6, batch.figures[0]["v_cnt_40_v"], rate, batch.cpu_s, short)
+def long_form():
+    return chirp.read_record(ROOT)
 
 
-@pytest.mark.xfail(strict=True, reason="the short form's t_cross reads 21.18 us against the long form's 22.07 us at "
-                                       "tt, 4.0% early. Its one-period dV/dt reads 2 to 5% high below V_CNT of 0.6 V, "
-                                       "and the running ring is 2 to 4% faster there, so the long form crosses at "
-                                       "0.588 V where the short form finds 0.593 V")
-def test_long_form_crossing(forms):
-    assert "t_cross_us" in forms.short.figures
-    assert forms.short.figures["t_cross_us"] == pytest.approx(forms.long_t_cross_us, rel=0.03)
+@pytest.fixture(scope="module")
+def short_form(tmp_path_factory, typical):
+    folder = tmp_path_factory.mktemp("chirp_short")
+    return run_bench(folder / "run", chirp_netlist(folder), typical)
 
 
-def test_long_form_end_voltage(forms, capsys):
+def test_long_form_record_is_current():
+    assert set(chirp.read_record(ROOT)) >= set(chirp.RECORDED)
+
+
+# A stale record, read by the fixture, must fail this test and not count as its expected miss.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the short form's t_cross reads 21.18 us against the long form's 22.07 us at tt, 4.0% "
+                          "early. Its one-period dV/dt reads 2 to 5% high below V_CNT of 0.6 V, and the running ring "
+                          "is 2 to 4% faster there, so the long form crosses at 0.588 V where the short form finds "
+                          "0.593 V")
+def test_long_form_crossing(long_form, short_form):
+    assert "t_cross_us" in short_form.figures
+    assert short_form.figures["t_cross_us"] == pytest.approx(long_form["t_cross_us"], rel=0.03)
+
+
+def test_long_form_end_voltage(long_form, short_form, capsys):
     with capsys.disabled():
-        print(f"\nchirp at tt, long form: t_cross {forms.long_t_cross_us:.3f} us, V_CNT(40 us) "
-              f"{forms.long_v_cnt_40_v:.4f} V, dfdt {forms.long_dfdt_mhz_us:.3f} MHz/us, {forms.long_cpu_s:.1f} s CPU")
-        print(f"chirp at tt, short form: t_cross {forms.short.figures.get('t_cross_us', float('nan')):.3f} us, "
-              f"V_CNT(40 us) {forms.short.figures['v_cnt_40_v']:.4f} V, "
-              f"dfdt {forms.short.figures.get('dfdt_mhz_us', float('nan')):.3f} MHz/us, {forms.short.cpu_s:.1f} s CPU")
-    assert forms.short.figures["v_cnt_40_v"] == pytest.approx(forms.long_v_cnt_40_v, rel=0.03)
+        print(f"\nchirp at tt, long form from {chirp.RECORD}: t_cross {long_form['t_cross_us']:.3f} us, "
+              f"V_CNT(40 us) {long_form['v_cnt_40_v']:.4f} V, dfdt {long_form['dfdt_mhz_us']:.3f} MHz/us, "
+              f"{long_form['cpu_s']:.1f} s CPU")
+        print(f"chirp at tt, short form: t_cross {short_form.figures.get('t_cross_us', float('nan')):.3f} us, "
+              f"V_CNT(40 us) {short_form.figures['v_cnt_40_v']:.4f} V, "
+              f"dfdt {short_form.figures.get('dfdt_mhz_us', float('nan')):.3f} MHz/us, {short_form.cpu_s:.1f} s CPU")
+    assert short_form.figures["v_cnt_40_v"] == pytest.approx(long_form["v_cnt_40_v"], rel=0.03)
 
 
 # The short form's parabola over the grid against the running ring's own slope. The bound is
 # loose against the 3% of the crossing, since the grid misplaces the bend of ln f by a few percent,
 # but it catches a rate off by a factor or of the wrong sense.
-def test_long_form_rate(forms):
-    assert "dfdt_mhz_us" in forms.short.figures
-    assert forms.long_dfdt_mhz_us > 0
-    assert forms.short.figures["dfdt_mhz_us"] == pytest.approx(forms.long_dfdt_mhz_us, rel=0.1)
+def test_long_form_rate(long_form, short_form):
+    assert "dfdt_mhz_us" in short_form.figures
+    assert long_form["dfdt_mhz_us"] > 0
+    assert short_form.figures["dfdt_mhz_us"] == pytest.approx(long_form["dfdt_mhz_us"], rel=0.1)
+
+
+# RECORD OF THE LONG FORM
+RECORDED_FIGURES = {"t_cross_us": 22.0, "v_cnt_40_v": 0.48, "dfdt_mhz_us": 2.4, "cpu_s": 200.0}
+
+
+def planted_sources(folder):
+    """A copy of the long form's sources in folder, with a record of them."""
+    for name in ("design/sizing.toml", *chirp.SOURCE_FILES):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+    chirp.write_record(folder / chirp.RECORD, "0000000", RECORDED_FIGURES, chirp.sources_digest(folder))
+    return folder
+
+
+def test_record_of_unchanged_sources_reads(tmp_path):
+    assert chirp.read_record(planted_sources(tmp_path)) == RECORDED_FIGURES
+
+
+@pytest.mark.parametrize("name, planted", [
+    ("cells/chirp_gen.spice.in", "* planted line\n"),
+    ("signoff/crystal.spice", "* planted line\n"),
+    ("design/sizing.toml", "\n[chirp_gen.planted]\nw = 1.0\n"),
+])
+def test_changed_source_makes_the_record_stale(tmp_path, name, planted):
+    folder = planted_sources(tmp_path)
+    with open(folder / name, "a") as source:
+        source.write(planted)
+    with pytest.raises(chirp.ChirpError, match="runs/chirp-long.csv is stale: rerun runs/chirp_long.py"):
+        chirp.read_record(folder)
+
+
+def test_changed_long_form_makes_the_record_stale(tmp_path, monkeypatch):
+    folder = planted_sources(tmp_path)
+    monkeypatch.setattr(chirp, "LONG_FORM", chirp.LONG_FORM.replace("tran 0.5n 40.5u", "tran 0.25n 40.5u"))
+    with pytest.raises(chirp.ChirpError, match="is stale"):
+        chirp.read_record(folder)
+
+
+def test_core_sizes_leave_the_record_current(tmp_path):
+    folder = planted_sources(tmp_path)
+    with open(folder / "design/sizing.toml", "a") as source:
+        source.write("\n[xo_core.planted]\nw = 1.0\n")
+    assert chirp.read_record(folder) == RECORDED_FIGURES
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(", sources ", ", "), "names no hash of the sources"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("dfdt")),
+     "holds no dfdt_mhz_us"),
+    (lambda text: text.replace("t_cross_us,22", "t_cross_us,fast"), "should be a number"),
+])
+def test_garbled_record_fails(tmp_path, change, message):
+    folder = planted_sources(tmp_path)
+    record = folder / chirp.RECORD
+    record.write_text(change(record.read_text()))
+    with pytest.raises(chirp.ChirpError, match=message):
+        chirp.read_record(folder)
+
+
+def test_missing_record_fails(tmp_path):
+    folder = planted_sources(tmp_path)
+    (folder / chirp.RECORD).unlink()
+    with pytest.raises(chirp.ChirpError, match="cannot read the record"):
+        chirp.read_record(folder)
+
+
+def test_missing_source_fails(tmp_path):
+    folder = planted_sources(tmp_path)
+    (folder / "cells/chirp_gen.spice.in").unlink()
+    with pytest.raises(chirp.ChirpError, match="chirp_gen.spice.in: cannot read a source of the long form"):
+        chirp.read_record(folder)
 
 
 # END OF THE WINDOW
@@ -329,7 +342,7 @@ def test_mismatch_holds_across_reset(tmp_path, typical):
     run = MISMATCH_RUN.format(half=f"{typical.vdd / 2:g}")
     runs = []
     for seed in (7, 8):
-        text = MISMATCH.format(seed=seed, first=0.6, other=0.9, loads=LOADS, run=run)
+        text = MISMATCH.format(seed=seed, first=0.6, other=0.9, loads=chirp.LOADS, run=run)
         runs.append(ngspice.Deck(f"mismatch_seed{seed}", with_point(text, cell, typical),
                                  ("f_first_mhz", "f_other_mhz", "f_again_mhz")))
     seven, eight = ngspice.run(runs, tmp_path / "runs", 2).figures

@@ -216,8 +216,27 @@ def test_missing_csv_fails(tmp_path):
 # and still fails a swapped sign or a factor of 2.
 GROWTH_FACTOR = 1.5
 
+# The envelope runs leave CI. runs/power_envelope.py runs them once and records their growth in
+# runs/power-envelope.csv, and CI holds that record to the power bench's R_N. The runs started at
+# fractions of the recorded steady current, so the bench's must agree with it. A few per cent there
+# moves R_N by less than the growth factor allows, and more means an extraction that the record's
+# hash does not see.
+STEADY_AGREEMENT = 0.02
+
+
+def steady_agrees(bench_ua, recorded_ua):
+    return math.isfinite(bench_ua) and abs(bench_ua / recorded_ua - 1) <= STEADY_AGREEMENT
+
+
+@pytest.mark.parametrize("bench_ua, agrees", [(3490.4 * 1.0199, True), (3490.4 * 1.0201, False),
+                                              (3490.4 * 0.9801, True), (3490.4 * 0.9799, False),
+                                              (float("nan"), False)])
+def test_steady_current_just_past_its_agreement(bench_ua, agrees):
+    assert steady_agrees(bench_ua, 3490.4) == agrees
+
 
 def test_envelope_of_the_stated_crystal_agrees_with_the_power_bench(root, tmp_path, crystal):
+    record = power.read_envelope_record(root)
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     core, chirp = root / "build/pex/xo_core.spice", root / "build/spice/chirp_gen.spice"
     code = root / "build/spice/xo_core_code.spice"
@@ -229,17 +248,76 @@ def test_envelope_of_the_stated_crystal_agrees_with_the_power_bench(root, tmp_pa
 
     bench = ngspice.run([power.deck(point, root / "benches/power.sp", library, includes, True)], tmp_path)
     figures = bench.figures[0]
-    steady = figures["im_ss_ua"] * 1e-6
-    pins = (figures["xin_op_v"], figures["xout_op_v"])
-    decks = [power.envelope_deck(point, root / "benches/envelope.sp", library, includes, fraction * steady, pins,
-                                 1.5e-6, 8e-6, f"envelope_{name}") for fraction, name in ((0.8, "low"), (1.2, "high"))]
-    low, high = ngspice.run(decks, tmp_path, jobs=2).figures
+    assert steady_agrees(figures["im_ss_ua"], record["im_ss_ua"]), (figures, record)
 
     expected_low = power.growth_expected(figures["rn_at_80pct_ohm"], crystal)
     expected_high = power.growth_expected(figures["rn_at_120pct_ohm"], crystal)
     assert expected_low > 0 > expected_high
-    assert power.growth_agrees(low["growth_per_s"], expected_low, GROWTH_FACTOR), (low, expected_low)
-    assert power.growth_agrees(high["growth_per_s"], expected_high, GROWTH_FACTOR), (high, expected_high)
+    assert power.growth_agrees(record["growth_low_per_s"], expected_low, GROWTH_FACTOR), (record, expected_low)
+    assert power.growth_agrees(record["growth_high_per_s"], expected_high, GROWTH_FACTOR), (record, expected_high)
+
+
+# RECORD OF THE ENVELOPE RUNS
+RECORDED_ENVELOPE = {"growth_low_per_s": 2330.0, "growth_high_per_s": -1841.0, "rn_at_80pct_ohm": -28.68,
+                     "rn_at_120pct_ohm": 4.76, "im_ss_ua": 3490.4, "power_cpu_s": 150.0, "envelope_cpu_s": 130.0}
+
+
+def planted_sources(root, folder):
+    """A copy of the envelope runs' sources in folder, with a record of them."""
+    for name in power.ENVELOPE_SOURCES:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(root / name, folder / name)
+    power.write_envelope_record(folder / power.ENVELOPE_RECORD, "0000000", RECORDED_ENVELOPE,
+                                power.envelope_digest(folder))
+    return folder
+
+
+def test_envelope_record_of_unchanged_sources_reads(root, tmp_path):
+    assert power.read_envelope_record(planted_sources(root, tmp_path)) == RECORDED_ENVELOPE
+
+
+@pytest.mark.parametrize("name", power.ENVELOPE_SOURCES)
+def test_changed_source_makes_the_envelope_record_stale(root, tmp_path, name):
+    folder = planted_sources(root, tmp_path)
+    with open(folder / name, "a") as source:
+        source.write("\n")
+    with pytest.raises(power.PowerError, match="runs/power-envelope.csv is stale: rerun runs/power_envelope.py"):
+        power.read_envelope_record(folder)
+
+
+def test_changed_envelope_start_makes_the_record_stale(root, tmp_path, monkeypatch):
+    folder = planted_sources(root, tmp_path)
+    monkeypatch.setattr(power, "ENVELOPE_WINDOWS", (2e-6, 8e-6))
+    with pytest.raises(power.PowerError, match="is stale"):
+        power.read_envelope_record(folder)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(", sources ", ", "), "names no hash of the sources"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("growth_high")),
+     "holds no growth_high_per_s"),
+    (lambda text: text.replace("growth_low_per_s,2330", "growth_low_per_s,fast"), "should be a number"),
+])
+def test_garbled_envelope_record_fails(root, tmp_path, change, message):
+    folder = planted_sources(root, tmp_path)
+    record = folder / power.ENVELOPE_RECORD
+    record.write_text(change(record.read_text()))
+    with pytest.raises(power.PowerError, match=message):
+        power.read_envelope_record(folder)
+
+
+def test_missing_envelope_record_fails(root, tmp_path):
+    folder = planted_sources(root, tmp_path)
+    (folder / power.ENVELOPE_RECORD).unlink()
+    with pytest.raises(power.PowerError, match="cannot read the record"):
+        power.read_envelope_record(folder)
+
+
+def test_missing_envelope_source_fails(root, tmp_path):
+    folder = planted_sources(root, tmp_path)
+    (folder / "layout/xo_core.tcl").unlink()
+    with pytest.raises(power.PowerError, match="xo_core.tcl: cannot read a source of the envelope runs"):
+        power.read_envelope_record(folder)
 
 
 # NRB ROW
