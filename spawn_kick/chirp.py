@@ -1,6 +1,4 @@
-import hashlib
 import json
-import re
 import tomllib
 from pathlib import Path
 
@@ -15,7 +13,6 @@ RECORD = "runs/chirp-long.csv"
 SCRIPT = "runs/chirp_long.py"
 RECORDED = ("t_cross_us", "v_cnt_40_v", "dfdt_mhz_us", "cpu_s")
 SOURCE_FILES = ("cells/chirp_gen.spice.in", "signoff/crystal.spice")
-SOURCES_LINE = re.compile(r"^# written by .*, sources ([0-9a-f]{64})$")
 
 LOADS = """\
 c1 inj_n vss {xtal_c1}
@@ -124,28 +121,17 @@ def sources_digest(root):
         raise ChirpError(f"{root / 'design/sizing.toml'}: not valid TOML ({error})") from None
     sizes = json.dumps({"kit": table.get("kit"), "chirp_gen": table.get("chirp_gen")}, sort_keys=True)
     parts += [("design/sizing.toml, kit and chirp_gen", sizes.encode()), ("long form", long_form_text().encode())]
-    hashed = hashlib.sha256()
-    for name, data in parts:
-        hashed.update(f"{name}\n{len(data)}\n".encode())
-        hashed.update(data)
-    return hashed.hexdigest()
+    return startup.sources_digest(parts)
 
 
 def write_record(out, commit, figures, digest):
-    startup.write_record(out, f"{SCRIPT} on commit {commit}, sources {digest}",
-                         {name: figures[name] for name in RECORDED})
+    startup.write_sourced_record(out, f"{SCRIPT} on commit {commit}", {name: figures[name] for name in RECORDED},
+                                 digest)
 
 
 def read_record(root):
     """The long form's recorded figures, refused when the sources it ran on have changed since."""
-    path = Path(root) / RECORD
     try:
-        found = startup.read_record(path, RECORDED)
+        return startup.read_sourced_record(Path(root) / RECORD, RECORDED, sources_digest(root), SCRIPT)
     except startup.StartupError as error:
         raise ChirpError(str(error)) from None
-    match = SOURCES_LINE.match(path.read_text().partition("\n")[0])
-    if not match:
-        raise ChirpError(f"{path}: the first line names no hash of the sources")
-    if match[1] != sources_digest(root):
-        raise ChirpError(f"{RECORD} is stale: rerun {SCRIPT}")
-    return found

@@ -1,6 +1,5 @@
 import hashlib
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,7 +24,6 @@ ENVELOPE_RECORDED = ("growth_low_per_s", "growth_high_per_s", "rn_at_80pct_ohm",
                      "power_cpu_s", "envelope_cpu_s")
 ENVELOPE_SOURCES = ("design/sizing.toml", "cells/xo_core.spice.in", "cells/chirp_gen.spice.in", "layout/xo_core.tcl",
                     "layout/extract_xo_core.tcl", "signoff/crystal.spice", "benches/power.sp", "benches/envelope.sp")
-SOURCES_LINE = re.compile(r"^# written by .*, sources ([0-9a-f]{64})$")
 
 
 class PowerError(Exception):
@@ -163,23 +161,17 @@ def envelope_digest(root):
 
 
 def write_envelope_record(out, commit, figures, digest):
-    startup.write_record(out, f"{ENVELOPE_SCRIPT} on commit {commit}, sources {digest}",
-                         {name: figures[name] for name in ENVELOPE_RECORDED})
+    startup.write_sourced_record(out, f"{ENVELOPE_SCRIPT} on commit {commit}",
+                                 {name: figures[name] for name in ENVELOPE_RECORDED}, digest)
 
 
 def read_envelope_record(root):
     """The envelope runs' recorded figures, refused when the sources they ran on have changed since."""
-    path = Path(root) / ENVELOPE_RECORD
     try:
-        found = startup.read_record(path, ENVELOPE_RECORDED)
+        return startup.read_sourced_record(Path(root) / ENVELOPE_RECORD, ENVELOPE_RECORDED, envelope_digest(root),
+                                           ENVELOPE_SCRIPT)
     except startup.StartupError as error:
         raise PowerError(str(error)) from None
-    match = SOURCES_LINE.match(path.read_text().partition("\n")[0])
-    if not match:
-        raise PowerError(f"{path}: the first line names no hash of the sources")
-    if match[1] != envelope_digest(root):
-        raise PowerError(f"{ENVELOPE_RECORD} is stale: rerun {ENVELOPE_SCRIPT}")
-    return found
 
 
 # NRB BOUND

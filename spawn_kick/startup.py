@@ -1,3 +1,4 @@
+import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -464,6 +465,35 @@ def read_record(path, wanted=()):
     missing = [name for name in wanted if name not in found]
     if missing:
         raise StartupError(f"{path}: the record holds no {missing[0]}")
+    return found
+
+
+# A record of a run whose sources can change carries a hash of them on its first line, and a reader
+# refuses it once they have changed.
+SOURCES_LINE = re.compile(r"^# written by .*, sources ([0-9a-f]{64})$")
+
+
+def sources_digest(parts):
+    """SHA-256 over named pieces of bytes, each framed by its name and length."""
+    hashed = hashlib.sha256()
+    for name, data in parts:
+        hashed.update(f"{name}\n{len(data)}\n".encode())
+        hashed.update(data)
+    return hashed.hexdigest()
+
+
+def write_sourced_record(out, command, figures, digest):
+    write_record(out, f"{command}, sources {digest}", figures)
+
+
+def read_sourced_record(path, wanted, digest, script):
+    """A record's figures, refused as stale when the hash on its first line is not digest."""
+    path = Path(path)
+    found = read_record(path, wanted)
+    if not (match := SOURCES_LINE.match(path.read_text().partition("\n")[0])):
+        raise StartupError(f"{path}: the first line names no hash of the sources")
+    if match[1] != digest:
+        raise StartupError(f"{path} is stale: rerun {script}")
     return found
 
 
