@@ -13,7 +13,7 @@ This note covers the wake-up of both cells with the stated crystal: the sequence
 
 Asleep, every trim bit, `nrb_en` and `ci_en` are low. A part that has slept for 15 us or more may raise `ci_en` with the code at once, so its whole wake-up from sleep is t_start. The 15 us precharge time is chirp_gen's, stated and measured in `doc/chirp_gen.md`.
 
-`nrb_en` falls 230 us after `ci_en` rises, at every corner and supply. The chip has no amplitude detector, so the delay is fixed. We chose it from a first round of the runs below, whose envelopes we integrated again over their own ladders with the NRB held on to the end. The latest time at which i_M then reached 0.9 of its steady current was 229.5 us, at ff, 1.8 V, 125 C, and we rounded it up to the next 10 us, so that the NRB stays on through the growth at every point that ran. The runs of Results, with the deck's final trtol setting, give 229.3 us at the latest, at ff, 1.5 V, 125 C. A shorter delay drops the NRB before the slow points have started: at ss, 1.2 V, -30 C in the first round a drop at 180 us gave 273.5 us and one at 200 us 242.1 us, against 217.4 us. A longer one only adds drive. The delay lives in `benches/wake.cir`, which both forms of the bench include.
+`nrb_en` falls 230 us after `ci_en` rises, at every corner and supply. The chip has no amplitude detector, so the delay is fixed. We chose it from a first round of the runs below, whose envelopes we integrated again over their own ladders with the NRB held on to the end. The latest time at which i_M then reached 0.9 of its steady current was 229.5 us, at ff, 1.8 V, 125 C, and we rounded it up to the next 10 us, so that the NRB stays on through the growth at every point that ran. The runs of Results, on the resolved window, give 230.7 us at the latest, at ff, 1.2 V, 125 C, just after the drop. A shorter delay drops the NRB before the slow points have started: at ss, 1.2 V, -30 C in the first round a drop at 180 us gave 273.5 us and one at 200 us 242.1 us, against 217.4 us. A longer one only adds drive. The delay lives in `benches/wake.cir`, which both forms of the bench include.
 
 ## Benches
 
@@ -81,35 +81,34 @@ The current that the window keeps until t_CI depends on more than the drivers' o
 
 ## Results
 
-We ran the commands of `make startup` on the benches of commit 3c774d4, the startup bench at the twelve points of the limits and at tt's own point and the spread bench at each corner, six runs at a time on four cores, beside two CI runs. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each point once. The spread bench's runs at 1.2 and 1.8 V gave the startup bench's figures to every digit where both ran. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
+We ran the startup bench at the twelve points of the limits and at tt's own point, and the spread bench at ff, with `signoff sim` on the benches of commit eeceb25, five runs at a time while other runs shared the machine. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each point once. The spread bench at tt is in Spread below, and the spread bench at ss has not run on these benches. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
 
 | corner | supply | temp | t_start_us | t_start_im_us | apart | drive_uw | im_cross_ua | im_window_ua | im_kept | a_drop_ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.2 V | -30 C | 182.0 | 176.1 | 3.3% | 42.8 | 124.7 | 112.9 | 0.906 | 1.019 |
-| tt | 1.2 V | 27 C | 189.6 | 182.9 | 3.5% | 41.7 | 133.7 | 110.8 | 0.829 | 0.999 |
-| tt | 1.2 V | 125 C | 207.9 | 199.7 | 3.9% | 40.2 | 124.8 | 96.1 | 0.770 | 0.966 |
-| tt | 1.5 V | 27 C | 195.7 | 185.3 | 5.3% | 62.3 | 141.5 | 117.5 | 0.830 | 0.998 |
-| tt | 1.8 V | -30 C | 217.8 | 203.8 | 6.5% | 87.4 | 181.5 | 119.8 | 0.660 | 0.962 |
-| tt | 1.8 V | 27 C | 211.4 | 196.7 | 7.0% | 85.2 | 197.3 | 197.3 | 1.000 | 0.973 |
-| tt | 1.8 V | 125 C | 208.2 | 194.6 | 6.5% | 79.5 | 187.3 | 185.3 | 0.989 | 0.983 |
-| ss | 1.2 V | -30 C | 218.5 | 214.6 | 1.8% | 39.0 | 121.9 | 85.9 | 0.704 | 0.954 |
-| ss | 1.2 V | 125 C | 193.7 | 187.2 | 3.4% | 39.5 | 132.3 | 112.1 | 0.847 | 0.999 |
-| ss | 1.5 V | -30 C | 172.6 | 165.7 | 4.0% | 66.3 | 191.1 | 190.7 | 0.998 | 1.051 |
-| ss | 1.8 V | -30 C | 176.5 | 166.0 | 6.0% | 90.2 | 191.6 | 190.7 | 0.995 | 1.041 |
-| ss | 1.8 V | 125 C | 186.7 | 175.4 | 6.0% | 83.2 | 185.4 | 174.1 | 0.939 | 1.047 |
-| ff | 1.2 V | -30 C | 206.9 | 197.9 | 4.4% | 43.2 | 91.3 | 62.1 | 0.680 | 0.962 |
-| ff | 1.2 V | 125 C | 229.9 | 219.2 | 4.7% | 39.6 | 130.7 | 101.1 | 0.773 | 0.923 |
-| ff | 1.5 V | 125 C | 232.4 | 229.3 | 1.3% | 58.6 | 156.3 | 146.5 | 0.937 | 0.902 |
-| ff | 1.8 V | -30 C | 230.0 | 219.2 | 4.7% | 90.8 | 161.9 | 148.2 | 0.915 | 0.924 |
-| ff | 1.8 V | 125 C | 230.0 | 223.5 | 2.8% | 79.3 | 180.7 | 154.5 | 0.855 | 0.917 |
+| tt | 1.2 V | -30 C | 186.2 | 181.7 | 2.4% | 41.6 | 119.9 | 95.1 | 0.793 | 1.001 |
+| tt | 1.2 V | 125 C | 209.7 | 202.8 | 3.3% | 40.2 | 138.4 | 105.5 | 0.762 | 0.960 |
+| tt | 1.5 V | 27 C | 197.9 | 189.0 | 4.5% | 63.1 | 160.9 | 127.9 | 0.795 | 0.989 |
+| tt | 1.8 V | -30 C | 203.8 | 191.4 | 6.1% | 88.3 | 174.7 | 170.5 | 0.975 | 0.977 |
+| tt | 1.8 V | 125 C | 214.1 | 200.9 | 6.1% | 80.7 | 201.7 | 199.8 | 0.991 | 0.970 |
+| ss | 1.2 V | -30 C | 218.4 | 215.7 | 1.2% | 39.0 | 112.0 | 83.0 | 0.741 | 0.953 |
+| ss | 1.2 V | 125 C | 192.3 | 186.6 | 3.0% | 39.6 | 150.4 | 123.1 | 0.819 | 0.996 |
+| ss | 1.8 V | -30 C | 176.4 | 167.8 | 4.9% | 90.1 | 192.1 | 185.8 | 0.967 | 1.042 |
+| ss | 1.8 V | 125 C | 186.8 | 176.7 | 5.4% | 83.4 | 200.2 | 176.9 | 0.884 | 1.038 |
+| ff | 1.2 V | -30 C | 201.9 | 195.9 | 3.0% | 43.2 | 121.6 | 92.8 | 0.763 | 0.970 |
+| ff | 1.2 V | 125 C | 232.5 | 230.7 | 0.8% | 39.8 | 126.3 | 91.7 | 0.726 | 0.903 |
+| ff | 1.5 V | 125 C | 230.1 | 224.4 | 2.5% | 59.6 | 151.3 | 127.6 | 0.843 | 0.915 |
+| ff | 1.8 V | -30 C | 230.1 | 222.7 | 3.2% | 90.6 | 180.4 | 157.0 | 0.870 | 0.918 |
+| ff | 1.8 V | 125 C | 230.1 | 229.8 | 0.1% | 80.4 | 173.7 | 167.9 | 0.966 | 0.904 |
 
-- **Start-up.** No point meets the start-up row's 158 us. t_start runs from 172.6 us at ss, 1.5 V, -30 C to 232.4 us at ff, 1.5 V, 125 C, and at tt it is 195.7 us. At ff, 1.8 V, 125 C Out reaches 90% only when `nrb_en` falls at 230 us. Integrated with the NRB held on, it would get there at 239.7 us, while i_M reaches 90% at 223.5 us.
-- **Drive.** The drive row holds everywhere. The largest figure is 90.8 uW at ff, 1.8 V, -30 C, the steady drive level there, against 200 uW. The envelope's own peak reaches the same level, since the integration runs on past the drop to the steady state.
-- **Window.** im_kept is under 0.8 at five points, at least 0.660 (tt, 1.8 V, -30 C), and 0.704 at ss, 1.2 V, -30 C, a point of CI.
-- **Out against i_M.** The two marks lie over 5% apart at six of the seventeen points, up to 7.0% at tt, 1.8 V, 27 C, and 5.3% at tt, 1.5 V, 27 C. With the NRB on, Out carries less amplitude for the same i_M, so Out reaches 90% of the NRB-off steady amplitude later than i_M reaches 90% of its steady current.
-- **After the drop.** Out 5 us after `nrb_en` falls lies between 0.902 and 1.051 of the steady amplitude, from the ladder.
+- **Start-up.** No point meets the start-up row's 158 us. t_start runs from 176.4 us at ss, 1.8 V, -30 C to 232.5 us at ff, 1.2 V, 125 C, and at tt it is 197.9 us, within 0.2% of the whole transient. At ff, 1.5 V and 1.8 V Out reaches 90% only when `nrb_en` falls at 230 us.
+- **Drive.** The drive row holds everywhere. The largest figure is 90.6 uW at ff, 1.8 V, -30 C, against 200 uW.
+- **Window.** im_kept is under 0.8 at six of the fourteen points, down to 0.726 at ff, 1.2 V, 125 C, and at tt and at ss, 1.2 V, -30 C among the points of CI. Each reading is one phase of the second harmonic's crossing, as Chirp window says.
+- **Out against i_M.** The marks lie over 5% apart at three points, up to 6.1% at tt, 1.8 V.
+- **After the drop.** Out 5 us after `nrb_en` falls lies between 0.903 and 1.042 of the steady amplitude. The whole transient shows it at tt without a collapse.
 
-The plot shows the wake-up at tt, 1.5 V, 27 C from the same run, `spawn-kick plot-startup build/startup/typical/spec/startup/tt`. The solid lines are the transient and the dashed ones the envelope over the ladder. During the chirp Out follows the drivers from rail to rail, which is why no 90% mark is looked for before t_CI.
+The latest time at which i_M reaches 90% of its steady current is 230.7 us at ff, 1.2 V, 125 C, just after the drop at 230 us, where the NRB-off ladder carries it the last few percent.
+
+The plot shows the wake-up at tt, 1.5 V, 27 C from an earlier run on the bench's old window, `spawn-kick plot-startup`, and has not been drawn again. The solid lines are the transient and the dashed ones the envelope over the ladder. During the chirp Out follows the drivers from rail to rail, which is why no 90% mark is looked for before t_CI.
 
 ![Envelope at Out and |i_M| at tt, 1.5 V, 27 C](startup.png)
 
@@ -119,11 +118,9 @@ The spread row asks at most 13% over 1.2 to 1.8 V about the start-up at 1.5 V, a
 
 | corner | temp | 1.2 V | 1.5 V | 1.8 V | spread_pct |
 | --- | --- | --- | --- | --- | --- |
-| tt | 27 C | 189.6 us | 195.7 us | 211.4 us | 8.06% |
-| ss | -30 C | 218.5 us | 172.6 us | 176.5 us | 26.55% |
-| ff | 125 C | 229.9 us | 232.4 us | 230.0 us | 1.07% |
+| ff | 125 C | 232.5 us | 230.1 us | 230.1 us | 1.06% |
 
-The row holds at tt. At ss, -30 C the 1.2 V band starts 46 us later than 1.5 V, and at ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
+At tt the run of Results settled in the false state of R1 at 1.8 V, with Out between 1.82 and 2.5 V after t_CI, and `spawn-kick startup-figures` refused it. The same wake-up run alone at tt, 1.8 V, 27 C stayed within the rails, so the state depends on the run's history, and the window now runs again at half its step when Out leaves the rails. The spread at tt on that deck comes from the CI run in `doc/budget.md`. At ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
 
 ## Plain Pierce baseline
 
@@ -138,11 +135,11 @@ The plain Pierce start-up is our core alone at the default code, with no chirp a
 | whole transient to 90% of the steady current | 571.0 us |
 | the paper's plain Pierce oscillator | 2.1 ms |
 
-The whole transient ran once outside CI, `runs/pierce_full.py`, and `runs/pierce-full.md` records it, with the sources it ran on. It takes 22% longer than the extrapolation because |R_N| falls from 259 Ohm at 10% of the steady current to 26 Ohm at 90%. Our default code starts 3.7 times faster than the paper's plain oscillator, because it is sized for an allowance of 5 at ss, 1.2 V, -30 C and has several times that at tt. Against our own plain start-up the chirp and the NRB save about 375 us at tt, 571.0 us against 195.7 us.
+The whole transient ran once outside CI, `runs/pierce_full.py`, and `runs/pierce-full.md` records it, with the sources it ran on. It takes 22% longer than the extrapolation because |R_N| falls from 259 Ohm at 10% of the steady current to 26 Ohm at 90%. Our default code starts 3.7 times faster than the paper's plain oscillator, because it is sized for an allowance of 5 at ss, 1.2 V, -30 C and has several times that at tt. Against our own plain start-up the chirp and the NRB save about 373 us at tt, 571.0 us against 197.9 us.
 
 ## Against equation (8)
 
-Equation (8) gives t_STARTUP_MIN = 11.15 us for the stated crystal, the least start-up that a perfect injection could reach. The paper reaches that bound only with an injection held at the crystal's frequency, which no variation-tolerant chip can hold, and its own chip's 158 us is 14.2 times the bound. Our start-up at tt, 195.7 us, is 17.5 times the 11.15 us of equation (8), and the slowest point that ran, ff, 1.5 V, 125 C, is 20.8 times it.
+Equation (8) gives t_STARTUP_MIN = 11.15 us for the stated crystal, the least start-up that a perfect injection could reach. The paper reaches that bound only with an injection held at the crystal's frequency, which no variation-tolerant chip can hold, and its own chip's 158 us is 14.2 times the bound. Our start-up at tt, 197.9 us, is 17.7 times the 11.15 us of equation (8), and the slowest point that ran, ff, 1.2 V, 125 C, is 20.9 times it.
 
 ## Checks
 
