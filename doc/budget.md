@@ -22,6 +22,8 @@ On commit f7ffb5b, which adds the power and trim benches, the NRB row, the segme
 
 The startup and spread benches came in with commit 31ec429, and its clean-clone run on two cores failed in pytest after 26 min 6 s. The long form's crossing left 147.1 uA against the short form's 162.6 uA, and that test is a strict xfail since. Commit 31c4f8e ran the start-up bench's test beside the rest of pytest, and its run was on course for about 65 minutes when we stopped it in the spec check: pytest took 22 min 11 s and the spread bench started 44 min into the run. Commit 3c774d4 moved the start-up bench's test beside signoff and the supply check beside pytest, and its run was stopped after 9 min by a command of ours that matched its make recipe. Commit ab289b1 put the spread bench first in the configuration, which did not change the order in which signoff started the benches. Its run on two cores ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 1:00:26 by `/usr/bin/time -v`, 26 s over the hour. Spec took 2161 s and faults 305 s, and the spread bench started 42 minutes into the run.
 
+Commit 59830e8 took the long form of the startup bench out of CI, since it cost about 12 minutes of CPU beside signoff and its comparisons were strict xfails. Its clean-clone run on two cores ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, but it ran while other simulations and layout builds kept the machine's six other cores busy, and it took 1:20:01 by `/usr/bin/time -v`, with 122 minutes of user CPU against 58.6 in the eight-core run of commit 63869fb. pytest took 1728 s, spec 2628 s and faults 348 s. The shared caches and memory slowed every part, so this run does not measure the two-core budget, and the idle run below does.
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -39,7 +41,7 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | spec (rn, sleep, chirp, power and trim, commit f7ffb5b) | 30 rn, 12 sleep, 12 chirp, 30 chirp mismatch samples, 1 power and 12 trim | 388 s wall, 578 s on commit 0a0d7de before the reduced extraction and without power and trim | 1 CPU-min for 12 rn runs, 4 CPU-min for the chirp corners, 10 for its Monte Carlo, 3 for power |
 | faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, segment 7 halved, commit f7ffb5b) | 6 | 310 s wall, 368 s on commit 0a0d7de with five | 16 CPU-min for five faults |
 
-The longest tests are the power bench's check against the stated crystal in `tests/test_power.py`, a power run with its probe levels and then two envelope runs side by side (about 310 s of CPU), `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points (about 100 s on two cores), and the comparison of our merged and reduced netlists with Magic's flat one.
+The chirp bench's long form and the envelope runs of the power check now run once outside CI, and their records, `runs/chirp-long.csv` and `runs/power-envelope.csv`, carry a SHA-256 of the sources they ran on, so that their tests fail as stale and name the script to run again. In CI the chirp test runs the short form alone and the power check a single power run with its probe levels. The longest tests are now `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points, the power check, the start-up bench's short form at tt beside signoff, the build and sign-off of the layout with every size at its greatest end in `tests/test_layout_ranges.py` (187 s on two cores) and the op grid of `tests/test_op_grid.py` (about 2.8 minutes of CPU).
 
 ## Benches
 
@@ -48,15 +50,18 @@ The longest tests are the power bench's check against the stated crystal in `tes
 | rn | 8.4 s user and 0.5 s system (ss, 1.8 V, -30 C) and 8.2 s at tt, 1.5 V, 27 C on the reduced extraction, most of it the model load, against 14.0 s to 16.1 s before | 5 s |
 | power | 148.3 s (ff, 1.8 V, 125 C), 126.2 s to 135.7 s at ss, 1.2 V, -30 C, ff, 1.2 V, 125 C and tt, 1.5 V, 27 C, without its probe levels | 3 min |
 | trim | 9.5 s on average over its thirteen points, 124.1 s for all of them on two workers, about 6 s of it the model load | none set |
-| envelope, pytest only | 134 s for its two runs at tt, 1.5 V, 27 C | none set |
+| envelope, outside CI (`runs/power_envelope.py`) | 132.2 s for its two runs at tt, 1.5 V, 27 C on commit b4f054b | none set |
+| chirp long form, outside CI (`runs/chirp_long.py`) | 196.1 s at tt on commit b4f054b | none set |
+| startup window study, outside CI (`runs/startup_window.py`) | 257 s to 1091 s a run to 1 us past t_CI, by step limit | none set |
+| whole wake-up, outside CI (`runs/startup_whole.py`) | 4665 s at tt | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
-| startup | 13.0 min (ff, 1.8 V, -30 C) and 9.3 min (tt, 1.8 V, -30 C), 4.2 to 6.2 min at the other points; at the corners' own points in CI 5.8 min (tt), 5.5 min (ss) and 4.9 min (ff) | 3 min |
-| spread | 15.5 min at tt, 15.9 min at ss and 15.0 min at ff | 9 min |
+| startup | 12 to 14 minutes of wall time a run on a core of its own with the window at a 48th of the period, at the fourteen points of `doc/startup.md` while other runs shared the machine; 4.9 to 5.8 min of CPU at the corners' own points on the old window | 3 min |
+| spread | 39 minutes of wall time at ff on a core of its own with the resolved window; 15.0 to 15.9 min of CPU on the old window | 9 min |
 | precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
 
-We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, six ngspice runs on four cores beside two CI runs, so each figure is the last reading, within 10 s of the end, and the shared memory may have slowed them. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the three attempts that brought them here. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
+We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, six ngspice runs on four cores beside two CI runs, so each figure is the last reading, within 10 s of the end, and the shared memory may have slowed them. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the attempts that brought them here. The chirp window now runs at a 48th of the crystal's period with trtol at its default, which `runs/startup-window.md` chose for the crossing's current and for carrying the run through t_CI, and it costs each wake-up some 3.5 minutes more than the old setting. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
 
 We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 
