@@ -57,7 +57,7 @@ The chirp bench's long form and the envelope runs of the power check now run onc
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
 | startup | 12 to 14 minutes of wall time a run on a core of its own with the window at a 48th of the period, at the fourteen points of `doc/startup.md` while other runs shared the machine; 4.9 to 5.8 min of CPU at the corners' own points on the old window | 3 min |
-| spread | 39 minutes of wall time at ff on a core of its own with the resolved window; 15.0 to 15.9 min of CPU on the old window | 9 min |
+| spread | about 37 minutes of wall time at ff on a core of its own with the resolved window; 15.0 to 15.9 min of CPU on the old window | 9 min |
 | precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
 
