@@ -45,7 +45,7 @@ Findings of the first review
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
      - serious
      - The 90% search and the ``nrb_en`` drop start after t_CI, and t_start is also taken from i_M through ``vim``.
-     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds both forms at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. At tt the short form reads 195.7 us at Out and 185.3 us from i_M, 5.3% of t_start apart, because with the NRB on Out carries less amplitude for the same i_M, and the case stays a strict xfail and ``startup:out_against_im`` in ``signoff/pending``. The long form, which would hold both marks to the whole transient, leaves Out above the rail after t_CI at tt and never starts up, which ``startup:long_form`` records.
+     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds the short form at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. On the resolved window it reads 197.9 us at Out and 189.0 us from i_M, 4.5% apart, against 197.6 us and 188.1 us in the whole transient of ``runs/startup-whole.md``. At three of the fourteen points of ``doc/startup.md`` the marks lie over 5% apart, which ``startup:out_against_im`` in ``signoff/pending`` records.
    * - 6
      - equation (2) against the .ac impedance misses 10%
      - With the op-point gm, equation (2) read 13% high at ss, 1.2 V, -30 C and 31% high at tt, since the switches degenerate the segment and (2) has no output conductance.
@@ -75,7 +75,7 @@ Findings of the first review
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.
      - moderate
      - R_on is sized so that at most 20% is lost at the earliest crossing, or the window ends when the sweep reaches f_L.
-     - The chirp_rate bound carries the 0.8. The startup bench prints ``im_cross_ua`` and ``im_window_ua``, each a mean of \|i_M\| over 1 us, and their ratio ``im_kept``, which our row window_kept holds to 0.8 or more at the corners' own points in CI. It reads 0.830 at tt, 0.704 at ss, 1.2 V, -30 C and 0.855 at ff, 1.8 V, 125 C, and outside CI as low as 0.660 at tt, 1.8 V, -30 C (``doc/startup.md``). The current that the crossing leaves moves by 5% to 10% with the simulator's setup, so these readings carry that much. At tt, 1.8 V, -30 C the loss is larger than the drivers' on-resistance explains. The sweep passes 19.6 MHz inside the window, where its second harmonic meets 39.25 MHz, and we have not yet shown whether that is the cause. The row stands in ``signoff/pending`` with these figures.
+     - The chirp_rate bound carries the 0.8. The startup bench prints ``im_cross_ua`` and ``im_window_ua``, each a mean of \|i_M\| over 1 us, and their ratio ``im_kept``, which our row window_kept holds to 0.8 or more at the corners' own points in CI. On the resolved window it reads 0.795 at tt, 0.741 at ss, 1.2 V, -30 C and 0.966 at ff, 1.8 V, 125 C, and six of fourteen points miss (``doc/startup.md``). The drivers' on-resistance takes about 0.45% a us. The larger part is the sweep's second harmonic, which crosses 39.25 MHz near 19.6 MHz and adds or takes up to about a tenth of the current at a phase that the chirp's history sets (``runs/startup-window.md``). The row stands in ``signoff/pending`` with these figures.
    * - 11
      - the optimiser's budget is far too large
      - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.
@@ -110,9 +110,9 @@ Each case was tried with the shortest simulation that could show it, where its p
      - The row allowance_supply in ``signoff/quickstart_xo.toml``, on the rn bench.
    * - 2
      - the sleep state and the precharge before ``ci_en`` are undefined
-     - xo_core sleeps with every trim bit and ``nrb_en`` low, where it draws leakage only. chirp_gen needs ``ci_en`` low for 15 us before it rises, which recharges C_CNT from empty to within 1% of the rail at every point, 14.19 us at the slowest (ss, 1.2 V, -30 C). A part that has slept that long may raise ``ci_en`` with the code at once, so its whole wake-up from sleep is the start-up time. The long form wakes the cells from the sleep op and raises ``ci_en`` after the 15 us.
+     - xo_core sleeps with every trim bit and ``nrb_en`` low, where it draws leakage only. chirp_gen needs ``ci_en`` low for 15 us before it rises, which recharges C_CNT from empty to within 1% of the rail at every point, 14.19 us at the slowest (ss, 1.2 V, -30 C). A part that has slept that long may raise ``ci_en`` with the code at once, so its whole wake-up from sleep is the start-up time. The long form wakes the cells from the sleep op and raises ``ci_en`` after the 15 us. At a 48th of the period it ran through t_CI within the rails, and it has not run to 90%.
      - fixed
-     - ``doc/xo_core.md`` states the sleep state and its current, ``doc/chirp_gen.md`` the precharge time, and our row precharge on ``benches/precharge.sp`` holds it at the twelve points. ``doc/startup.md`` gives the wake-up from sleep, and ``tests/test_startup_bench.py`` runs it.
+     - ``doc/xo_core.md`` states the sleep state and its current, ``doc/chirp_gen.md`` the precharge time, and our row precharge on ``benches/precharge.sp`` holds it at the twelve points. ``doc/startup.md`` gives the wake-up from sleep. ``benches/startup_long.sp`` runs outside CI, and ``startup:long_form`` in ``signoff/pending`` says what is still missing.
    * - 3
      - the bench drops ``nrb_en`` at a moment the chip cannot know
      - ``nrb_en`` now falls 230 us after ``ci_en`` rises at every corner and supply. With the NRB held on, i_M reached 90% of its steady current at the latest at 229.5 us (ff, 1.8 V, 125 C), and the delay is that time rounded up to the next 10 us. At ss, 1.2 V, -30 C a drop at 180 us stretched the start-up from 217.4 us to 273.5 us in that round.
