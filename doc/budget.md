@@ -24,6 +24,8 @@ The startup and spread benches came in with commit 31ec429, and its clean-clone 
 
 Commit 59830e8 took the long form of the startup bench out of CI, since it cost about 12 minutes of CPU beside signoff and its comparisons were strict xfails. Its clean-clone run on two cores ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, but it ran while other simulations and layout builds kept the machine's six other cores busy, and it took 1:20:01 by `/usr/bin/time -v`, with 122 minutes of user CPU against 58.6 in the eight-core run of commit 63869fb. pytest took 1728 s, spec 2628 s and faults 348 s. The shared caches and memory slowed every part, so this run does not measure the two-core budget, and the idle run below does.
 
+On commit 6b6558e, with the chirp window at a 48th of the period, the chirp and envelope long forms outside CI and the op grid and layout-range tests in pytest, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 1:24:07 by `/usr/bin/time -v`, with 129 minutes of user CPU. pytest took 1033 s, spec 3475 s and faults 461 s. The start-up bench's test beside signoff took 743 s. The spread bench started 38 minutes into the run, and its three wake-ups took about 44 minutes, one of them running its window twice, so the resolved window puts CI over the hour, and `ci:two_core_time` in `signoff/pending` says so.
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts

@@ -118,9 +118,10 @@ The spread row asks at most 13% over 1.2 to 1.8 V about the start-up at 1.5 V, a
 
 | corner | temp | 1.2 V | 1.5 V | 1.8 V | spread_pct |
 | --- | --- | --- | --- | --- | --- |
+| tt | 27 C | 189.7 us | 197.9 us | 204.3 us | 4.13% |
 | ff | 125 C | 232.5 us | 230.1 us | 230.1 us | 1.06% |
 
-At tt the run of Results settled in the false state of R1 at 1.8 V, with Out between 1.82 and 2.5 V after t_CI, and `spawn-kick startup-figures` refused it. The same wake-up run alone at tt, 1.8 V, 27 C stayed within the rails, so the state depends on the run's history, and the window now runs again at half its step when Out leaves the rails. The spread at tt on that deck comes from the CI run in `doc/budget.md`. At ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
+The row at tt comes from the spread run of the two-core CI run of commit 6b6558e in `doc/budget.md`. Its wake-up at 1.8 V settled in the false state of R1 at a 48th of the period, with Out between 1.82 and 2.50 V after t_CI, ran its window again at half that step and stayed within the rails. The same wake-up run alone at tt, 1.8 V, 27 C stayed within the rails at a 48th, so the state depends on the run's history. At ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
 
 ## Plain Pierce baseline
 
