@@ -51,7 +51,7 @@ class ChirpError(Exception):
 def write_cell(root, out, note="", **changes):
     """chirp_gen written to out from the committed sizes, with whole parts changed as part={key: value}."""
     path = Path(root) / "design/sizing.toml"
-    table = tomllib.loads(path.read_text())
+    table = sizing.read_table(path)
     for part, values in changes.items():
         table["chirp_gen"][part].update(values)
     sizes = sizing.chirp_sizes(table, path)

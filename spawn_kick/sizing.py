@@ -89,28 +89,24 @@ class CoreSizes:
         return sum(count for bit, count in enumerate(self.fingers) if code >> bit & 1)
 
 
-def load(path):
+def read_table(path, what="sizes"):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
-        raise SizingError(f"{path}: cannot read the sizes ({error.strerror})") from None
+        raise SizingError(f"{path}: cannot read the {what} ({error.strerror})") from None
     try:
-        table = tomllib.loads(text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not valid TOML ({error})") from None
-    return core_sizes(table, path)
+
+
+def load(path):
+    return core_sizes(read_table(path), Path(path))
 
 
 def load_chirp(path):
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the sizes ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-    return chirp_sizes(table, path)
+    return chirp_sizes(read_table(path), Path(path))
 
 
 def chirp_sizes(table, path):
@@ -268,16 +264,7 @@ def r1_length(body, segments, body_range):
 
 
 def load_ranges(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read the ranges ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-    return search_ranges(table, path)
+    return search_ranges(read_table(path, "ranges"), Path(path))
 
 
 def search_ranges(table, path):
