@@ -133,11 +133,13 @@ trim-segments: build $(ENVIRONMENT)
 signoff: build $(ENVIRONMENT)
 	signoff run $(CONFIG)
 
+# pytest runs the unit tests on two workers that each take whole files, so that a module's fixtures,
+# such as the op grid's runs and the chirp bench's short form, run once.
 # The start-up bench's test runs its short form at tt for some six minutes of CPU, so it runs beside
 # the other tests.
 unit: build $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
-	$(PYTHON) -m pytest -q tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	test $$rest -eq 0 && test $$long -eq 0
 
@@ -145,7 +147,7 @@ unit: build $(ENVIRONMENT)
 # signoff, whose checks before spec and whose spread bench at the end each leave a core to itself.
 test: build $(ENVIRONMENT)
 	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
-	$(PYTHON) -m pytest -q --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$checks; supply=$$?; cat build/supply_analyse.log; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
 	signoff run $(CONFIG); status=$$?; \
