@@ -143,17 +143,22 @@ unit: build $(ENVIRONMENT)
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	test $$rest -eq 0 && test $$long -eq 0
 
-# In the test command the supply check runs beside the unit tests, and the start-up bench's test beside
-# signoff, whose checks before spec and whose spread bench at the end each leave a core to itself.
+# In the test command signoff runs from the start. The unit tests, the supply check and the analysis
+# run beside it at the lowest priority, so they take only what signoff leaves of the cores and its
+# spread bench keeps a core. The start-up bench's test then reads signoff's own startup run at tt
+# instead of simulating the same wake-up again.
+STARTUP_RUN = build/signoff/quickstart_xo/spec/startup/tt
+
 test: build $(ENVIRONMENT)
-	$(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
-	$(PYTHON) -m pytest -q -n 2 --dist loadfile --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	signoff run $(CONFIG) > build/signoff.log 2>&1 & signoff=$$!; \
+	nice -n 19 $(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
+	nice -n 19 $(PYTHON) -m pytest -q -n 2 --dist loadfile --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$checks; supply=$$?; cat build/supply_analyse.log; \
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
-	signoff run $(CONFIG); status=$$?; \
-	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
+	wait $$signoff; status=$$?; cat build/signoff.log; \
+	echo "--- tests/test_startup_bench.py on $(STARTUP_RUN)"; \
+	STARTUP_RUN=$(STARTUP_RUN) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py; forms=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	test $$rest -eq 0 && test $$supply -eq 0 && test $$long -eq 0 && exit $$status; exit 1
+	test $$rest -eq 0 && test $$supply -eq 0 && test $$forms -eq 0 && exit $$status; exit 1
 
 clean:
 	rm -rf build

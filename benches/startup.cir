@@ -27,7 +27,7 @@ vhold_release hold_release 0 pwl(0 1 1p 0)
 * ci_en stays low, and with booster at 0 nrb_en follows nrb_set alone, which the control block sets
 * while the ladder runs.
 .include wake.cir
-.param settle = 12u
+.param settle = 8u
 .param chirp = 1
 .param booster = 1
 vdd vdd 0 {vdd}

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The ladder's first line in the bench's control block, where the window study stops.
 LADDER_MARK = "* The ladder starts at the motional current"
-SETTLE_LINE = ".param settle = 12u\n"
-GMIN_LINE = ".option gminsteps=0\n"
+SETTLE_LINE = ".param settle = 8u\n"
+TRTOL_LINE = "      option trtol = 20\n"
 STEP_LINE = "let window_step = period / 48\n"
 
 
@@ -20,13 +20,12 @@ def window_deck(point, library, max_step, trtol, settle):
     """The startup bench's sweep start and chirp window alone, with its step control set."""
     circuit = (ROOT / "benches/startup.cir").read_text()
     control = (ROOT / "benches/startup.control").read_text()
-    for text, line, where in ((circuit, SETTLE_LINE, "startup.cir"), (circuit, GMIN_LINE, "startup.cir"),
+    for text, line, where in ((circuit, SETTLE_LINE, "startup.cir"), (control, TRTOL_LINE, "startup.control"),
                               (control, STEP_LINE, "startup.control"), (control, LADDER_MARK, "startup.control")):
         if text.count(line) != 1:
             raise SystemExit(f"benches/{where}: expected the line '{line.strip()}' once")
     circuit = circuit.replace(SETTLE_LINE, f".param settle = {settle:g}\n")
-    if trtol:
-        circuit = circuit.replace(GMIN_LINE, GMIN_LINE + f".option trtol={trtol:g}\n")
+    control = control.replace(TRTOL_LINE, f"      option trtol = {trtol or 7:g}\n")
     control = control.replace(STEP_LINE, f"let window_step = {max_step:.6g}\n")
     control = control[:control.index(LADDER_MARK)] + "  end\nend\n"
     circuit = circuit.replace(".include wake.cir\n", (ROOT / "benches/wake.cir").read_text())

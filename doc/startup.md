@@ -22,8 +22,8 @@ Asleep, every trim bit, `nrb_en` and `ci_en` are low. A part that has slept for 
 `benches/startup.sp` holds both cells at the band code of its supply, C1, C2 and `crystal_39m25`. A run has three parts.
 
 - **Sweep start.** The transient begins a few us before the crossing, where the ring runs at 1.15 times xtal_fosc. The deck bisects V_CNT for that frequency on short runs with V_CNT held by a switch, and finds the time at which C_CNT reaches it from ops at sixteen held values of V_CNT. Each op gives the current that R_CNT draws, and C_CNT comes from an .ac probe of the node. The time integrates C dV / I with the current straight in V_CNT between the ops. At tt, 1.5 V, 27 C the start is 18.88 us after the rise of `ci_en`, at 0.630 V and 46.06 MHz, with C_CNT at 7.485 pF, in the run of Results.
-- **Chirp window.** The transient runs from there, with V_CNT set through the op and the ring kicked as in the chirp bench, past t_CI until 12 us after it, with a 48th of the crystal's period as its step limit and ngspice's trtol at its default. The drivers leave `xin` at a rail when they let go, and R1 takes about 5 us to bring it back to the trip point, during which i_M does not grow. The deck writes Out and i_M to the run folder. The step limit is the subject of Chirp window below.
-- **Ladder.** With the motional branch cut and a sine current in its place, as in the power bench, one transient climbs the level of i_M with the NRB on from what the window leaves in steps of 1.5 up to 6.5 mA, and then with the NRB off from 2 to 5 mA in steps of 0.5 mA. Each level settles for 60 cycles and is read over 20 for R_N and the amplitude at Out.
+- **Chirp window.** The transient runs from there, with V_CNT set through the op and the ring kicked as in the chirp bench, past t_CI until 8 us after it, with a 48th of the crystal's period as its step limit and ngspice's trtol at 20. The drivers leave `xin` at a rail when they let go, and R1 takes about 5 us to bring it back to the trip point, during which i_M does not grow. The deck writes Out and i_M to the run folder. The step limit is the subject of Chirp window below.
+- **Ladder.** With the motional branch cut and a sine current in its place, as in the power bench, one transient climbs the level of i_M with the NRB on from what the window leaves in steps of 1.5, and then with the NRB off from 2 mA in steps of 0.5 mA. Each level settles for 60 cycles and is read over 20 for R_N and the amplitude at Out, with trtol back at its default. The NRB-on climb stops at the first level where R_N has passed -R_M, since the envelope cannot grow beyond it. The NRB-off climb stops at the first level past -R_M that also lies above the NRB-on steady state, taken straight in ln(i_M) between the two levels about it, since after the `nrb_en` drop the envelope falls from there. Each climb has at least two levels, and they end at 6.5 mA at the most.
 
 `spawn-kick startup-figures`, which signoff runs after each run, reads the figures off the waveforms. From the window's end it integrates the envelope, d ln|i_M| / dt = (|R_N(i_M)| - R_M) / 2 L_M, over the NRB-on ladder until `nrb_en` falls and over the NRB-off ladder after, and reads Out from the same ladders. The 90% marks use the steady state of the same run, where its NRB-off ladder crosses R_N = -R_M, and the amplitude at Out that the ladder gives there. The drivers' rail-to-rail swing can never count, and a design change cannot leave the marks on a stale figure. The power bench's steady state in `doc/xo_core_power.csv` is the second reading.
 
@@ -75,7 +75,7 @@ In the whole transient Out reaches 90% of its steady amplitude 9.6 us after i_M 
 
 ## Chirp window
 
-`runs/startup-window.md` ran the window alone at tt at five step controls. At a 24th of the period the crossing left 7% to 28% less current than at a 100 ps step limit, and with trtol at 20 the window settled in the false state of R1 when `ci_en` fell. From a 48th of the period down to 100 ps the current moved by about 4% from one step limit to the next, with no trend, so the window resolves the crossing to about that. The bench takes a 48th with trtol at its default, the cheapest step that holds the crossing within 3% of the whole transient at tt.
+`runs/startup-window.md` ran the window alone at tt at several step controls. At a 24th of the period the crossing left 7% to 28% less current than at a 100 ps step limit, and with trtol at 20 the window settled in the false state of R1 when `ci_en` fell. From a 48th of the period down to 100 ps the current moved by about 4% from one step limit to the next, with no trend, so the window resolves the crossing to about that. The bench takes a 48th with trtol at 20, which lies within 1% of the 100 ps run from the same start and costs 19% less CPU than trtol at its default. Against the whole transient its crossing lies 3.9% over, since the short form's own start leaves a few uA in the crystal at a phase of its own, and `tests/test_startup_bench.py` keeps that comparison as a listed miss.
 
 The current that the window keeps until t_CI depends on more than the drivers' on-resistance. After the crossing i_M falls by about 0.45% a us, and near 35.5 us at tt the sweep passes 19.6 MHz, where its second harmonic crosses the crystal's frequency. The drivers run at a duty near 0.53, so the second harmonic is about a tenth of the fundamental. With the sweep there at about 0.8 MHz/us, so that the harmonic sweeps at 1.6 MHz/us, equation (11) puts its crossing at up to about 18 uA, added or taken at a phase that the chirp's whole history sets. The short form took 14 uA there at 100 ps, and the whole transient gained 11.5 uA. `im_kept` therefore reads one phase of that crossing in each run, and a part may see any other.
 
