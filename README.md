@@ -17,7 +17,7 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | command | does |
 | --- | --- |
 | `make analyse` | `spawn-kick analyse` and `spawn-kick twoport` on the stated crystal |
-| `make test` | the test command: the build, unit tests (the startup bench's short form at tt beside signoff), the supply-rail check, `make analyse`, `signoff run` whole, then prints `signoff/pending` |
+| `make test` | the test command: the build, then `signoff run` whole with the unit tests, the supply-rail check and `make analyse` beside it at low priority, then the startup bench's test on signoff's own run at tt, and prints `signoff/pending` |
 | `make environment` | builds `.venv` and installs the tool into it, which every target that runs Python does first |
 | `make build` | writes every netlist, layout, LEF and the extracted netlist into `build/` |
 | `make unit` | the unit tests alone |
