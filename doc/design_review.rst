@@ -45,7 +45,7 @@ Findings of the first review
      - The drivers hold Out rail to rail, above 90% of the steady amplitude, so the first 90% crossing fell in the first chirp cycles.
      - serious
      - The 90% search and the ``nrb_en`` drop start after t_CI, and t_start is also taken from i_M through ``vim``.
-     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds the short form at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. On the resolved window it reads 197.9 us at Out and 189.0 us from i_M, 4.5% apart, against 197.6 us and 188.1 us in the whole transient of ``runs/startup-whole.md``. At three of the fourteen points of ``doc/startup.md`` the marks lie over 5% apart, which ``startup:out_against_im`` in ``signoff/pending`` records.
+     - The startup bench looks for 90% only in whole cycles that begin after t_CI and prints ``t_start_im_us`` from i_M beside ``t_start_us``. ``tests/test_startup.py`` holds an envelope above 90% only before t_CI to no start-up, and ``tests/test_startup_bench.py`` holds the short form at tt, 1.5 V, 27 C to a start-up after 40 us with the two marks within 5%. On the resolved window it reads 195.6 us at Out and 186.7 us from i_M, 4.5% apart, against 197.6 us and 188.1 us in the whole transient of ``runs/startup-whole.md``. At four of the seventeen points of ``doc/startup.md`` the marks lie over 5% apart, which ``startup:out_against_im`` in ``signoff/pending`` records.
    * - 6
      - equation (2) against the .ac impedance misses 10%
      - With the op-point gm, equation (2) read 13% high at ss, 1.2 V, -30 C and 31% high at tt, since the switches degenerate the segment and (2) has no output conductance.
@@ -75,7 +75,7 @@ Findings of the first review
      - At 160 Ohm the drivers and R_M give a 33 us ring-down, so a crossing at 17 us loses half of the i_M that equation (11) predicts.
      - moderate
      - R_on is sized so that at most 20% is lost at the earliest crossing, or the window ends when the sweep reaches f_L.
-     - The chirp_rate bound carries the 0.8. The startup bench prints ``im_cross_ua`` and ``im_window_ua``, each a mean of \|i_M\| over 1 us, and their ratio ``im_kept``, which our row window_kept holds to 0.8 or more at the corners' own points in CI. On the resolved window it reads 0.795 at tt, 0.741 at ss, 1.2 V, -30 C and 0.966 at ff, 1.8 V, 125 C, and six of fourteen points miss (``doc/startup.md``). The drivers' on-resistance takes about 0.45% a us. The larger part is the sweep's second harmonic, which crosses 39.25 MHz near 19.6 MHz and adds or takes up to about a tenth of the current at a phase that the chirp's history sets (``runs/startup-window.md``). The row stands in ``signoff/pending`` with these figures.
+     - The chirp_rate bound carries the 0.8. The startup bench prints ``im_cross_ua`` and ``im_window_ua``, each a mean of \|i_M\| over 1 us, and their ratio ``im_kept``, which our row window_kept holds to 0.8 or more at the corners' own points in CI. On the resolved window it reads 0.846 at tt, 0.698 at ss, 1.2 V, -30 C and 0.767 at ff, 1.8 V, 125 C, and five of seventeen points miss (``doc/startup.md``). The drivers' on-resistance takes about 0.45% a us. The larger part is the sweep's second harmonic, which crosses 39.25 MHz near 19.6 MHz and adds or takes up to about a tenth of the current at a phase that the chirp's history sets (``runs/startup-window.md``). The row stands in ``signoff/pending`` with these figures.
    * - 11
      - the optimiser's budget is far too large
      - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.

@@ -13,7 +13,7 @@ This note covers the wake-up of both cells with the stated crystal: the sequence
 
 Asleep, every trim bit, `nrb_en` and `ci_en` are low. A part that has slept for 15 us or more may raise `ci_en` with the code at once, so its whole wake-up from sleep is t_start. The 15 us precharge time is chirp_gen's, stated and measured in `doc/chirp_gen.md`.
 
-`nrb_en` falls 230 us after `ci_en` rises, at every corner and supply. The chip has no amplitude detector, so the delay is fixed. We chose it from a first round of the runs below, whose envelopes we integrated again over their own ladders with the NRB held on to the end. The latest time at which i_M then reached 0.9 of its steady current was 229.5 us, at ff, 1.8 V, 125 C, and we rounded it up to the next 10 us, so that the NRB stays on through the growth at every point that ran. The runs of Results, on the resolved window, give 230.7 us at the latest, at ff, 1.2 V, 125 C, just after the drop. A shorter delay drops the NRB before the slow points have started: at ss, 1.2 V, -30 C in the first round a drop at 180 us gave 273.5 us and one at 200 us 242.1 us, against 217.4 us. A longer one only adds drive. The delay lives in `benches/wake.cir`, which both forms of the bench include.
+`nrb_en` falls 230 us after `ci_en` rises, at every corner and supply. The chip has no amplitude detector, so the delay is fixed. We chose it from a first round of the runs below, whose envelopes we integrated again over their own ladders with the NRB held on to the end. The latest time at which i_M then reached 0.9 of its steady current was 229.5 us, at ff, 1.8 V, 125 C, and we rounded it up to the next 10 us, so that the NRB stays on through the growth at every point that ran. The runs of Results give 234.7 us at the latest, at ff, 1.8 V, 125 C, 4.7 us after the drop. A shorter delay drops the NRB before the slow points have started: at ss, 1.2 V, -30 C in the first round a drop at 180 us gave 273.5 us and one at 200 us 242.1 us, against 217.4 us. A longer one only adds drive. The delay lives in `benches/wake.cir`, which both forms of the bench include.
 
 ## Benches
 
@@ -81,32 +81,36 @@ The current that the window keeps until t_CI depends on more than the drivers' o
 
 ## Results
 
-We ran the startup bench at the twelve points of the limits and at tt's own point, and the spread bench at ff, with `signoff sim` on the benches of commit eeceb25, five runs at a time while other runs shared the machine. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each point once. The spread bench at tt is in Spread below, and the spread bench at ss has not run on these benches. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
+We ran the startup bench at the twelve points of the limits and at tt's own point, and the spread bench at tt, ss and ff, with `signoff sim` on the benches of commit b65b9ed, while other runs shared the machine. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each of the seventeen points once. A spread wake-up at a point where a startup run also ran gives the same figures. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
 
 | corner | supply | temp | t_start_us | t_start_im_us | apart | drive_uw | im_cross_ua | im_window_ua | im_kept | a_drop_ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.2 V | -30 C | 186.2 | 181.7 | 2.4% | 41.6 | 119.9 | 95.1 | 0.793 | 1.001 |
-| tt | 1.2 V | 125 C | 209.7 | 202.8 | 3.3% | 40.2 | 138.4 | 105.5 | 0.762 | 0.960 |
-| tt | 1.5 V | 27 C | 197.9 | 189.0 | 4.5% | 63.1 | 160.9 | 127.9 | 0.795 | 0.989 |
-| tt | 1.8 V | -30 C | 203.8 | 191.4 | 6.1% | 88.3 | 174.7 | 170.5 | 0.975 | 0.977 |
-| tt | 1.8 V | 125 C | 214.1 | 200.9 | 6.1% | 80.7 | 201.7 | 199.8 | 0.991 | 0.970 |
-| ss | 1.2 V | -30 C | 218.4 | 215.7 | 1.2% | 39.0 | 112.0 | 83.0 | 0.741 | 0.953 |
-| ss | 1.2 V | 125 C | 192.3 | 186.6 | 3.0% | 39.6 | 150.4 | 123.1 | 0.819 | 0.996 |
-| ss | 1.8 V | -30 C | 176.4 | 167.8 | 4.9% | 90.1 | 192.1 | 185.8 | 0.967 | 1.042 |
-| ss | 1.8 V | 125 C | 186.8 | 176.7 | 5.4% | 83.4 | 200.2 | 176.9 | 0.884 | 1.038 |
-| ff | 1.2 V | -30 C | 201.9 | 195.9 | 3.0% | 43.2 | 121.6 | 92.8 | 0.763 | 0.970 |
-| ff | 1.2 V | 125 C | 232.5 | 230.7 | 0.8% | 39.8 | 126.3 | 91.7 | 0.726 | 0.903 |
-| ff | 1.5 V | 125 C | 230.1 | 224.4 | 2.5% | 59.6 | 151.3 | 127.6 | 0.843 | 0.915 |
-| ff | 1.8 V | -30 C | 230.1 | 222.7 | 3.2% | 90.6 | 180.4 | 157.0 | 0.870 | 0.918 |
-| ff | 1.8 V | 125 C | 230.1 | 229.8 | 0.1% | 80.4 | 173.7 | 167.9 | 0.966 | 0.904 |
+| tt | 1.2 V | -30 C | 186.5 | 182.3 | 2.2% | 42.2 | 117.6 | 94.9 | 0.807 | 1.012 |
+| tt | 1.2 V | 27 C | 190.9 | 185.0 | 3.1% | 41.6 | 127.8 | 112.6 | 0.881 | 0.994 |
+| tt | 1.2 V | 125 C | 204.3 | 197.4 | 3.4% | 40.7 | 142.4 | 128.7 | 0.904 | 0.971 |
+| tt | 1.5 V | 27 C | 195.6 | 186.7 | 4.5% | 63.1 | 168.2 | 142.3 | 0.846 | 0.988 |
+| tt | 1.8 V | -30 C | 209.6 | 196.5 | 6.2% | 88.8 | 171.7 | 161.0 | 0.938 | 0.966 |
+| tt | 1.8 V | 27 C | 204.5 | 192.3 | 6.0% | 85.4 | 180.9 | 176.5 | 0.976 | 0.985 |
+| tt | 1.8 V | 125 C | 213.1 | 200.9 | 5.7% | 80.7 | 202.2 | 161.7 | 0.800 | 0.972 |
+| ss | 1.2 V | -30 C | 222.6 | 219.1 | 1.6% | 38.9 | 112.0 | 78.2 | 0.698 | 0.940 |
+| ss | 1.2 V | 125 C | 189.8 | 184.3 | 2.9% | 39.9 | 150.0 | 121.8 | 0.812 | 1.003 |
+| ss | 1.5 V | -30 C | 169.9 | 164.3 | 3.3% | 66.0 | 161.2 | 134.1 | 0.832 | 1.046 |
+| ss | 1.8 V | -30 C | 179.2 | 170.3 | 4.9% | 91.5 | 183.8 | 181.6 | 0.988 | 1.040 |
+| ss | 1.8 V | 125 C | 185.4 | 175.6 | 5.3% | 84.6 | 207.9 | 188.9 | 0.908 | 1.046 |
+| ff | 1.2 V | -30 C | 200.3 | 193.7 | 3.3% | 43.5 | 115.8 | 88.0 | 0.760 | 0.975 |
+| ff | 1.2 V | 125 C | 230.1 | 226.6 | 1.5% | 39.5 | 125.0 | 92.8 | 0.742 | 0.911 |
+| ff | 1.5 V | 125 C | 230.0 | 222.8 | 3.2% | 59.9 | 156.0 | 149.7 | 0.959 | 0.919 |
+| ff | 1.8 V | -30 C | 230.0 | 219.0 | 4.8% | 90.4 | 179.3 | 173.9 | 0.970 | 0.926 |
+| ff | 1.8 V | 125 C | 234.0 | 234.7 | -0.3% | 79.5 | 180.5 | 138.4 | 0.767 | 0.901 |
 
-- **Start-up.** No point meets the start-up row's 158 us. t_start runs from 176.4 us at ss, 1.8 V, -30 C to 232.5 us at ff, 1.2 V, 125 C, and at tt it is 197.9 us, within 0.2% of the whole transient. At ff, 1.5 V and 1.8 V Out reaches 90% only when `nrb_en` falls at 230 us.
-- **Drive.** The drive row holds everywhere. The largest figure is 90.6 uW at ff, 1.8 V, -30 C, against 200 uW.
-- **Window.** im_kept is under 0.8 at six of the fourteen points, down to 0.726 at ff, 1.2 V, 125 C, and at tt and at ss, 1.2 V, -30 C among the points of CI. Each reading is one phase of the second harmonic's crossing, as Chirp window says.
-- **Out against i_M.** The marks lie over 5% apart at three points, up to 6.1% at tt, 1.8 V.
-- **After the drop.** Out 5 us after `nrb_en` falls lies between 0.903 and 1.042 of the steady amplitude. The whole transient shows it at tt without a collapse.
+- **Start-up.** No point meets the start-up row's 158 us. t_start runs from 169.9 us at ss, 1.5 V, -30 C to 234.0 us at ff, 1.8 V, 125 C, and at tt it is 195.6 us, within 1.0% of the whole transient. At ff, 1.2 V and 125 C and at ff, 1.5 V and 1.8 V Out reaches 90% only when `nrb_en` falls at 230 us or after.
+- **Drive.** The drive row holds everywhere. The largest figure is 91.5 uW at ss, 1.8 V, -30 C, against 200 uW.
+- **Window.** im_kept is under 0.8 at five of the seventeen points, down to 0.698 at ss, 1.2 V, -30 C, and at ss, 1.2 V, -30 C and ff, 1.8 V, 125 C among the points of CI. At tt, 1.8 V, 125 C it is 0.7998. Each reading is one phase of the second harmonic's crossing, as Chirp window says, and at ff, 1.8 V, 125 C the reading fell from 0.966 on the window at trtol's default to 0.767.
+- **Out against i_M.** The marks lie over 5% apart at four points, up to 6.2% at tt, 1.8 V, -30 C.
+- **After the drop.** Out 5 us after `nrb_en` falls lies between 0.901 and 1.046 of the steady amplitude. The whole transient shows it at tt without a collapse.
+- **False state.** At ff, 1.8 V, -30 C the window left the rails at a 48th of the period, with Out up to 2.38 V after t_CI, and its run at half the step stayed within them.
 
-The latest time at which i_M reaches 90% of its steady current is 230.7 us at ff, 1.2 V, 125 C, just after the drop at 230 us, where the NRB-off ladder carries it the last few percent.
+The latest time at which i_M reaches 90% of its steady current is 234.7 us at ff, 1.8 V, 125 C, 4.7 us after the drop at 230 us, where the NRB-off ladder carries it the last few percent.
 
 The plot shows the wake-up at tt, 1.5 V, 27 C from an earlier run on the bench's old window, `spawn-kick plot-startup`, and has not been drawn again. The solid lines are the transient and the dashed ones the envelope over the ladder. During the chirp Out follows the drivers from rail to rail, which is why no 90% mark is looked for before t_CI.
 
@@ -118,10 +122,11 @@ The spread row asks at most 13% over 1.2 to 1.8 V about the start-up at 1.5 V, a
 
 | corner | temp | 1.2 V | 1.5 V | 1.8 V | spread_pct |
 | --- | --- | --- | --- | --- | --- |
-| tt | 27 C | 189.7 us | 197.9 us | 204.3 us | 4.13% |
-| ff | 125 C | 232.5 us | 230.1 us | 230.1 us | 1.06% |
+| tt | 27 C | 190.9 us | 195.6 us | 204.5 us | 4.55% |
+| ss | -30 C | 222.6 us | 169.9 us | 179.2 us | 30.98% |
+| ff | 125 C | 230.1 us | 230.0 us | 234.0 us | 1.73% |
 
-The row at tt comes from the spread run of the two-core CI run of commit 6b6558e in `doc/budget.md`. Its wake-up at 1.8 V settled in the false state of R1 at a 48th of the period, with Out between 1.82 and 2.50 V after t_CI, ran its window again at half that step and stayed within the rails. The same wake-up run alone at tt, 1.8 V, 27 C stayed within the rails at a 48th, so the state depends on the run's history. At ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
+The three runs are those of Results. At ss, -30 C the wake-up at 1.2 V takes 31% longer than at 1.5 V, against the row's 13%. There the NRB-on ladder gives |R_N| of about 223 Ohm at low levels against 462 Ohm at 1.5 V, so the envelope grows at about half the rate, and the window keeps 78 uA at t_CI against 134 uA. At ff, 125 C all three supplies end near the `nrb_en` drop, which hides their spread. The paper reports plus or minus 13% over the same supply range.
 
 ## Plain Pierce baseline
 

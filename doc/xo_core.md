@@ -444,6 +444,6 @@ The results are from the CI run on commit f7ffb5b, on two cores. The Inv1 and se
 
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
 - The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The startup bench does not yet print the supply current while the NRB is on.
-- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 218.5 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
+- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 222.6 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
 - The trim row reads the major carries alone at most points. `spawn-kick trim --every-code` runs every code at tt, 1.5 V, 27 C only.
 - The carry into bit 7 keeps 0.182 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses up to 0.6% of its gm to the layout. We have not traced which wiring does it.
