@@ -112,7 +112,7 @@ We ran the startup bench at the twelve points of the limits and at tt's own poin
 
 The latest time at which i_M reaches 90% of its steady current is 234.7 us at ff, 1.8 V, 125 C, 4.7 us after the drop at 230 us, where the NRB-off ladder carries it the last few percent.
 
-The plot shows the wake-up at tt, 1.5 V, 27 C from an earlier run on the bench's old window, `spawn-kick plot-startup`, and has not been drawn again. The solid lines are the transient and the dashed ones the envelope over the ladder. During the chirp Out follows the drivers from rail to rail, which is why no 90% mark is looked for before t_CI.
+The plot shows the wake-up at tt, 1.5 V, 27 C of the run of Results, drawn by `spawn-kick plot-startup build/startup/typical/spec/startup/tt`. The solid lines are the transient and the dashed ones the envelope over the ladder. During the chirp Out follows the drivers from rail to rail, which is why no 90% mark is looked for before t_CI.
 
 ![Envelope at Out and |i_M| at tt, 1.5 V, 27 C](startup.png)
 
