@@ -4,7 +4,6 @@ chirp bench: chirp_gen frequency and sweep rate from short transients started at
 * balance point, so the first edge comes at once. One period gives the frequency and the change of
 * V_CNT over it gives dV/dt at that voltage.
 .param vstart = {vdd}
-.param enable = {vdd}
 .ic v(xdut.vcnt)={vstart} v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd} v(xdut.n4)=0
 
 xdut ci_en inj_p inj_n vdd vss chirp_gen
@@ -21,15 +20,15 @@ vmid mid 0 {vdd/2}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-ven ci_en 0 {enable}
+ven ci_en 0 {vdd}
 
 .control
 set target = 39.25
 set window = 40
 
 * STANDBY
-alterparam enable = 0
-reset
+* alter takes ci_en low in the circuit as loaded, and the grid's first reset restores it.
+alter ven dc = 0
 op
 let i_off_ua = -i(vdd)*1e6
 print i_off_ua
@@ -86,7 +85,19 @@ let tries = 0
 let f_start_mhz = 0
 let points = 0
 let k = 0
-alterparam enable = $&supply
+let t_gate = 0
+let t_last = 0
+let fpred = 0
+
+* EARLY HALT
+* Each run halts at the first rising edge after t_gate, which lies past the last falling edge that its
+* measures need, so the run ends a period or so after its last edge and not at tstop. Up to the halt
+* the run has taken the same steps as the whole one. A run that halts short of its edges runs again
+* whole after a reset, and a run that never halts is the whole one.
+* A halted run is never resumed. resume writes the .ic values back into the ring nodes' starting
+* guess, and in a copy of this bench that alone moved f_start by up to 3.6% and dfdt by up to 5.6%.
+* A halt after an op that needed gmin stepping prints "doAnalyses: Too many iterations without
+* convergence", left from the op's plain Newton try, and the run itself has converged.
 
 * GRID
 * V_CNT from vdd downwards. Each point prints its frequency (0 where the ring gave no whole period
@@ -126,11 +137,35 @@ while k < 15
     end
     alterparam vstart = $&vk
     reset
+
+    * ln f extrapolated from the two points above reads high, by up to 78% at the signoff points, since
+    * it bends down towards the ring's stop. The gate lies two periods at 80% of that frequency after
+    * the start, which is past the second falling edge unless the extrapolation is some 67% high.
+    let fpred = fguess
+    if k > 1
+      if gf[k-1] > 0
+        if gf[k-2] > 0
+          let fpred = exp(ln(gf[k-1]) + (vk - gv[k-1])*ln(gf[k-1]/gf[k-2])/(gv[k-1] - gv[k-2]))
+        end
+      end
+    end
+    let t_gate = 2/(0.8*fpred*1e6)
+    stop when v(inj_p) ge $&half when time gt $&t_gate
     tran 0.5n $&tstop
+    delete all
     let ta = -1
     let tb = -1
     meas tran ta when v(inj_p)=$&half rise=2
     meas tran tb when v(inj_p)=$&half rise=3
+    let t_last = time[length(time) - 1]
+    if tb < 0
+      if t_last < tstop*(1 - 1e-9)
+        reset
+        tran 0.5n $&tstop
+        meas tran ta when v(inj_p)=$&half rise=2
+        meas tran tb when v(inj_p)=$&half rise=3
+      end
+    end
     if tb < 0
       if tstop < 2e-6
         let tstop = 2e-6
@@ -222,11 +257,30 @@ if found > 0
     let tstop = 10e-9 + 5/(0.6*$target*1e6)
     alterparam vstart = $&vk
     reset
+
+    * The chord of ln f between the bracketing points reads low, so 2.9 of its periods lie past the
+    * third falling edge.
+    let t_gate = tstop
+    if flo > 0
+      let fpred = exp(ln(flo) + (vk - lo)*ln(fhi/flo)/(hi - lo))
+      let t_gate = 2.9/(fpred*1e6)
+    end
+    stop when v(inj_p) ge $&half when time gt $&t_gate
     tran 0.25n $&tstop
+    delete all
     let ta = -1
     let tb = -1
     meas tran ta when v(inj_p)=$&half rise=2
     meas tran tb when v(inj_p)=$&half rise=4
+    let t_last = time[length(time) - 1]
+    if tb < 0
+      if t_last < tstop*(1 - 1e-9)
+        reset
+        tran 0.25n $&tstop
+        meas tran ta when v(inj_p)=$&half rise=2
+        meas tran tb when v(inj_p)=$&half rise=4
+      end
+    end
     let fk = 0
     if tb > 0
       meas tran va find v(xdut.vcnt) at=$&ta
@@ -343,11 +397,35 @@ if points > 0
   let f_end_mhz = 0
   alterparam vstart = $&v_cnt_40_v
   reset
+
+  * The same chord between the grid points around V_CNT(40 us), here for the second falling edge.
+  let t_gate = tstop
+  if points > 1
+    if gf[end_k] > 0
+      if gf[end_k-1] > 0
+        if v_cnt_40_v >= gv[end_k]
+          let fpred = exp(ln(gf[end_k]) + (v_cnt_40_v - gv[end_k])*ln(gf[end_k-1]/gf[end_k])/(gv[end_k-1] - gv[end_k]))
+          let t_gate = 2/(fpred*1e6)
+        end
+      end
+    end
+  end
+  stop when v(inj_p) ge $&half when time gt $&t_gate
   tran 0.5n $&tstop
+  delete all
   let ta = -1
   let tb = -1
   meas tran ta when v(inj_p)=$&half rise=2
   meas tran tb when v(inj_p)=$&half rise=3
+  let t_last = time[length(time) - 1]
+  if tb < 0
+    if t_last < tstop*(1 - 1e-9)
+      reset
+      tran 0.5n $&tstop
+      meas tran ta when v(inj_p)=$&half rise=2
+      meas tran tb when v(inj_p)=$&half rise=3
+    end
+  end
   if tb < 0
     if tstop < 2e-6
       tran 0.5n 2u

@@ -13,9 +13,12 @@ from spawn_kick import chirp, currents, decks, ngspice, spec
 ROOT = Path(__file__).resolve().parent.parent
 CHIRP_FIGURES = ("i_off_ua", "f_start_mhz", "v_cross_v", "t_cross_us", "dfdt_mhz_us", "v_cnt_40_v", "f_end_mhz")
 BOUND_LINE = re.compile(r"^f_end is the bound at ([-+\d.e]+) V", re.MULTILINE)
+GRID_LINE = re.compile(r"^(?:grid|bisect) .*$", re.MULTILINE)
+HALT_LINE = re.compile(r"^\d+\s*: condition met: stop", re.MULTILINE)
 
 # The bench measures the period with rise=2 and rise=3 and tests the result, so a slow or stopped
-# ring leaves these lines in its log. They are let through here and every other error line fails.
+# ring, or a run halted short of its edges, leaves these lines in its log. They are let through here
+# and every other error line fails.
 FAILED_MEASURE = re.compile(r"^Error: measure\s+\w+\s+when\(WHEN\) : out of interval\s*$")
 
 # The combined library's corner section sets MC_MM_SWITCH=0 itself, so the switch goes after the
@@ -84,12 +87,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_bench(folder, netlist_path, corner):
+def run_bench(folder, netlist_path, corner, deck=None):
     """The short-form bench in its own folder, with the figures it printed, its log and its CPU time."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-    (folder / "chirp.sp").write_text(with_point((ROOT / "benches/chirp.sp").read_text(), netlist_path, corner))
+    text = (ROOT / "benches/chirp.sp").read_text() if deck is None else deck
+    (folder / "chirp.sp").write_text(with_point(text, netlist_path, corner))
 
     before = children_cpu()
     done = subprocess.run(["ngspice", "-b", "chirp.sp"], cwd=folder, capture_output=True, text=True)
@@ -204,6 +208,20 @@ def test_long_form_rate(long_form, short_form):
     assert "dfdt_mhz_us" in short_form.figures
     assert long_form["dfdt_mhz_us"] > 0
     assert short_form.figures["dfdt_mhz_us"] == pytest.approx(long_form["dfdt_mhz_us"], rel=0.1)
+
+
+# EARLY HALT
+# Without its stop lines every run of the bench goes on to its tstop. A halted run has taken the same
+# steps up to its halt, so both must print the same figures and grid lines to the last digit.
+def test_halted_runs_read_as_whole_runs(tmp_path, short_form, typical):
+    deck = (ROOT / "benches/chirp.sp").read_text()
+    whole = re.sub(r"(?m)^\s*stop when .*\n", "", deck)
+    assert whole != deck
+    bench = run_bench(tmp_path / "run", chirp_netlist(tmp_path), typical, whole)
+    assert len(HALT_LINE.findall(short_form.log)) >= len(re.findall(r"(?m)^grid ", short_form.log)) > 0
+    assert not HALT_LINE.findall(bench.log)
+    assert bench.figures == short_form.figures
+    assert GRID_LINE.findall(bench.log) == GRID_LINE.findall(short_form.log)
 
 
 # RECORD OF THE LONG FORM

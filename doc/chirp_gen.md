@@ -91,6 +91,8 @@ Two planted faults test the chirp rows. Each patch changes `design/sizing.toml`,
 
 The figures come from the chirp bench run on the patched schematic outside signoff. While chirp_gen has no layout, signoff judges each fault on the row's schematic item, chirp_rate/schematic and chirp_start/schematic, and both faults were caught there.
 
+Neither patch touches the bench, and both still apply with `git apply --check`. We ran `signoff sim signoff/quickstart_xo.toml chirp` at the twelve corner points on each patched schematic, in a worktree of the repository, with the bench as it is now and with the bench before its early halt (Bench run time, below). Both printed the same values at every point. With c_cnt_halved chirp_rate missed at all twelve points, from 3.86 MHz/us (ss, 1.2 V, 125 C) to 5.65 MHz/us (tt, 1.8 V, -30 C). With starve_lengthened chirp_start missed at four, down to 71.49 MHz at ss, 1.2 V, 125 C.
+
 ## chirp_standby
 
 The cell stays in standby while the oscillator runs, so its leakage is paid out of the power row's 181 uW. We allow it 1% of that at 1.8 V, 1.8 uW / 1.8 V = 1.0 uA, at every point.
@@ -115,7 +117,52 @@ Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, o
 | ff | 125 | 1.2 | 116.8 | 18.21 | 2.31 | 14.23 | 0.3495 | 14.1 |
 | ff | 125 | 1.8 | 177.6 | 21.14 | 2.52 | 14.24 | 0.3892 | 16.5 |
 
-Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. signoff's own run of the bench in CI on commit ffb8cfe printed the same worst figures, and 30 mismatch samples at tt crossed by 24.75 us at the latest. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`.
+Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. signoff's own run of the bench in CI on commit ffb8cfe printed the same worst figures, and 30 mismatch samples at tt crossed by 24.75 us at the latest. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`. The CPU column is the bench before its early halt, which reads the same figures in less time (next section).
+
+## Bench run time
+
+signoff runs the chirp bench 42 times in its spec check, at the twelve corner points and for the 30 mismatch samples at tt, and again for each chirp fault. A run of the bench is nine to sixteen short transients, each after a reset that sets V_CNT through `.ic`. Each transient used to go on to its tstop, which for the grid allows 3.5 periods at 60% of the frequency of the point above, while its measures need no more than the third rising edge of `inj_p`, or the fourth in the bisection.
+
+- Each transient now halts at the first rising edge after a gate time that lies past the last falling edge its measures need. For the grid the gate is two periods at 80% of the frequency that ln f extrapolated from the two points above gives, since that extrapolation reads high. For the bisection it is 2.9 periods of the chord of ln f between the bracketing points, and for the end of the window two periods of the same chord between the grid points around V_CNT(40 us).
+- Up to its halt a transient takes the same steps as the whole one, since it keeps its tstop and the stop condition only reads the solution. A run that halts short of its edges runs again whole after a reset. Of the 494 halted runs at the 42 points only one did so, grid point 5 at ss, 1.2 V, -30 C, where the extrapolation read 78% high.
+- The standby op takes `ci_en` low with `alter` in the circuit as loaded, in place of a parameter and a reset, and gives the same `i_off_ua`.
+
+We compared the new bench with the old one at the 42 points of a full sign-off run on commit 6b6558e. Each run took the header of that run's `run.sp` and signoff's start-up file, with the body of the old bench or of the new one. Both ran with `ngspice -b` on one thread under `taskset -c 6,7`, one run at a time and old before new at each point, on a machine that carried other runs on its other cores. CPU is the user and system time of the ngspice process. At every point each figure agreed to all ten printed digits, and so did the grid and bisection lines, so the table gives each figure once.
+
+| corner | temp | vdd | f_start | t_cross | dfdt | f_end | V_CNT(40 us) | i_off (uA) | new - old | CPU old | CPU new |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | -30 | 1.2 | 118.65 | 17.809 | 2.0735 | 12.902 | 0.5034 | 0.0001744 | 0 | 11.5 | 6.4 |
+| tt | -30 | 1.8 | 200.56 | 22.528 | 2.7968 | 14.836 | 0.5237 | 0.0002700 | 0 | 17.2 | 9.2 |
+| tt | 125 | 1.2 | 111.05 | 19.285 | 1.9529 | 16.564 | 0.3990 | 0.06564 | 0 | 9.5 | 4.8 |
+| tt | 125 | 1.8 | 172.94 | 22.783 | 2.3192 | 16.998 | 0.4212 | 0.07316 | 0 | 13.2 | 7.2 |
+| ss | -30 | 1.2 | 113.16 | 17.577 | 2.6397 | 13.223 | 0.5378 | 0.0001692 | 0 | 14.4 | 9.8 |
+| ss | -30 | 1.8 | 192.74 | 23.814 | 2.5302 | 16.404 | 0.5584 | 0.0002626 | 0 | 12.7 | 7.8 |
+| ss | 125 | 1.2 | 104.37 | 19.461 | 1.9456 | 17.724 | 0.4342 | 0.009416 | 0 | 8.4 | 4.8 |
+| ss | 125 | 1.8 | 162.62 | 24.013 | 2.1695 | 19.033 | 0.4577 | 0.01071 | 0 | 12.5 | 6.8 |
+| ff | -30 | 1.2 | 124.24 | 17.512 | 2.5267 | 12.196 | 0.4699 | 0.0003615 | 0 | 10.8 | 8.1 |
+| ff | -30 | 1.8 | 209.45 | 21.387 | 2.7925 | 13.179 | 0.4884 | 0.0004857 | 0 | 28.4 | 16.8 |
+| ff | 125 | 1.2 | 116.77 | 18.212 | 2.3106 | 14.228 | 0.3636 | 0.3495 | 0 | 9.6 | 5.0 |
+| ff | 125 | 1.8 | 177.64 | 21.144 | 2.5218 | 14.241 | 0.3846 | 0.3892 | 0 | 13.6 | 7.4 |
+| tt, sample 1 | 27 | 1.5 | 151.50 | 20.685 | 2.6281 | 14.147 | 0.4752 | 0.0007343 | 0 | 12.7 | 7.3 |
+| tt, sample 2 | 27 | 1.5 | 158.95 | 22.186 | 2.1560 | 16.565 | 0.4773 | 0.0006509 | 0 | 14.1 | 7.0 |
+| tt, sample 3 | 27 | 1.5 | 152.18 | 20.539 | 2.6392 | 14.187 | 0.4799 | 0.0008680 | 0 | 12.2 | 6.2 |
+| tt, sample 4 | 27 | 1.5 | 156.21 | 22.298 | 2.1513 | 16.795 | 0.4753 | 0.0009874 | 0 | 12.4 | 7.9 |
+| tt, sample 5 | 27 | 1.5 | 148.33 | 19.100 | 2.7897 | 12.454 | 0.4649 | 0.0006226 | 0 | 13.2 | 6.0 |
+
+Figures in MHz, us, MHz/us and V, and CPU in seconds. Over these 17 runs the CPU fell from 226.5 s to 128.7 s, by 43%. The other 25 samples agreed exactly as well, and over all 42 points the Newton iterations, which do not depend on the machine's load, fell from 1,513,430 to 696,081, by 54%. What remains is each run's reset and op, and its transient up to a period or so past the edges it measures. `signoff sim signoff/quickstart_xo.toml chirp` with the new bench printed the same 90 values of the chirp rows as the sign-off run, in 292 s of CPU for the 42 runs. `tests/test_chirp_bench.py` runs the bench at tt, 1.5 V, 27 C with its stop lines taken out and holds both to the same figures and grid lines.
+
+### Why a halted run is not resumed
+
+The first periods after the kick follow the simulator's numerical path closely, so a change that does nothing to the circuit's behaviour can still move f_start and dfdt by percents. We tried four such changes on the same 42 points and took the largest change of each figure against the old bench.
+
+| change | f_start | t_cross | dfdt | f_end |
+| --- | --- | --- | --- | --- |
+| 1 POhm from `inj_p` to ground, the bench otherwise as before | 2.6% | 0.06% | 1.8% | 0.33% |
+| resets and `.ic` as before, each run halted and resumed at every edge | 3.6% | 0.45% | 5.6% | 0.53% |
+| V_CNT held through the op by a switch and set with `alter`, no reset, runs resumed at every edge | 3.6% | 0.45% | 4.3% | 0.85% |
+| V_CNT and the ring nodes held by behavioural sources that act only in the op, no `.ic` and no reset, runs resumed at every edge | 2.2% | 0.24% | 12.3% | 0.52% |
+
+`resume` writes the `.ic` values back into the starting guess of the next step at the ring nodes, and a hold other than `.ic` ends the op at another point within its tolerance. Either moved the figures by more than the 0.3% and 1% that we hold the bench to, and so did the resistor of 1 POhm. Without `.ic` a resumed run took the same steps as a whole one, but its op was no longer the old one. The new bench keeps the reset and `.ic` of every run and never resumes, which is why it reads the old figures exactly.
 
 ## Beside the core
 
@@ -151,6 +198,7 @@ With the three-stage ring the same comparison had turned the impedance positive 
 - The margins at the signoff corners are small, 2.9% on chirp_rate (tt, 1.8 V, -30 C) and 2.9% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
 - dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
 - The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail. Near 0.5 to 0.6 V the running ring is 2 to 4% faster than the kicked one. Reading the fourth period after the kick in place of the second, in a copy of the bench, moved t_cross at tt only to 21.36 us and raised f_end by 1% to 2% (19.24 MHz at ss, 1.8 V, 125 C), so the settling of the bias lines explains part of the gap and not all of it.
-- The chirp bench reloads the circuit for every run, about 1.2 s each, and takes 27.5 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s.
+- The chirp bench still reloads the circuit before every run, about 0.1 s each here, because only a reset changes the `.ic` of V_CNT. With its early halt it takes 16.8 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s, and under 10 s at the other points we timed.
+- f_start and dfdt carry a numerical scatter of a few percent. A resistor of 1 POhm from `inj_p` to ground, which changes nothing in the circuit, moved f_start by up to 2.6% (tt, 1.8 V, 125 C) and dfdt by up to 1.8% (ss, 1.8 V, 125 C) over the 42 points of the spec check. A change to the bench that does not keep its numerical path therefore cannot be held to 0.3% on f_start.
 - The drivers' on-resistance is held against the 20% drain limit only through a first-order estimate. An op of one driver with its output 50 mV from the rail gave 54.0 Ohm up and 17.7 Ohm down at ss, 1.2 V, -30 C, and 13.7 and 11.9 Ohm at tt, 1.5 V, 27 C. Each pin's 12 pF is 338 Ohm at 39.25 MHz, so the two pins add about 70 Ohm to R_M at ss, 1.2 V, -30 C. That gives an envelope time constant 2 L_M / (R_M + 70 Ohm) of about 100 us, and from the crossing at 17.6 us to 40 us the motional current falls by about 20%, at the limit. The startup bench now measures it as `im_kept`, the ratio of 1 us means of |i_M| at t_CI and at their largest after the crossing. It reads 0.704 at ss, 1.2 V, -30 C, a loss of 30% against the estimate's 20%, and 0.660 at tt, 1.8 V, -30 C, where the drivers are stronger, so something besides their on-resistance takes charge there. The crossing's current itself moves by 5% to 10% with the simulator's setup (`doc/startup.md`).
 - The drivers do not stop before the sweep reaches 13.1 MHz at every point, where the chirp's third harmonic crosses 39.25 MHz again. At ff, 1.2 V, -30 C the sweep ends at 12.2 MHz and at tt, 1.2 V, -30 C at 12.9 MHz.
