@@ -139,7 +139,7 @@ signoff: build $(ENVIRONMENT)
 # the other tests.
 unit: build $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_startup_bench.py > build/startup_bench_tests.log 2>&1 & forms=$$!; \
-	$(PYTHON) -m pytest -q -n 2 --dist loadfile tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	$(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$forms; long=$$?; echo "--- tests/test_startup_bench.py"; cat build/startup_bench_tests.log; \
 	test $$rest -eq 0 && test $$long -eq 0
 
@@ -152,7 +152,7 @@ STARTUP_RUN = build/signoff/quickstart_xo/spec/startup/tt
 test: build $(ENVIRONMENT)
 	signoff run $(CONFIG) > build/signoff.log 2>&1 & signoff=$$!; \
 	nice -n 19 $(MAKE) --no-print-directory supply analyse PYTHON=$(PYTHON) > build/supply_analyse.log 2>&1 & checks=$$!; \
-	nice -n 19 $(PYTHON) -m pytest -q -n 2 --dist loadfile --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
+	nice -n 19 $(PYTHON) -m pytest -q -n 2 --dist loadfile --no-loadscope-reorder --durations=25 tests --ignore=tests/test_startup_bench.py; rest=$$?; \
 	wait $$checks; supply=$$?; cat build/supply_analyse.log; \
 	wait $$signoff; status=$$?; cat build/signoff.log; \
 	echo "--- tests/test_startup_bench.py on $(STARTUP_RUN)"; \

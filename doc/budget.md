@@ -26,6 +26,8 @@ Commit 59830e8 took the long form of the startup bench out of CI, since it cost 
 
 On commit 6b6558e, with the chirp window at a 48th of the period, the chirp and envelope long forms outside CI and the op grid and layout-range tests in pytest, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 1:24:07 by `/usr/bin/time -v`, with 129 minutes of user CPU. pytest took 1033 s, spec 3475 s and faults 461 s. The start-up bench's test beside signoff took 743 s. The spread bench started 38 minutes into the run, and its three wake-ups took about 44 minutes, one of them running its window twice, so the resolved window puts CI over the hour, and `ci:two_core_time` in `signoff/pending` says so.
 
+Commit b2bd969 took the window's trtol to 20 and its re-bias to 8 us past t_CI, let the ladder's climbs stop past -R_M, and changed the test command. signoff runs from the start, the unit tests on two pytest-xdist workers, the supply check and `make analyse` run beside it under `nice -n 19`, and the start-up bench's test reads signoff's own run at tt instead of simulating it again. Its clean-clone run on two cores took 52:36 by `/usr/bin/time -v`, with 98 minutes of user CPU, while other simulations kept six of the machine's other cores busy for its first 23 minutes and two until 36 minutes in. Spec took 2168 s and faults 362 s, and the spread bench started 15 minutes into spec and took 1222 s. pytest ended 51 minutes into the run, a few minutes after signoff, on the rn bench's two extraction tests and the layout-range test. The run failed in its last step, because the comparison of the crossing's current with the whole transient, then a strict xfail, passed on that build's extraction (Start-up, Chirp window).
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -57,19 +59,19 @@ The chirp bench's long form and the envelope runs of the power check now run onc
 | startup window study, outside CI (`runs/startup_window.py`) | 257 s to 1091 s a run to 1 us past t_CI, by step limit | none set |
 | whole wake-up, outside CI (`runs/startup_whole.py`) | 4665 s at tt | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
-| chirp | 27.5 s (ff, 1.8 V, -30 C), 11.7 s to 21.1 s at the other twelve points | 20 s |
-| startup | 12 to 14 minutes of wall time a run on a core of its own with the window at a 48th of the period, at the fourteen points of `doc/startup.md` while other runs shared the machine; 4.9 to 5.8 min of CPU at the corners' own points on the old window | 3 min |
-| spread | about 37 minutes of wall time at ff on a core of its own with the resolved window; 15.0 to 15.9 min of CPU on the old window | 9 min |
+| chirp | 16.8 s (ff, 1.8 V, -30 C) and 4.8 s to 9.8 s at the other points of the comparison in `doc/chirp_gen.md`, against 28.4 s and 8.4 s to 17.2 s before each transient halted past its edges | 20 s |
+| startup | 412 to 485 s of wall time a run at the corners' own points in the two-core CI run of commit b2bd969, 369 s at tt, 1.5 V, 27 C on a core of its own while other runs shared the machine | 3 min |
+| spread | 1222 s of wall time at tt in the same CI run | 9 min |
 | precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
 
-We read the startup and spread runs' CPU time from the kernel every 10 s while the runs of `doc/startup.md` went on, six ngspice runs on four cores beside two CI runs, so each figure is the last reading, within 10 s of the end, and the shared memory may have slowed them. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the attempts that brought them here. The chirp window now runs at a 48th of the crystal's period with trtol at its default, which `runs/startup-window.md` chose for the crossing's current and for carrying the run through t_CI, and it costs each wake-up some 3.5 minutes more than the old setting. Most of a run is the chirp window, about 21 us of a ring near 40 MHz with every edge resolved, and the rest the ladder of 16 levels. The points at 1.8 V and -30 C are the slowest.
+The startup and spread figures are the wall times of signoff's run folders in that CI run, from each deck's writing to its log's last line, and the run at tt alone is `signoff sim` beside other runs. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the attempts that brought them here. The chirp window runs at a 48th of the crystal's period, which `runs/startup-window.md` chose for the crossing's current and for carrying the run through t_CI, and since commit b65b9ed with trtol at 20, which costs 19% less CPU than its default. Most of a run is the chirp window, about 21 us of a ring near 40 MHz and 8 us of re-bias, and the rest the ladder of about 15 levels.
 
 We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 
 We timed signoff's own rn deck alone on one core three times, on commit 0a0d7de with its four copies of the core. Before the band codes, with three copies, it took 12.0 s user and 1.3 s system. We timed that deck with ngspice, the kit's combined models and `set ngbehavior=hsa`, on commit 88fd1ba's extraction. The same deck took 4.1 s on the capacitance-only extraction and 25.9 s on signoff's own extraction with wire resistance, whose 1557 fingers stay apart.
 
-We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Two runs are over the budget of 20 s, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s). The same runs read up to 39.7 s at ff, 1.8 V, -30 C while other simulations shared the machine, so the figure moves with the load. Each run makes 14 or so transients and the op, and ngspice reloads the circuit with the kit's models for each, about 1.2 s a run before any time step.
+We timed the chirp deck on the schematic of chirp_gen at the twelve points and at tt, 1.5 V, 27 C, one ngspice run a core with six at once, reading each run's CPU time from the kernel. The figures are those of the results table in `doc/chirp_gen.md`. Before each transient halted past its edges, two runs were over the budget of 20 s, ff at 1.8 V and -30 C (27.5 s) and tt at 1.8 V and 125 C (21.1 s). The bench now halts them, and `doc/chirp_gen.md` gives its comparison with the old bench, in which every figure agreed to all printed digits and the slowest point took 16.8 s.
 
 The rn bench was over its budget of 5 s a run while the benches read the merged netlist with its 39439 wire resistors in each copy of the core. `spawn-kick reduce` now eliminates the inner nodes of that wiring, which cut the rn analysis from 6 to 10 s to 0.4 to 0.6 s and a transient step of the power bench from about 41 ms to 4 ms (`doc/xo_core.md`, Extracted netlist). What remains of an rn run is mostly ngspice loading the kit's models.
 

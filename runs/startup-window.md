@@ -33,4 +33,4 @@ A window at a 48th of the period costs about 470 s of CPU to 1 us past t_CI, aga
 
 The bench now keeps the 48th of the period and takes trtol at 20 for the window alone. We read the saving as the ring's edges taking fewer steps, which we have not counted. Against trtol at its default on the same start it costs 19% less CPU, and its crossing lies within 1% of the 100 ps run, 168.18 uA against 166.60 uA, where the default's lay 3.4% under it. The ladder runs at trtol's default as before.
 
-`tests/test_startup_bench.py` holds the bench's crossing at tt within 3% of the 100 ps run in `runs/startup-window.csv`. Against the whole transient of `runs/startup-whole.md`, 161.9 uA, the new setting lies 3.9% over, and the test keeps that comparison as a listed miss. The short form's start leaves a few uA in the crystal at a phase of its own, and the 4% that the current moves between step limits is of that size. At a 36th of the period the window took more CPU than at a 48th, and we did not look further at why.
+`tests/test_startup_bench.py` holds the bench's crossing at tt within 3% of the 100 ps run in `runs/startup-window.csv`. Against the whole transient of `runs/startup-whole.md`, 161.9 uA, the new setting lies 3.9% over in the run of `doc/startup.md` and 0.8% over in the two-core CI run of commit b2bd969, whose build of the extraction named its nodes differently, and the test keeps that comparison as a listed miss that does not fail CI. The short form's start leaves a few uA in the crystal at a phase of its own, and the 4% that the current moves between step limits is of that size. At a 36th of the period the window took more CPU than at a 48th, and we did not look further at why.
