@@ -98,8 +98,8 @@ def test_crossing_current_agrees_with_the_resolved_window(forms, request):
 # runs/startup_whole.py ran the whole wake-up at tt once, with a 100 ps step limit through the chirp
 # window and trtol at its default, and the short form is held to it. The short form's own start leaves
 # a few uA in the crystal at a phase of its own, and the crossing's current moves by a few percent with
-# the numerical path, which each build of the extraction changes, so this case passes on some builds and
-# misses the 3% on others. It is a listed miss that does not fail CI either way.
+# the numerical path, which a new build of the extraction can change, so this case passes on some builds
+# and misses the 3% on others. It is a listed miss that does not fail CI either way.
 @pytest.mark.xfail(strict=False, raises=AssertionError,
                    reason="the crossing's current moves by a few percent from one build of the extraction to the next")
 def test_crossing_current_agrees_with_the_whole_transient(forms, request):

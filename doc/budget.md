@@ -28,6 +28,8 @@ On commit 6b6558e, with the chirp window at a 48th of the period, the chirp and 
 
 Commit b2bd969 took the window's trtol to 20 and its re-bias to 8 us past t_CI, let the ladder's climbs stop past -R_M, and changed the test command. signoff runs from the start, the unit tests on two pytest-xdist workers, the supply check and `make analyse` run beside it under `nice -n 19`, and the start-up bench's test reads signoff's own run at tt instead of simulating it again. Its clean-clone run on two cores took 52:36 by `/usr/bin/time -v`, with 98 minutes of user CPU, while other simulations kept six of the machine's other cores busy for its first 23 minutes and two until 36 minutes in. Spec took 2168 s and faults 362 s, and the spread bench started 15 minutes into spec and took 1222 s. pytest ended 51 minutes into the run, a few minutes after signoff, on the rn bench's two extraction tests and the layout-range test. The run failed in its last step, because the comparison of the crossing's current with the whole transient, then a strict xfail, passed on that build's extraction (Start-up, Chirp window).
 
+On commit 1d60ecc, with the chirp bench halting each transient past its edges, the long test files collected first and the crossing's comparison with the whole transient a listed miss that does not fail CI, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 50:23 by `/usr/bin/time -v`, with 97 minutes of user CPU. Spec took 1891 s and faults 375 s. The spread bench started 10.5 minutes into spec and took 1259 s, and no wake-up left the rails. pytest ran its 743 tests and 3 xfails in 2929 s beside signoff and ended last, about 11 minutes after signoff, so the unit tests now set the end of the run.
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -60,12 +62,12 @@ The chirp bench's long form and the envelope runs of the power check now run onc
 | whole wake-up, outside CI (`runs/startup_whole.py`) | 4665 s at tt | none set |
 | band, outside CI | 23 s on average over the 210 runs of `make bands`, 80 s over the 48 runs of the search | none set |
 | chirp | 16.8 s (ff, 1.8 V, -30 C) and 4.8 s to 9.8 s at the other points of the comparison in `doc/chirp_gen.md`, against 28.4 s and 8.4 s to 17.2 s before each transient halted past its edges | 20 s |
-| startup | 412 to 485 s of wall time a run at the corners' own points in the two-core CI run of commit b2bd969, 369 s at tt, 1.5 V, 27 C on a core of its own while other runs shared the machine | 3 min |
-| spread | 1222 s of wall time at tt in the same CI run | 9 min |
+| startup | 330 to 400 s of wall time a run at the corners' own points in the two-core CI run of commit 1d60ecc, 412 to 485 s in that of b2bd969 while other runs shared the machine | 3 min |
+| spread | 1259 s of wall time at tt in the CI run of 1d60ecc, 1222 s in that of b2bd969 | 9 min |
 | precharge | under 5 s at each of the 27 points, most of it the model load | none set |
 | supply op | 5 to 6 s | none set |
 
-The startup and spread figures are the wall times of signoff's run folders in that CI run, from each deck's writing to its log's last line, and the run at tt alone is `signoff sim` beside other runs. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the attempts that brought them here. The chirp window runs at a 48th of the crystal's period, which `runs/startup-window.md` chose for the crossing's current and for carrying the run through t_CI, and since commit b65b9ed with trtol at 20, which costs 19% less CPU than its default. Most of a run is the chirp window, about 21 us of a ring near 40 MHz and 8 us of re-bias, and the rest the ladder of about 15 levels.
+The startup and spread figures are the wall times of signoff's run folders in those CI runs, from each deck's writing to its log's last line, and the run at tt alone is `signoff sim` beside other runs. Both benches miss their budgets, and `startup:bench_cpu` in `signoff/pending` gives the attempts that brought them here. The chirp window runs at a 48th of the crystal's period, which `runs/startup-window.md` chose for the crossing's current and for carrying the run through t_CI, and since commit b65b9ed with trtol at 20, which costs 19% less CPU than its default. Most of a run is the chirp window, about 21 us of a ring near 40 MHz and 8 us of re-bias, and the rest the ladder of about 15 levels.
 
 We timed the power and rn decks on the sources of this commit with `/usr/bin/time`, user and system time, one ngspice run a core, while other simulations shared the machine. The power bench's slowest point comes in under its 3 minutes. The trim figures are those that `spawn-kick trim` printed for its thirteen points.
 

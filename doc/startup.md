@@ -75,7 +75,7 @@ In the whole transient Out reaches 90% of its steady amplitude 9.6 us after i_M 
 
 ## Chirp window
 
-`runs/startup-window.md` ran the window alone at tt at several step controls. At a 24th of the period the crossing left 7% to 28% less current than at a 100 ps step limit, and with trtol at 20 the window settled in the false state of R1 when `ci_en` fell. From a 48th of the period down to 100 ps the current moved by about 4% from one step limit to the next, with no trend, so the window resolves the crossing to about that. The bench takes a 48th with trtol at 20, which lies within 1% of the 100 ps run from the same start and costs 19% less CPU than trtol at its default. Against the whole transient its crossing lies 3.9% over in the run of Results, since the short form's own start leaves a few uA in the crystal at a phase of its own. The figure also moves with the numerical path. Magic names the extraction's nodes differently in each build, and the same bench on the same sources gave 163.12 uA at tt in the two-core CI run of commit b2bd969, 0.8% over the whole transient, with t_start at 198.7 us against 195.6 us. `tests/test_startup_bench.py` therefore keeps the comparison with the whole transient as a listed miss that does not fail CI, and holds the crossing within 3% of the 100 ps run from the same start.
+`runs/startup-window.md` ran the window alone at tt at several step controls. At a 24th of the period the crossing left 7% to 28% less current than at a 100 ps step limit, and with trtol at 20 the window settled in the false state of R1 when `ci_en` fell. From a 48th of the period down to 100 ps the current moved by about 4% from one step limit to the next, with no trend, so the window resolves the crossing to about that. The bench takes a 48th with trtol at 20, which lies within 1% of the 100 ps run from the same start and costs 19% less CPU than trtol at its default. Against the whole transient its crossing lies 3.9% over in the run of Results, since the short form's own start leaves a few uA in the crystal at a phase of its own. The figure also moves with the numerical path. Magic's extraction can name its nodes differently from one build to another, and the same bench on the same sources gave 163.12 uA at tt in the two-core CI runs of commits b2bd969 and 1d60ecc, 0.8% over the whole transient, with t_start at 198.7 us against 195.6 us. `tests/test_startup_bench.py` therefore keeps the comparison with the whole transient as a listed miss that does not fail CI, and holds the crossing within 3% of the 100 ps run from the same start.
 
 The current that the window keeps until t_CI depends on more than the drivers' on-resistance. After the crossing i_M falls by about 0.45% a us, and near 35.5 us at tt the sweep passes 19.6 MHz, where its second harmonic crosses the crystal's frequency. The drivers run at a duty near 0.53, so the second harmonic is about a tenth of the fundamental. With the sweep there at about 0.8 MHz/us, so that the harmonic sweeps at 1.6 MHz/us, equation (11) puts its crossing at up to about 18 uA, added or taken at a phase that the chirp's whole history sets. The short form took 14 uA there at 100 ps, and the whole transient gained 11.5 uA. `im_kept` therefore reads one phase of that crossing in each run, and a part may see any other.
 
