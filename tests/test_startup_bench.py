@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
@@ -74,6 +73,23 @@ def forms(tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("startup")
     worker = run(root, folder / "short_run", "run", "startup.sp")
     return {"short": startup.run_figures(worker, crystal, [1.5])}
+
+
+# SIGNOFF'S RUN
+def test_folder_without_a_deck_is_refused(tmp_path):
+    with pytest.raises(AssertionError, match="holds no run.sp"):
+        signoff_run(tmp_path)
+
+
+def test_run_at_another_point_is_refused(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at ss, 1.2 V, -30 C\n")
+    with pytest.raises(AssertionError, match="is not the run at tt"):
+        signoff_run(tmp_path)
+
+
+def test_run_at_tt_is_taken(tmp_path):
+    (tmp_path / "run.sp").write_text(POINT_LINE + "\n.end\n")
+    assert signoff_run(tmp_path) == tmp_path
 
 
 # SECOND READING OF THE STEADY STATE
