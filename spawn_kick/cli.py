@@ -5,14 +5,24 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import (analysis, bands, currents, decks, extraction, layout, netlist, ngspice, pierce, power, sizing, spec,
-               startup, supply, trim, twoport, wiring)
+from . import (analysis, bands, currents, decks, evaluator, extraction, layout, netlist, ngspice, optimise, pierce,
+               power, result, sizing, spec, startup, supply, trim, twoport, wiring)
 
 
 # Codes at tt for the plot of |R_N| against gm, up to the full bank near the peak of equation (2).
 PLOT_CODES = (4, 8, 16, 32, 128, 255)
 
 CELLS = ("xo_core", "chirp_gen")
+
+# SIZING STUDY
+TRIALS = 128
+BATCH = 16
+SEED = 11
+STORAGE = "sqlite:///runs/size.db"
+# The schematic holds each row this much above its limit, since the extraction with wire resistance
+# read the hand sizes' allowance 7.2% lower and the NRB-on |R_N| 6.7% lower at ss, 1.2 V, -30 C.
+ALLOWANCE_GUARD = 1.10
+NRB_GUARD = 1.08
 
 
 def build(arguments):
@@ -364,6 +374,64 @@ def _allowance_bound(limits):
     return row.minimum
 
 
+def size(arguments):
+    sizes = sizing.load(arguments.sizes)
+    ranges = sizing.load_ranges(arguments.ranges)
+    sizing.check_ranges(sizes, ranges, arguments.sizes)
+    limits = spec.load_limits(arguments.limits)
+    crystal = spec.load_crystal(arguments.crystal)
+    if not Path(arguments.chirp_netlist).is_file():
+        raise evaluator.EvaluatorError(f"{arguments.chirp_netlist}: the netlist is missing (run make netlists)")
+    variables = optimise.variables(ranges)
+    power_row = limits.rows.get("power")
+    if power_row is None or not power_row.corners:
+        raise spec.SpecError(f"{arguments.limits}: has no power row with its corner")
+    allowance_row = limits.rows.get("allowance")
+    bounds = evaluator.Bounds(_allowance_bound(limits), trim.row_bound(arguments.config, evaluator.NRB_ROW),
+                              arguments.allowance_guard, arguments.nrb_guard,
+                              tuple(allowance_row.at.get("vdd", ())), tuple(allowance_row.at.get("temp", ())))
+    setup = evaluator.Setup(sizes, tuple(variable.name for variable in variables), bounds, limits.corners,
+                            limits.corner(power_row.corners[0]), currents.model_library(sizes.kit), arguments.crystal,
+                            arguments.chirp_netlist, arguments.template, arguments.bench, arguments.power_bench,
+                            arguments.runs, crystal.rm, arguments.jobs)
+
+    # HAND SIZES FIRST
+    # A new study starts from the sizes in --sizes, so that it never ends worse than they are.
+    hand = hand_candidate(sizes, variables)
+    study = optimise.search(lambda candidates: evaluator.evaluate(setup, candidates), variables, arguments.trials,
+                            arguments.batch, arguments.seed, arguments.storage, arguments.study,
+                            progress=lambda line: print(line, flush=True), first=hand)
+    best = optimise.best(study)
+    summary = optimise.counts(study)
+    codes = best.user_attrs["figures"]["codes"]
+    values = {variable.name: variable.value(best.params[variable.name]) for variable in variables}
+
+    # RESULT
+    text = result.sizes_text(Path(arguments.sizes).read_text(), values, codes, sizes.r1_segments, ranges.r1_body,
+                             arguments.study, arguments.storage, best.number)
+    result.write(arguments.out, text)
+    guards = (f"{arguments.allowance_guard:g} on allowance and allowance_supply, {arguments.nrb_guard:g} on nrb_rn")
+    cpu = sum(trial.user_attrs.get("figures", {}).get("cpu_s", 0.0) for trial in study.get_trials(deepcopy=False))
+    result.write(arguments.report, result.report(arguments.study, arguments.storage, summary, best, variables, hand,
+                                                 arguments.command_line, cpu, guards))
+    print(f"best trial {best.number}: {best.value:.1f} uW, band codes {codes}; sizes in {arguments.out}, "
+          f"report in {arguments.report}; {setup.cpu_s:.0f} s of CPU in this run")
+
+
+def hand_candidate(sizes, variables):
+    """The searched sizes as sizing.toml has them."""
+    values = {}
+    for variable in variables:
+        if variable.name == "xo_core.nrb_fingers":
+            values[variable.name] = sizes.nrb_fingers
+        elif variable.name == "xo_core.r1.body":
+            values[variable.name] = round(sizes.devices["r1"].l * sizes.r1_segments, 2)
+        else:
+            _, device, key = variable.name.split(".")
+            values[variable.name] = getattr(sizes.devices[device], key)
+    return values
+
+
 def _core_bench_options(command, bench):
     command.add_argument("--sizes", default="design/sizing.toml")
     command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
@@ -546,6 +614,28 @@ def main(argv=None):
     command.add_argument("--crystal", default="signoff/crystal.spice")
     command.add_argument("--out", default="doc/startup.png")
     command.set_defaults(run=plot_startup)
+    command = commands.add_parser("size", help="size xo_core and its NRB bank by TPE over batch decks on the schematic")
+    command.add_argument("--sizes", default="design/sizing.toml", help="the sizes that the study starts from")
+    command.add_argument("--ranges", default="design/ranges.toml")
+    command.add_argument("--limits", default="signoff/quickstart_xo.limits.toml")
+    command.add_argument("--config", default="signoff/quickstart_xo.toml", help="holds the nrb_rn row's bound")
+    command.add_argument("--crystal", default="signoff/crystal.spice")
+    command.add_argument("--template", default="cells/xo_core.spice.in")
+    command.add_argument("--chirp-netlist", default="build/spice/chirp_gen.spice", help="schematic netlist of chirp_gen")
+    command.add_argument("--bench", default="benches/size_core.sp")
+    command.add_argument("--power-bench", default="benches/size_power.sp")
+    command.add_argument("--trials", type=int, default=TRIALS)
+    command.add_argument("--batch", type=int, default=BATCH, help="candidates a batch deck steps through")
+    command.add_argument("--seed", type=int, default=SEED)
+    command.add_argument("--storage", default=STORAGE, help="any Optuna storage URL")
+    command.add_argument("--study", default="xo_core")
+    command.add_argument("--allowance-guard", type=float, default=ALLOWANCE_GUARD)
+    command.add_argument("--nrb-guard", type=float, default=NRB_GUARD)
+    command.add_argument("--out", default="design/sizing.toml")
+    command.add_argument("--report", default="runs/size.md")
+    command.add_argument("--runs", default="build/runs/size", help="folder of the ngspice workers")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")
+    command.set_defaults(run=size)
     command = commands.add_parser("code", help="the trim code for a supply rail and its tolerance")
     command.add_argument("--vdd", type=float, required=True, help="nominal supply of the rail in V")
     command.add_argument("--tolerance", type=float, default=0.0, help="tolerance of the rail in percent (default 0)")
@@ -560,7 +650,8 @@ def main(argv=None):
         return arguments.run(arguments) or 0
     except (sizing.SizingError, extraction.ExtractionError, currents.CurrentsError, ngspice.SpiceError,
             decks.DeckError, spec.SpecError, supply.SupplyError, twoport.TwoPortError, bands.BandError, power.PowerError,
-            trim.TrimError, startup.StartupError, pierce.PierceError, KeyError) as error:
+            trim.TrimError, startup.StartupError, pierce.PierceError, evaluator.EvaluatorError, optimise.OptimiseError,
+            KeyError) as error:
         print(f"spawn-kick: {error}", file=sys.stderr)
         return 2
 

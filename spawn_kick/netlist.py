@@ -79,9 +79,34 @@ def chirp_values(sizes):
 def _segments(name, node, first, last, count, model, length):
     """count equal resistor segments in series from first to last, each length um long."""
     ends = [first, *(f"{node}{index}" for index in range(1, count)), last]
-    return "\n".join(f"{name}{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{model} l={_um(length)}"
+    return "\n".join(f"{name}{index} {ends[index]} {ends[index + 1]} vss sky130_fd_pr__{model} l={length if isinstance(length, str) else _um(length)}"
                      for index in range(count))
 
 
 def write_chirp(sizes, template, sizes_path, out):
     _write(chirp_values(sizes), template, sizes_path, out)
+
+
+# SEARCHED SIZES
+def parameter(name):
+    """The deck parameter that carries a searched size, from its sizing.toml key."""
+    return "size_" + name.removeprefix("xo_core.").replace(".", "_")
+
+
+def searched_core(sizes, template, names):
+    """xo_core's schematic with each named size as a deck parameter, for alterparam in a batch deck.
+
+    R1 keeps its segments, and its searched body is split evenly over them."""
+    values = core_values(sizes)
+    for name in names:
+        if name == "xo_core.r1.body":
+            r1 = sizes.devices["r1"]
+            values["r1_segments"] = _segments("XR1_", "r1_", "xin", "drv", sizes.r1_segments, r1.model,
+                                              f"{{{parameter(name)}/{sizes.r1_segments}}}")
+            continue
+        key = name.removeprefix("xo_core.").replace(".", "_")
+        if key not in values:
+            raise KeyError(f"{name} is no size of xo_core's schematic")
+        values[key] = f"{{{parameter(name)}}}"
+    values["generated"] = f"Written by spawn-kick size from {template}, with the searched sizes as parameters."
+    return Template(Path(template).read_text()).substitute(values)
