@@ -3,7 +3,7 @@ CONFIG = signoff/quickstart_xo.toml
 # ngspice runs at once for the supply currents; empty means one a processor.
 JOBS ?=
 
-.PHONY: all environment build netlists layout extraction supply analyse plot-rn bands power pierce startup trim trim-segments signoff unit test clean
+.PHONY: all environment build netlists layout extraction size supply analyse plot-rn bands power pierce startup trim trim-segments signoff unit test clean
 
 all: build
 
@@ -63,6 +63,21 @@ build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wild
 	$(MAGIC) layout/extract_xo_core.tcl </dev/null > build/magic/extract_xo_core.log 2>&1 || { tail -n 30 build/magic/extract_xo_core.log; exit 1; }
 	$(PYTHON) -m spawn_kick merge build/pex/xo_core.flat.spice build/pex/xo_core.merged.spice --cell xo_core_flat --name xo_core
 	$(PYTHON) -m spawn_kick reduce build/pex/xo_core.merged.spice $@ --cell xo_core
+
+# SIZING
+# The study on the schematic, then the band codes searched again at every band edge on both
+# extractions of the layout drawn from the new sizes, and the views built again with those codes.
+# A study in SIZE_STORAGE resumes where it stopped. It runs outside CI.
+SIZE_TRIALS ?= 224
+SIZE_STORAGE ?= sqlite:///runs/size.db
+
+size: netlists $(ENVIRONMENT)
+	$(PYTHON) -m spawn_kick size --trials $(SIZE_TRIALS) --storage $(SIZE_STORAGE) $(if $(JOBS),--jobs $(JOBS))
+	$(MAKE) build build/extracted/xo_core.spice
+	$(PYTHON) -m spawn_kick bands --search --set-codes --netlist ours=build/pex/xo_core.spice \
+		--netlist signoff=build/extracted/xo_core.spice --edges \
+		--out build/size/bands.csv --runs build/runs/size-bands $(if $(JOBS),--jobs $(JOBS))
+	$(MAKE) build
 
 # SUPPLY RAILS
 # Segment currents at every point of the limits, then current density and IR drop on the built layout.

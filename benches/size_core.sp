@@ -62,6 +62,8 @@ let high = 0
 let held = 0
 let pass = 0
 let code = 0
+* Each analysis leaves a plot, and the loops destroy them as they go. With the plots kept, a batch of
+* eight candidates took six times as long as eight decks of one, and memory grew by 400 MB a candidate.
 let index = 0
 while index < candidates
   * SET SIZES
@@ -111,10 +113,12 @@ while index < candidates
       else
         let low = code
       end
+      destroy all
       let pass = pass + 1
     end
     echo "least_code_$&label = $&high"
     echo "least_code_allowance_$&label = $&held"
+    destroy all
     let supply_index = supply_index + 1
   end
   let index = index + 1

@@ -92,6 +92,7 @@ let tran_stop = 0
 let label = 0
 let count = 0
 
+* Each candidate's plots are destroyed once its levels are out, as in the size bench.
 let index = 0
 while index < candidates
   * SET SIZES
@@ -175,6 +176,7 @@ while index < candidates
   let label = index
   let count = level + 1
   echo "levels_$&label = $&count"
+  destroy all
   let index = index + 1
 end
 .endc

@@ -15,7 +15,7 @@ PLOT_CODES = (4, 8, 16, 32, 128, 255)
 CELLS = ("xo_core", "chirp_gen")
 
 # SIZING STUDY
-TRIALS = 128
+TRIALS = 224
 BATCH = 16
 SEED = 11
 STORAGE = "sqlite:///runs/size.db"
@@ -139,13 +139,17 @@ def plot_rn(arguments):
 
 
 def characterise_bands(arguments):
+    if arguments.set_codes and not arguments.search:
+        raise bands.BandError("--set-codes takes the least codes of --search, which is not given")
     sizes = sizing.load(arguments.sizes)
     limits = spec.load_limits(arguments.limits)
     netlists = _core_netlists(arguments, bands.BandError)
     known = currents.load_points(arguments.limits)
     processes = arguments.process or list(dict.fromkeys(point.process for point in known))
     temps = arguments.temp or sorted({point.temp for point in known})
-    supplies = arguments.vdd or bands.supplies(sizes.bands)
+    if arguments.edges and arguments.vdd:
+        raise bands.BandError("--edges and --vdd each choose the supplies; give one of them")
+    supplies = arguments.vdd or (bands.edges(sizes.bands) if arguments.edges else bands.supplies(sizes.bands))
     points = [currents.Point(process, vdd, temp) for process in processes for vdd in supplies for temp in temps]
     out = Path(arguments.out)
     # A stale file must never be read after a failed run.
@@ -157,6 +161,17 @@ def characterise_bands(arguments):
     bands.write_csv(rows, out, arguments.command_line)
     print(f"{_count(len(batch.figures), 'ngspice run')}, {batch.cpu_s:.1f} s of CPU in {batch.wall_s:.1f} s; "
           f"rows in {out}")
+
+    # CODES WRITTEN BACK
+    # The rows were taken at the codes that the sizes held, so only the least codes are judged here, and
+    # the characterisation at the new codes is a run of its own.
+    if arguments.set_codes:
+        codes = bands.least_codes(sizes.bands, rows)
+        path = Path(arguments.sizes)
+        path.write_text(result.set_codes(path.read_text(), codes))
+        published = [band.code for band in sizes.bands]
+        print(f"band codes {codes} written to {path}" + ("" if codes == published else f", which held {published}"))
+        return 0
 
     lines, failed = bands.judge(sizes.bands, rows, arguments.search, bound)
     print("\n".join(lines))
@@ -549,6 +564,9 @@ def main(argv=None):
     command.add_argument("--temp", action="append", type=float,
                          help="temperature in C (repeatable; default the limits' temperatures)")
     command.add_argument("--search", action="store_true", help="also bisect for the least code at each point")
+    command.add_argument("--edges", action="store_true", help="only the bands' edges, not their middles")
+    command.add_argument("--set-codes", action="store_true",
+                         help="write each band's least code over the run's points into --sizes (needs --search)")
     command.add_argument("--out", default="doc/xo_core_bands.csv")
     command.add_argument("--runs", default="build/runs/bands", help="folder of the ngspice workers")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a processor)")

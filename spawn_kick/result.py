@@ -3,7 +3,8 @@ from pathlib import Path
 
 from .sizing import SizingError, r1_length, with_sizes
 
-WRITTEN = "# Written by spawn-kick size from the study {study} in {storage}, trial {trial}; run it again, do not edit."
+WRITTEN = ("# Written by spawn-kick size from the study {study} in {storage}, trial {trial}, and make size sets the "
+           "band codes again on both extractions. Run it again, do not edit.")
 
 
 def sizes_text(text, values, codes, segments, body_range, study, storage, trial):
@@ -27,7 +28,7 @@ def sizes_text(text, values, codes, segments, body_range, study, storage, trial)
 
 def set_codes(text, codes):
     """The band codes of [xo_core.bands] set to codes, in place."""
-    pattern = re.compile(r"(?m)^(\[xo_core\.bands\][^\[]*?^codes\s*=\s*)\[[^\]]*\]")
+    pattern = re.compile(r"(?m)^(\[xo_core\.bands\]\n(?:(?!\[)[^\n]*\n)*?codes\s*=\s*)\[[^\]\n]*\]")
     if not pattern.search(text):
         raise SizingError("sizing.toml has no codes in [xo_core.bands] to set")
     return pattern.sub(lambda match: match.group(1) + "[" + ", ".join(str(code) for code in codes) + "]", text, count=1)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from spawn_kick import cli, currents, evaluator, netlist, ngspice, optimise, sizing, spec
+from spawn_kick import cli, currents, evaluator, netlist, ngspice, optimise, power, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 RM = 10.0
@@ -139,3 +139,27 @@ def test_candidate_in_a_batch_reads_as_it_does_alone(tmp_path):
     assert sorted(logs) == ["size_alone_ss_-30c", "size_batch_ss_-30c"]
     assert logs["size_batch_ss_-30c"].count("Reset re-loads") == 2
     assert logs["size_alone_ss_-30c"].count("Reset re-loads") == 1
+
+
+# SECOND READING OF THE OBJECTIVE
+# The short ladder runs on the extraction at the power row's point and the design's 1.5 V code, and the
+# power bench's characterisation of the same netlist at that point is the second reading.
+POWER_AGREEMENT = 0.03
+
+
+def test_short_ladder_agrees_with_the_power_bench(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    for built in ("build/pex/xo_core.spice", "build/spice/chirp_gen.spice"):
+        assert (ROOT / built).is_file(), f"{built} is missing (make build)"
+    context = setup(tmp_path, jobs=1)
+    context.library = currents.model_library(context.sizes.kit)
+    code = evaluator._band_code(context, [band.code for band in context.sizes.bands], 1.5)
+    deck = evaluator.power_deck(context, [hand(context)], [code], ROOT / "build/pex/xo_core.spice", "check", 0)
+    figures = ngspice.run([deck], tmp_path / "runs", 1).figures[0]
+    found = evaluator.steady_power(figures, 0, deck.name, RM)
+    rows = [row for row in power.read_csv(ROOT / "doc/xo_core_power.csv")
+            if (row.netlist, row.process, row.vdd, row.temp) == ("ours", "tt", 1.5, 27)]
+    assert len(rows) == 1, "doc/xo_core_power.csv holds no single row at tt, 1.5 V, 27 C"
+    assert rows[0].code == code, (rows[0].code, code)
+    bench = rows[0].figures["p_steady_uw"]
+    assert abs(found["p_steady_uw"] - bench) <= POWER_AGREEMENT * bench, (found, bench)
