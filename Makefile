@@ -65,15 +65,23 @@ build/pex/xo_core.spice: build/gds/xo_core.gds layout/extract_xo_core.tcl $(wild
 	$(PYTHON) -m spawn_kick reduce build/pex/xo_core.merged.spice $@ --cell xo_core
 
 # SIZING
-# The study on the schematic, then the band codes searched again at every band edge on both
-# extractions of the layout drawn from the new sizes, and the views built again with those codes.
+# The study on the schematic, then its candidates in order of power until one draws and holds the
+# trim_step row on its own extraction, since neither shows on the schematic. The band codes are then
+# searched again at every band edge on both extractions, and the views built again with those codes.
 # A study in SIZE_STORAGE resumes where it stopped. It runs outside CI.
 SIZE_TRIALS ?= 224
+SIZE_RANKS ?= 8
 SIZE_STORAGE ?= sqlite:///runs/size.db
+SIZE = $(PYTHON) -m spawn_kick size --trials $(SIZE_TRIALS) --storage $(SIZE_STORAGE) $(if $(JOBS),--jobs $(JOBS))
 
 size: netlists $(ENVIRONMENT)
-	$(PYTHON) -m spawn_kick size --trials $(SIZE_TRIALS) --storage $(SIZE_STORAGE) $(if $(JOBS),--jobs $(JOBS))
-	$(MAKE) build build/extracted/xo_core.spice
+	$(SIZE)
+	rank=1; until $(MAKE) build && $(PYTHON) -m spawn_kick trim $(if $(JOBS),--jobs $(JOBS)); do \
+		rank=$$((rank + 1)); \
+		if [ $$rank -gt $(SIZE_RANKS) ]; then echo "make size: none of the first $(SIZE_RANKS) candidates draws and holds trim_step" >&2; exit 1; fi; \
+		$(SIZE) --rank $$rank || exit 1; \
+	done
+	$(MAKE) build/extracted/xo_core.spice
 	$(PYTHON) -m spawn_kick bands --search --set-codes --netlist ours=build/pex/xo_core.spice \
 		--netlist signoff=build/extracted/xo_core.spice --edges \
 		--out build/size/bands.csv --runs build/runs/size-bands $(if $(JOBS),--jobs $(JOBS))

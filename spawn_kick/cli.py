@@ -416,7 +416,7 @@ def size(arguments):
     study = optimise.search(lambda candidates: evaluator.evaluate(setup, candidates), variables, arguments.trials,
                             arguments.batch, arguments.seed, arguments.storage, arguments.study,
                             progress=lambda line: print(line, flush=True), first=hand)
-    best = optimise.best(study)
+    best = optimise.best(study, arguments.rank)
     summary = optimise.counts(study)
     codes = best.user_attrs["figures"]["codes"]
     values = {variable.name: variable.value(best.params[variable.name]) for variable in variables}
@@ -428,8 +428,8 @@ def size(arguments):
     guards = (f"{arguments.allowance_guard:g} on allowance and allowance_supply, {arguments.nrb_guard:g} on nrb_rn")
     cpu = sum(trial.user_attrs.get("figures", {}).get("cpu_s", 0.0) for trial in study.get_trials(deepcopy=False))
     result.write(arguments.report, result.report(arguments.study, arguments.storage, summary, best, variables, hand,
-                                                 arguments.command_line, cpu, guards))
-    print(f"best trial {best.number}: {best.value:.1f} uW, band codes {codes}; sizes in {arguments.out}, "
+                                                 arguments.command_line, cpu, guards, arguments.rank))
+    print(f"trial {best.number}, rank {arguments.rank}: {best.value:.1f} uW, band codes {codes}; sizes in {arguments.out}, "
           f"report in {arguments.report}; {setup.cpu_s:.0f} s of CPU in this run")
 
 
@@ -645,6 +645,8 @@ def main(argv=None):
     command.add_argument("--trials", type=int, default=TRIALS)
     command.add_argument("--batch", type=int, default=BATCH, help="candidates a batch deck steps through")
     command.add_argument("--seed", type=int, default=SEED)
+    command.add_argument("--rank", type=int, default=1,
+                         help="write the feasible trial of this rank by power, 1 the least (default 1)")
     command.add_argument("--storage", default=STORAGE, help="any Optuna storage URL")
     command.add_argument("--study", default="xo_core")
     command.add_argument("--allowance-guard", type=float, default=ALLOWANCE_GUARD)

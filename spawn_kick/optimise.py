@@ -131,15 +131,19 @@ def search(evaluator, variables, trials, batch, seed, storage, study_name, progr
     return study
 
 
-def best(study):
-    """The feasible trial of least objective, the earliest of equals."""
+def best(study, rank=1):
+    """The feasible trial of least objective, the earliest of equals, or the one at that rank."""
     feasible = _feasible(study)
     if not feasible:
         finished = study.get_trials(deepcopy=False, states=FINISHED)
         failed = sum(trial.state == TrialState.FAIL for trial in finished)
         raise OptimiseError(f"study {study.study_name} has no feasible trial among its {len(finished)} finished "
                             f"ones, of which {failed} failed")
-    return min(feasible, key=lambda trial: (trial.value, trial.number))
+    if isinstance(rank, bool) or not isinstance(rank, int) or rank < 1:
+        raise OptimiseError(f"a rank counts from 1, not {rank!r}")
+    if rank > len(feasible):
+        raise OptimiseError(f"study {study.study_name} has {len(feasible)} feasible trials, none at rank {rank}")
+    return sorted(feasible, key=lambda trial: (trial.value, trial.number))[rank - 1]
 
 
 def counts(study):

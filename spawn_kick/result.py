@@ -35,7 +35,7 @@ def set_codes(text, codes):
 
 
 # REPORT
-def report(study, storage, summary, best, variables, hand, command, cpu_s, guards):
+def report(study, storage, summary, best, variables, hand, command, cpu_s, guards, rank=1):
     """runs/size.md: the trials, the feasible share, the best candidate against the hand sizes and its
     margins at every point."""
     feasible = summary["feasible"]
@@ -48,10 +48,10 @@ def report(study, storage, summary, best, variables, hand, command, cpu_s, guard
              f"| {finished} | {feasible} | {summary['failed']} | {feasible / finished:.0%} | {cpu_s:.0f} s |", "",
              f"The margins below are against each row's limit raised by the guard that the schematic keeps for the "
              f"extraction: {guards}.", "",
-             "## Best candidate", "",
-             f"Trial {best.number}, with a steady power of {best.value:.1f} uW at tt, 1.5 V, 27 C from the short "
-             f"describing-function ladder on the schematic.", "",
-             "| size | hand | best |", "| --- | --- | --- |"]
+             "## Chosen candidate", "",
+             f"Trial {best.number}, rank {rank} of the feasible trials by power, with a steady power of "
+             f"{best.value:.1f} uW at tt, 1.5 V, 27 C from the short describing-function ladder on the schematic.", "",
+             "| size | hand | chosen |", "| --- | --- | --- |"]
     for variable in variables:
         lines.append(f"| {variable.name} | {hand[variable.name]:g} | {variable.value(best.params[variable.name]):g} |")
     attrs = best.user_attrs

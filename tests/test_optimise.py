@@ -169,6 +169,23 @@ def test_pruned_trials_rank_behind_feasible_ones_by_violation(design_variables):
     assert any(trial.user_attrs["objective"] < leader.value for trial in pruned)
 
 
+def test_ranks_count_the_feasible_trials_by_objective(design_variables):
+    study = optimise.search(half_plane(design_variables), design_variables, 48, 16, SEED, None, "ranked")
+    complete = sorted(finished(study, TrialState.COMPLETE), key=lambda trial: trial.value)
+    assert len(complete) >= 3 and complete[0].value < complete[1].value < complete[2].value
+    assert [optimise.best(study, rank).number for rank in (1, 2, 3)] == [trial.number for trial in complete[:3]]
+    assert optimise.best(study, len(complete)).number == complete[-1].number
+    with pytest.raises(OptimiseError, match=f"none at rank {len(complete) + 1}"):
+        optimise.best(study, len(complete) + 1)
+
+
+@pytest.mark.parametrize("rank", [0, -1, 1.0, True, "1"])
+def test_rank_that_is_not_a_count_fails(design_variables, rank):
+    study = optimise.search(half_plane(design_variables), design_variables, 16, 16, SEED, None, "rank")
+    with pytest.raises(OptimiseError, match="a rank counts from 1"):
+        optimise.best(study, rank)
+
+
 def test_unmeasured_rows_count_as_violated(design_variables):
     def evaluate(candidates):
         return [Evaluation(None, {"startup": 0.5}) if index % 2 else Evaluation(50.0, {"startup": math.nan})
