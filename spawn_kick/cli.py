@@ -427,7 +427,10 @@ def size(arguments):
     result.write(arguments.out, text)
     guards = (f"{arguments.allowance_guard:g} on allowance and allowance_supply, {arguments.nrb_guard:g} on nrb_rn")
     cpu = sum(trial.user_attrs.get("figures", {}).get("cpu_s", 0.0) for trial in study.get_trials(deepcopy=False))
-    result.write(arguments.report, result.report(arguments.study, arguments.storage, summary, best, variables, hand,
+    # The report sets the choice beside trial 0, the sizes that the study started from, since --sizes
+    # may already hold another candidate of the same study.
+    start = {variable.name: variable.value(study.trials[0].params[variable.name]) for variable in variables}
+    result.write(arguments.report, result.report(arguments.study, arguments.storage, summary, best, variables, start,
                                                  arguments.command_line, cpu, guards, arguments.rank))
     print(f"trial {best.number}, rank {arguments.rank}: {best.value:.1f} uW, band codes {codes}; sizes in {arguments.out}, "
           f"report in {arguments.report}; {setup.cpu_s:.0f} s of CPU in this run")

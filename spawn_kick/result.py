@@ -35,8 +35,8 @@ def set_codes(text, codes):
 
 
 # REPORT
-def report(study, storage, summary, best, variables, hand, command, cpu_s, guards, rank=1):
-    """runs/size.md: the trials, the feasible share, the best candidate against the hand sizes and its
+def report(study, storage, summary, best, variables, start, command, cpu_s, guards, rank=1):
+    """runs/size.md: the trials, the feasible share, the chosen candidate against the study's first and its
     margins at every point."""
     feasible = summary["feasible"]
     finished = summary["finished"]
@@ -51,12 +51,13 @@ def report(study, storage, summary, best, variables, hand, command, cpu_s, guard
              "## Chosen candidate", "",
              f"Trial {best.number}, rank {rank} of the feasible trials by power, with a steady power of "
              f"{best.value:.1f} uW at tt, 1.5 V, 27 C from the short describing-function ladder on the schematic.", "",
-             "| size | hand | chosen |", "| --- | --- | --- |"]
+             "| size | trial 0, where the study started | chosen |", "| --- | --- | --- |"]
     for variable in variables:
-        lines.append(f"| {variable.name} | {hand[variable.name]:g} | {variable.value(best.params[variable.name]):g} |")
+        lines.append(f"| {variable.name} | {start[variable.name]:g} | {variable.value(best.params[variable.name]):g} |")
     attrs = best.user_attrs
     figures = attrs.get("figures", {})
-    lines += ["", f"Band codes {', '.join(str(code) for code in figures.get('codes', []))}.", "",
+    codes = ", ".join(str(code) for code in figures.get("codes", []))
+    lines += ["", f"Band codes on the schematic, held to the guarded bound: {codes}.", "",
               "| row | least margin | at |", "| --- | --- | --- |"]
     for row, margin in sorted(attrs.get("margins", {}).items()):
         lines.append(f"| {row} | {margin:+.3f} | {figures.get('worst', {}).get(row, '')} |")

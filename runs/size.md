@@ -1,6 +1,6 @@
 # Sizing of xo_core
 
-Written by `spawn-kick size --trials 224 --storage sqlite:///runs/size.db --rank 6` from the study xo_core in `sqlite:///runs/size.db`. Do not edit; run it again.
+Written by `spawn-kick size --trials 224 --storage sqlite:///runs/size.db --rank 6 --out build/size/sizing.toml` from the study xo_core in `sqlite:///runs/size.db`. Do not edit; run it again.
 
 ## Trials
 
@@ -14,20 +14,20 @@ The margins below are against each row's limit raised by the guard that the sche
 
 Trial 217, rank 6 of the feasible trials by power, with a steady power of 170.2 uW at tt, 1.5 V, 27 C from the short describing-function ladder on the schematic.
 
-| size | hand | chosen |
+| size | trial 0, where the study started | chosen |
 | --- | --- | --- |
-| xo_core.inverter_n.w | 0.54 | 0.5 |
-| xo_core.inverter_n.l | 0.39 | 0.39 |
-| xo_core.inverter_p.w | 1.14 | 1.14 |
+| xo_core.inverter_n.w | 0.42 | 0.5 |
+| xo_core.inverter_n.l | 0.35 | 0.39 |
+| xo_core.inverter_p.w | 1.05 | 1.14 |
 | xo_core.inverter_p.l | 0.35 | 0.35 |
-| xo_core.switch_n.w | 0.52 | 0.46 |
-| xo_core.switch_n.l | 0.2 | 0.27 |
-| xo_core.switch_p.w | 0.5 | 0.7 |
-| xo_core.switch_p.l | 0.39 | 0.38 |
-| xo_core.nrb_fingers | 183 | 177 |
-| xo_core.r1.body | 68.1 | 68.1 |
+| xo_core.switch_n.w | 0.42 | 0.46 |
+| xo_core.switch_n.l | 0.15 | 0.27 |
+| xo_core.switch_p.w | 1.05 | 0.7 |
+| xo_core.switch_p.l | 0.35 | 0.38 |
+| xo_core.nrb_fingers | 160 | 177 |
+| xo_core.r1.body | 67.8 | 68.1 |
 
-Band codes 43, 22, 15.
+Band codes on the schematic, held to the guarded bound: 43, 22, 15.
 
 | row | least margin | at |
 | --- | --- | --- |
