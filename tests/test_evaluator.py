@@ -115,7 +115,7 @@ def test_code_deck_loads_the_models_once_and_resets_each_candidate(tmp_path):
     lines = deck.text.splitlines()
     assert sum(line.startswith(".lib ") for line in lines) == 1
     assert sum(line.strip() == "reset" for line in lines) == 1
-    assert "compose size_inverter_n_l_values values 0.35 0.5 0.5" in lines
+    assert f"compose size_inverter_n_l_values values {context.sizes.devices['inverter_n'].l:g} 0.5 0.5" in lines
     assert "least_code_101" in deck.figures
 
 

@@ -16,7 +16,8 @@ def test_codes_are_set_in_the_project_sizes(request, tmp_path):
     text = (request.config.rootpath / SIZES).read_text()
     written = result.set_codes(text, [40, 21, 13])
     assert [band.code for band in loaded(tmp_path, written).bands] == [40, 21, 13]
-    assert written.replace("codes = [40, 21, 13]", "") == text.replace("codes = [44, 22, 14]", "")
+    published = ", ".join(str(band.code) for band in loaded(tmp_path, text).bands)
+    assert written.replace("codes = [40, 21, 13]", "") == text.replace(f"codes = [{published}]", "")
 
 
 def test_codes_outside_the_bands_section_are_left_alone():

@@ -384,9 +384,11 @@ def test_ends_lie_in_their_ranges(root):
 
 def test_setting_a_size_keeps_the_rest_of_the_file(root):
     text = (root / "design/sizing.toml").read_text()
+    before = tomllib.loads(text)["xo_core"]["switch_n"]["l"]
+    assert before != 0.5
     changed = sizing.with_sizes(text, {"xo_core.switch_n.l": 0.5})
     lines = [(old, new) for old, new in zip(text.splitlines(), changed.splitlines()) if old != new]
-    assert lines == [("l = 0.15", "l = 0.5")]
+    assert lines == [(f"l = {before!r}", "l = 0.5")]
     assert tomllib.loads(changed)["xo_core"]["switch_n"]["l"] == 0.5
 
 

@@ -330,8 +330,7 @@ def switch_sources(netlist):
         words = line.split()
         if len(words) < 6 or not words[0].startswith("X") or not words[5].endswith("nfet_01v8_lvt"):
             continue
-        if "l=0.15" not in words:
-            continue
+        # The lvt nfet whose gate is a trim bit or nrb_en is a switch, whatever its length.
         nets = [word.split(".")[0] for word in words[1:5]]
         if nets[1] in currents.SEGMENTS and "vss" in (nets[0], nets[2]):
             found.setdefault(nets[1], []).append(words[1] if nets[0] == "vss" else words[3])
