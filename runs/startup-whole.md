@@ -46,3 +46,21 @@ The startup bench at the same point, with its resolved window, `signoff sim sign
 - The window agrees up to the second harmonic's crossing, which took current in the short form and gave it in the whole transient. Its phase follows the chirp's whole history, which the short form, starting a few us before the crossing, does not share.
 - The re-bias after t_CI takes the same 5 us in both.
 - From the hand-over the ladder starts 9% low, which costs it 1.7 us to 1 mA, and then grows about 4% faster than the transient between 2 and 3 mA. The two errors cancel at tt to within 0.2% of t_start, and nothing yet shows that they cancel elsewhere.
+
+## On the sizes of make size
+
+Commit d4b268b carries the sizes of `make size`. `.venv/bin/python runs/startup_whole.py` ran on it alone on a core, with the band code 23, 177 NRB fingers and the same pieces and step limits. The first piece took 1026 s of CPU and the second 905 s, and the script wrote `runs/startup-whole.csv`, which `tests/test_startup_bench.py` now holds the short form to.
+
+| figure | value |
+| --- | --- |
+| `im_cross_ua`, the mean ending at 23.46 us | 161.6 uA |
+| `im_window_ua` | 154.3 uA |
+| `im_kept` | 0.955 |
+| least \|i_M\| after t_CI | 144.7 uA, the mean ending at 45.55 us |
+| \|i_M\| first at 1 mA | 82.57 us |
+| `t_start_im_us` | 187.18 us |
+| `t_start_us` | 197.78 us |
+| Out 5 us after the `nrb_en` drop, against the steady amplitude | 0.993 |
+| last 2 us, ending at 259 us | Out 783.2 mV, \|i_M\| 3476.7 uA |
+
+signoff's own startup run at tt in its run of the same commit on eight cores gave `t_start_us` 194.08 us and `t_start_im_us` 184.88 us, 1.9% and 1.2% under the whole transient, and `im_cross_ua` 172.47 uA, 6.7% over it.

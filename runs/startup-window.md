@@ -16,8 +16,9 @@ The startup bench's short form runs its chirp window from a few us before the cr
 | 531 ps, a 48th of the period | 7 | 160.87 | 127.86 | 0.795 | 379.3 | ee20bfb |
 | 531 ps, a 48th of the period | 20 | 168.18 | 142.25 | 0.846 | 306.3 | ee20bfb |
 | 708 ps, a 36th of the period | 7 | 164.22 | 158.58 | 0.966 | 849.1 | ee20bfb |
+| 100 ps | 7 | 166.31 | 138.89 | 0.835 | 459.8 | d4b268b |
 
-The benches and cells were the same at the first five commits. Between cd1bcc7 and ee20bfb the bench gained its false-state guard and this script its new step line, and the run at 531 ps with trtol at its default moved from 167.81 to 160.87 uA. We have not traced which change moved it, and it lies within the scatter that the next section describes. The three runs on ee20bfb ran at once, each on a core of its own while other runs shared the machine, so their CPU times compare with each other and not with the earlier rows. `python3 runs/startup_window.py --read --step 100 --record runs/startup-window.csv` wrote the 100 ps run's figures to `runs/startup-window.csv`, which `tests/test_startup_bench.py` holds the short form to.
+The benches and cells were the same at the first five commits. Between cd1bcc7 and ee20bfb the bench gained its false-state guard and this script its new step line, and the run at 531 ps with trtol at its default moved from 167.81 to 160.87 uA. We have not traced which change moved it, and it lies within the scatter that the next section describes. The three runs on ee20bfb ran at once, each on a core of its own while other runs shared the machine, so their CPU times compare with each other and not with the earlier rows. Commit d4b268b carries the sizes of `make size`, and `runs/startup_window.py --step 100 --record runs/startup-window.csv` ran the 100 ps window on it alone on a core and wrote its figures to `runs/startup-window.csv`, which `tests/test_startup_bench.py` compares the short form with as a listed miss.
 
 ## What the runs show
 
