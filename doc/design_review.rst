@@ -81,13 +81,13 @@ Findings of the first review
      - A trial with code search, chirp rows, power and a start-up costs 10 to 17 CPU-minutes, so 100 to 200 trials take 17 to 57 CPU-hours.
      - moderate
      - The blocks are sized apart on cheap benches, and the startup bench runs only on the last candidates.
-     - Not built yet. ``make size`` on 8 cores must end within 15 minutes, logged in ``runs/``.
+     - ``make size`` sizes xo_core on the schematic over batch decks that load the models once a deck, and runs no start-up. Its run on the sources of commit 019e6d7, 224 trials and the band search on both extractions, took 20 min 23 s on eight cores against the 15 minutes without the layout step that checks its candidates on their own layout, which added about 4 minutes in a second run (``doc/budget.md``, Sizing), so ``size:time`` in ``signoff/pending`` keeps this finding open. ``tests/test_optimise.py`` holds the search on a planted optimum, and ``tests/test_evaluator.py`` holds a candidate's figures in a batch against the same candidate alone and the short power ladder against the power bench.
    * - 12
      - a longer unit L costs power
      - 255 units at L = 1.3 um put about 4 pF on ``xin`` and cut \|R_N\| per mS by 20%.
      - moderate
-     - The unit stays at L = 0.35 um with the kit's narrowest lvt width, and the top codes are headroom.
-     - ``design/sizing.toml`` and ``tests/test_sizing.py``. ``doc/xo_core.md`` gives the code of each supply band and the wiring capacitance on ``xin``. The bank's gate capacitance on ``xin`` comes with the two-port check of equation (2).
+     - The unit's L starts at 0.35 um and the study chooses it with the power as its objective, and the top codes are headroom.
+     - ``design/ranges.toml`` lets the unit's L run from 0.35 to 1 um and its widths from 0.42 um, and ``make size`` weighs the gate load through the allowance rows at the band codes and the power at the 1.5 V code. It chose an nfet of 0.50 by 0.39 um and a pfet of 1.14 by 0.35 um. ``doc/xo_core.md`` (Sizing by spawn-kick size) sets the core's capacitance on ``xin`` from the two-port check beside the hand sizes', 675.6 fF against 607.0 fF at tt, 1.5 V, 27 C for code 64, with the power, the least allowance of each band and the area. On the layout the new sizes draw 1.2% more power than the hand sizes, and ``size:layout_power`` in ``signoff/pending`` keeps that open.
 
 Cases of the second review
 --------------------------

@@ -8,14 +8,15 @@ Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with i
 
 - The sky130A kit under `$PDK_ROOT`, with Magic, Netgen, KLayout and ngspice on the path.
 - `signoff`, the sign-off command on this machine. It runs the kit's DRC and LVS, extracts the layouts, runs our benches on the extracted netlists and judges every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- Python 3.11 or later as `python3`. On first use make builds a virtual environment in `.venv` and installs the tool there with `pip install -e '.[test,plot]'`, which brings NumPy, SciPy, SymPy and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`. It installs again only when `pyproject.toml` changes. With `make PYTHON=python` the targets run an interpreter that is already set up, and no environment is made.
+- Python 3.11 or later as `python3`. On first use make builds a virtual environment in `.venv` and installs the tool there with `pip install -e '.[test,plot]'`, which brings NumPy, SciPy, SymPy, Optuna and KLayout's Python module, pytest, and Matplotlib for the plots in `doc/`. It installs again only when `pyproject.toml` changes. With `make PYTHON=python` the targets run an interpreter that is already set up, and no environment is made.
 
 ## Commands
 
-The main job is `make analyse`, the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`, and asks for the trim code of its supply rail with `spawn-kick code --vdd 1.5 --tolerance 10`. `doc/analysis.md` gives the figures. The `spawn-kick` command stands in `.venv/bin` once make has built the environment. The test command is `make test`.
+The main job is `make size`, which sizes xo_core over every corner with `spawn-kick size`, checks its candidates on their own layout and chooses the band codes there, and writes `design/sizing.toml` and `runs/size.md`. It runs outside CI, and `doc/xo_core.md` (Sizing by spawn-kick size) gives its result. `make analyse` is the start-up analysis of the crystal that the specification states, followed by the check of equation (2) against the rn bench. A product team passes its own crystal and loads with `spawn-kick analyse --crystal FILE`, and asks for the trim code of its supply rail with `spawn-kick code --vdd 1.5 --tolerance 10`. `doc/analysis.md` gives the figures. The `spawn-kick` command stands in `.venv/bin` once make has built the environment. The test command is `make test`.
 
 | command | does |
 | --- | --- |
+| `make size` | the main job: the study of `spawn-kick size` on the schematic, its candidates in order of power until one draws and holds trim_step on its extraction, then the band codes searched on both extractions, outside CI |
 | `make analyse` | `spawn-kick analyse` and `spawn-kick twoport` on the stated crystal |
 | `make test` | the test command: the build, then `signoff run` whole with the unit tests, the supply-rail check and `make analyse` beside it at low priority, then the startup bench's test on signoff's own run at tt, and prints `signoff/pending` |
 | `make environment` | builds `.venv` and installs the tool into it, which every target that runs Python does first |
@@ -33,7 +34,8 @@ The main job is `make analyse`, the start-up analysis of the crystal that the sp
 | `spawn-kick analyse` | prints the start-up analysis of a crystal and its loads, from the equations of the paper's sections II and III-B |
 | `spawn-kick twoport` | holds equation (2) against the rn bench through a two-port .ac of xo_core with chirp_gen stopped on its pins, at tt and at ss |
 | `spawn-kick code --vdd V [--tolerance PCT]` | the trim code for a supply rail, with the least allowance at its band's edges from `doc/xo_core_bands.csv` |
-| `spawn-kick bands` | runs the band bench at the band codes, and with `--search` bisects for the least code at each point |
+| `spawn-kick size` | the TPE study over the sizes of xo_core on batch decks of the schematic, stored in `runs/size.db`, which writes the feasible candidate of least power, or of `--rank`, to `design/sizing.toml` and `runs/size.md` |
+| `spawn-kick bands` | runs the band bench at the band codes, and with `--search` bisects for the least code at each point, which `--set-codes` writes into `design/sizing.toml` |
 | `spawn-kick netlist` | writes the schematic netlists of xo_core and chirp_gen and the layout sizes from `design/sizing.toml` (`--cells` picks one) |
 | `spawn-kick merge FLAT OUT` | joins the parallel fingers of Magic's flat extraction with wire resistance, for the benches |
 | `spawn-kick reduce MERGED OUT` | eliminates the inner nodes of the merged netlist's wiring, keeping its DC resistance and its capacitance, for the benches |

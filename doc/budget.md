@@ -30,6 +30,8 @@ Commit b2bd969 took the window's trtol to 20 and its re-bias to 8 us past t_CI, 
 
 On commit 1d60ecc, with the chirp bench halting each transient past its edges, the long test files collected first and the crossing's comparison with the whole transient a listed miss that does not fail CI, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 50:23 by `/usr/bin/time -v`, with 97 minutes of user CPU. Spec took 1891 s and faults 375 s. The spread bench started 10.5 minutes into spec and took 1259 s, and no wake-up left the rails. pytest ran its 743 tests and 3 xfails in 2929 s beside signoff and ended last, about 11 minutes after signoff, so the unit tests now set the end of the run.
 
+On commit f41f8ae, which adds the sizing tool's batch decks, evaluator and search with their tests, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 55:23 by `/usr/bin/time -v`. Spec took 2421 s and faults 312 s. pytest ran 799 tests and 3 xfails in 3240 s beside signoff and ended last, 4.6 minutes under the hour. The clone sat one folder below the locked files, so signoff printed the lock check as not applicable, and `signoff run --only lock` in the same clone with the locked files beside it passed 2 of 2. The project's own CI run of that commit failed after 1741 s, on the start-up bench's comparison of the crossing's current with the resolved window, which read 173.7 uA there against 166.6 uA (Start-up, `signoff/pending`).
+
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
 ## Parts
@@ -48,6 +50,20 @@ The check times are signoff's own, and pytest and the supply currents are the ti
 | faults (Inv1 narrowed, short, cut spacing, C_CNT halved, starve lengthened, segment 7 halved, commit f7ffb5b) | 6 | 310 s wall, 368 s on commit 0a0d7de with five | 16 CPU-min for five faults |
 
 The chirp bench's long form and the envelope runs of the power check now run once outside CI, and their records, `runs/chirp-long.csv` and `runs/power-envelope.csv`, carry a SHA-256 of the sources they ran on, so that their tests fail as stale and name the script to run again. In CI the chirp test runs the short form alone and the power check a single power run with its probe levels. The longest tests are now `tests/test_rn_bench.py`, which runs signoff's own extraction with wire resistance and the rn bench on it at three points, the power check, the start-up bench's short form at tt beside signoff, the build and sign-off of the layout with every size at its greatest end in `tests/test_layout_ranges.py` (187 s on two cores) and the op grid of `tests/test_op_grid.py` (about 2.8 minutes of CPU).
+
+## Sizing
+
+`make size` runs outside CI. The plan gives it 15 minutes on eight cores, study and band search together. We ran it once on the sources of commit 019e6d7 on the eight cores of a machine where another band search held four cores for its first minute, timed by `/usr/bin/time -v`, from an empty study.
+
+| part | runs | wall | CPU |
+| --- | --- | --- | --- |
+| study, 224 trials in batches of 16 | 14 batches of 7 code decks and up to 8 power decks | 12 min 27 s | 3786 s of ngspice |
+| build with both extractions | 1 | about 1 min 20 s | |
+| band search at the four edges at -30, 27 and 125 C on both extractions | 72 | 404 s | 2931 s |
+| build with the new codes | 1 | about 50 s | |
+| whole, first run | | 20 min 23 s | 6892 s user and system |
+
+It missed the 15 minutes by 5 min 23 s, and `size:time` in `signoff/pending` says so. That run had no layout step. The second run, with the Makefile and tool that commit d4b268b holds, resumed the full study without a new trial, took six candidates through a build and the trim bench at 13 points, five of which missed or could not be drawn, and searched the band codes again in 72 runs, 2962 s of CPU and 410 s. It took 11 min 10 s in all, so the layout step cost about 4 minutes, and a whole run from an empty study would take about 24 minutes. A code deck loads the kit's models in about 3.5 s and then takes about 1.5 s a candidate for its five supplies, and a power deck about 6 s a candidate. Before the decks destroyed their plots as they went, a batch of eight took 94 s in one code deck against 15 s after, with the same figures to every printed digit.
 
 ## Benches
 

@@ -81,7 +81,7 @@ The current that the window keeps until t_CI depends on more than the drivers' o
 
 ## Results
 
-We ran the startup bench at the twelve points of the limits and at tt's own point, and the spread bench at tt, ss and ff, with `signoff sim` on the benches of commit b65b9ed, while other runs shared the machine. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each of the seventeen points once. A spread wake-up at a point where a startup run also ran gives the same figures. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
+The figures of this section hold the hand sizes. On the sizes of `make size`, signoff's run on commit d4b268b gave t_start_us of 194.1 at tt, 208.5 at ss, 1.2 V, -30 C and 240.5 at ff, 1.8 V, 125 C, and a spread of 8.15% at tt, and `make startup` has not run on them. We ran the startup bench at the twelve points of the limits and at tt's own point, and the spread bench at tt, ss and ff, with `signoff sim` on the benches of commit b65b9ed, while other runs shared the machine. `spawn-kick startup-table` wrote the figures to `doc/startup.csv`, from which this table is taken, each of the seventeen points once. A spread wake-up at a point where a startup run also ran gives the same figures. Times are from the rise of `ci_en`, currents in uA and drive in uW, and "apart" is t_start_us less t_start_im_us in percent of t_start_us.
 
 | corner | supply | temp | t_start_us | t_start_im_us | apart | drive_uw | im_cross_ua | im_window_ua | im_kept | a_drop_ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

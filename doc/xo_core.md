@@ -5,7 +5,7 @@
 xo_core is the Pierce amplifier of the quick-start oscillator. It sits between the crystal pins Out (`xin`, gate side) and X1 (`xout`, drain side). The crystal, C1, C2 and C3 are off chip.
 
 - **Inv1** is a bank of eight gated inverter segments. Segment k has 2^k unit fingers and is enabled by `trimk`. Each segment is an lvt inverter with a series switch on each side, so a disabled segment still loads `xin` with its gates but draws no current.
-- **Inv3**, the NRB bank, is the same gated inverter with 160 fingers in parallel with Inv1, enabled by `nrb_en`. Its size comes from the start-up budget below.
+- **Inv3**, the NRB bank, is the same gated inverter with 177 fingers in parallel with Inv1, enabled by `nrb_en`. `make size` chose the count, held to the start-up budget below.
 - **R1** (res_xhigh_po, about 500 kOhm) self-biases `xin` at the trip point of the bank.
 - **R2** (res_generic_po, about 10 Ohm, the paper's value) sits between the bank's output `drv` and `xout`.
 - Nine small inverters make `trimk_b` and `nrb_en_b` for the pfet switches.
@@ -25,24 +25,68 @@ Every device is a kit device. The schematic netlist is written into `build/spice
 
 ## Sizes
 
-All sizes are in `design/sizing.toml`, which is the only place they are written. `design/ranges.toml` gives the range of each size that the sizing tool will search, and the layout script draws every size in those ranges clean in DRC and LVS, as `runs/layout-ranges.md` records. The unit keeps L = 0.35 um and the kit's narrowest lvt width of 0.42 um, so the full bank puts little gate on `xin` and the top codes are headroom.
+All sizes are in `design/sizing.toml`, which is the only place they are written. `make size` wrote the searched ones (next section). `design/ranges.toml` gives the range of each size that the sizing tool searches. `runs/layout-ranges.md` records the layout script drawing each size at either end of its range, with the others as they were then, clean in DRC and LVS. Not every combination inside the ranges draws (next section).
 
 | device | model | finger W (um) | L (um) | fingers |
 | --- | --- | --- | --- | --- |
-| inverter nfet | nfet_01v8_lvt | 0.42 | 0.35 | 2^k in segment k, 160 in Inv3 |
-| inverter pfet | pfet_01v8_lvt | 1.05 | 0.35 | as above |
-| switch nfet | nfet_01v8_lvt | 0.42 | 0.15 | as above |
-| switch pfet | pfet_01v8_lvt | 1.05 | 0.35 | as above |
+| inverter nfet | nfet_01v8_lvt | 0.50 | 0.39 | 2^k in segment k, 177 in Inv3 |
+| inverter pfet | pfet_01v8_lvt | 1.14 | 0.35 | as above |
+| switch nfet | nfet_01v8_lvt | 0.46 | 0.27 | as above |
+| switch pfet | pfet_01v8_lvt | 0.70 | 0.38 | as above |
 | control nfet | nfet_01v8 | 0.42 | 0.15 | 1 |
 | control pfet | pfet_01v8 | 0.84 | 0.15 | 1 |
-| R1 | res_xhigh_po_0p35 | 0.35 | 6 segments of 11.3 | |
+| R1 | res_xhigh_po_0p35 | 0.35 | 6 segments of 11.35 | |
 | R2 | res_generic_po | 8.0 | 1.65 | |
 
-R1 comes to about 499 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of body at w = 0.35 um and 112 Ohm a head), which is a hand calculation, not a run.
+R1 comes to about 501 kOhm at 27 C from the kit model's figures (7.38 kOhm/um of body at w = 0.35 um and 112 Ohm a head), which is a hand calculation, not a run.
+
+## Sizing by spawn-kick size
+
+`make size` sizes the unit, the switches, the NRB finger count and R1's body, ten variables in all. It then checks its candidates on their own layout and chooses the band codes again there.
+
+- **Search.** Optuna's TPE sampler with seed 11 proposes 224 candidates in batches of 16, and the hand sizes of commit f41f8ae are trial 0. The study lives in `runs/size.db` and resumes from there.
+- **Code stage.** For each batch, seven decks of `benches/size_core.sp` run on the schematic, at ss, tt and ff at -30 and 125 C over 1.2, 1.35, 1.5, 1.65 and 1.8 V, and at tt, 1.5 V, 27 C. Each deck loads the kit's models once and steps through the candidates with `alterparam` and `reset`. At each supply it reads the allowance and the NRB-on R_N at the default code, and bisects for the least code that holds the allowance bound.
+- **Constraints.** The rows allowance, allowance_supply and nrb_rn, each at its own points. The schematic must clear them by a guard for the extraction, 1.10 on the allowance and 1.08 on R_N, the margins that the hand sizes lost between their schematic and our extraction (7.97 against 7.40, and 262.8 Ohm against 245.1 Ohm, at ss, 1.2 V, -30 C). A candidate that misses any of them is infeasible and ranks by how far it misses.
+- **Objective.** The steady power at tt, 1.5 V, 27 C at the 1.5 V band's code, from `benches/size_power.sp`, a short form of the power bench's describing-function ladder. The root between its levels comes from SciPy's brentq. `tests/test_evaluator.py` holds the short ladder within 3% of `doc/xo_core_power.csv` on our extraction.
+- **Layout.** The feasible candidates are taken in order of power. Each is drawn, extracted and run through `spawn-kick trim` at the thirteen points, and the first that draws and holds the trim_step row is kept, since neither shows on the schematic.
+- **Codes on the layout.** `spawn-kick bands --search --set-codes` bisects for the least code at every band edge, at ss, tt and ff and at -30, 27 and 125 C, on both extractions, and writes each band's largest into `design/sizing.toml`.
+
+120 of the 224 trials held every row on the schematic. The run took two invocations of `make size` (`doc/budget.md`, Sizing), the first of which kept trial 190 without the layout step. The second took the feasible trials in order of power.
+
+| rank | trial | power on the schematic | on the layout |
+| --- | --- | --- | --- |
+| 1 | 190 | 167.3 uW | trim_step 0.027 LSB at ff, 1.8 V, -30 C, and at tt, 1.8 V, -30 C an LSB of 0.12 uS, where gm at code 255 came out only 0.03 mS above gm at code 0 |
+| 2 | 211 | 167.7 uW | not drawn, the pfet drv row leaves the drv strap under the supply pins |
+| 3 | 139 | 168.9 uW | not drawn, as rank 2 |
+| 4 | 223 | 169.2 uW | not drawn, as rank 2 |
+| 5 | 185 | 169.3 uW | trim_step -0.000 LSB at ff, 1.8 V, -30 C |
+| 6 | 217 | 170.2 uW | trim_step 0.121 LSB at ff, 1.8 V, -30 C, kept |
+
+The hand sizes read 174.9 uW on the schematic. `runs/size.md` gives trial 217's margins at every point. The band search on the layout raised its schematic codes 43 and 22 to 44 and 23.
+
+| figure | hand sizes, commit f41f8ae | make size, commit d4b268b |
+| --- | --- | --- |
+| steady power, tt, 1.5 V, 27 C, our extraction | 172.7 uW at code 22 | 174.7 uW at code 23 |
+| least allowance at 1.2 V to 1.35 V | 5.016 at code 44 | 5.105 at code 44 |
+| least allowance at 1.35 V to 1.65 V | 5.006 at code 22 | 5.163 at code 23 |
+| least allowance at 1.65 V to 1.8 V | 5.138 at code 14 | 5.164 at code 15 |
+| least trim_step | 0.182 LSB at ff, 1.8 V, -30 C | 0.121 LSB at ff, 1.8 V, -30 C |
+| cell, from the LEF | 323.775 by 8.225 um, 2663 um2 | 350.275 by 8.160 um, 2858 um2 |
+| core capacitance on `xin`, tt, 1.5 V, 27 C, code 64 | 607.0 fF | 675.6 fF |
+
+The hand sizes' power comes from `make power` on their sources and the new sizes' from the run named under Steady state and power. The least allowances are over both extractions and the five temperatures of `make bands`, the hand sizes' from the run that this document named in commit f41f8ae. The capacitance on `xin` is (Im Y11 + Im Y12) / omega from `spawn-kick twoport` on the schematic of each commit, the pi model of `doc/analysis.md`, so it holds the devices and not the wiring.
+
+On the layout the tool's sizes draw 1.2% more power than the hand sizes, 174.7 uW against 172.7 uW, where on the schematic they drew 2.7% less. We see three reasons.
+
+- The study judges power on the schematic at the schematic's code. Trial 217 held the middle band at code 22 there and on our extraction, and signoff's extraction with `parasitics = "rc"` needs 23, about 4.5% more bias current, where the hand sizes needed 22 on both. The guard of 1.10 came from the hand sizes. Trial 217's row is 26.5 um longer, and we have not separated how much of the loss comes from its wiring. `size:guard` in `signoff/pending` keeps this open.
+- The five candidates with less power failed on their layout, two on trim_step and three in the layout script. The layout step takes the first that passes and does not compare it with the hand sizes on the layout.
+- In the steady state the core delivers the crystal's loss, drive_ss_uw, 61.6 uW of the 174.7 uW, and the rest is dissipated in the core at that swing. The sizes move that rest by a few per cent, so the code that the layout needs weighs as much as the sizes.
+
+The study also weighs neither area nor the gate on `xin`. The area rose by 7.3% and the core's capacitance on `xin` by 11%, 0.6% of C1. The trim_step row keeps 0.021 LSB in hand at ff, 1.8 V, -30 C against the hand sizes' 0.082. The mend is a layout step that runs the band search and the power bench on each candidate that passes and keeps the least power among them and the hand sizes, which here would have kept the hand sizes over trial 217.
 
 ## Trim codes
 
-The default code is 64. It selects segment 6 alone, 26.9 um of nfet and 67.2 um of pfet. The hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers load both pins in the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 52% in hand on the extraction with wire resistance.
+The default code is 64. It selects segment 6 alone, 32.0 um of nfet and 73.0 um of pfet. The first hand sizing put a gated segment of 49 units near an allowance of 7 at ss, 1.2 V, -30 C, which is the weakest of the twelve points. We take 64 units instead, because the chirp injector's drivers load both pins in the rn bench, and extraction already costs some of the margin. At 64 the worst point keeps 51% in hand on our extraction with wire resistance, 7.542 at ss, 1.2 V, -30 C in the sign-off run below.
 
 ### Supply bands
 
@@ -50,9 +94,9 @@ A product runs from one supply rail, and the rail moves within its tolerance. We
 
 | band | code | trim7 to trim0 | least allowance, ours | least allowance, signoff's extraction | at |
 | --- | --- | --- | --- | --- | --- |
-| 1.2 V to 1.35 V | 44 | 00101100 | 5.093 | 5.016 | ss, 1.2 V, -30 C |
-| 1.35 V to 1.65 V | 22 | 00010110 | 5.085 | 5.006 | ss, 1.35 V, -30 C |
-| 1.65 V to 1.8 V | 14 | 00001110 | 5.174 | 5.138 | ss, 1.65 V, 125 C |
+| 1.2 V to 1.35 V | 44 | 00101100 | 5.190 | 5.105 | ss, 1.2 V, -30 C |
+| 1.35 V to 1.65 V | 23 | 00010111 | 5.251 | 5.163 | ss, 1.35 V, -30 C |
+| 1.65 V to 1.8 V | 15 | 00001111 | 5.222 | 5.164 | ss, 1.65 V, 125 C |
 
 The middle band is a 1.5 V rail at ±10%, the usual tolerance of a regulated core rail, so a product on such a rail sets one code for all of it. The outer bands take the rest of the range. Each is 0.15 V wide, which holds a rail of 1.275 V at ±5.8% or of 1.725 V at ±4.3%. Narrower bands would give a known supply a smaller code, but a 1.5 V rail at ±10% would then cross several bands, and a code chosen for one of them is not held over the others.
 
@@ -62,8 +106,8 @@ A product team asks for its code with `spawn-kick code`, which reads the charact
 
 ```
 $ spawn-kick code --vdd 1.5 --tolerance 10
-code 22 (trim7 to trim0 00010110), the band 1.35 V to 1.65 V
-least allowance at the band's edges 5.006 (ss, 1.35 V, -30 C, signoff), against 5, from doc/xo_core_bands.csv
+code 23 (trim7 to trim0 00010111), the band 1.35 V to 1.65 V
+least allowance at the band's edges 5.163 (ss, 1.35 V, -30 C, signoff), against 5, from doc/xo_core_bands.csv
 ```
 
 It refuses a rail that leaves 1.2 V to 1.8 V or that spans two bands, and names the bands. A single supply on an edge gets the smaller of the two codes.
@@ -72,39 +116,39 @@ It refuses a rail that leaves 1.2 V to 1.8 V or that spans two bands, and names 
 
 The band bench (`benches/band.sp`) holds one copy of the core with chirp_gen at `ci_en` low and the loads in place, as the rn bench does. It reads the allowance at two given codes, and with the search on it bisects over the code for the least that holds 5 at its point. A band's code is the largest of the least codes at its two edges.
 
-`spawn-kick bands --search` ran the bench at the four edges, at ss, tt and ff and at -30 and 125 C, on our extraction and on signoff's own with `parasitics = "rc"`. That was 48 runs, 3823 s of CPU and 659 s on eight processors, with the sources of commit 63fb0e5. Its rows are in `doc/xo_core_band_search.csv`. The largest least code at each edge came at ss.
+`make size` ran `spawn-kick bands --search --set-codes` at the four edges, at ss, tt and ff and at -30, 27 and 125 C, on our extraction and on signoff's own with `parasitics = "rc"`. That was 72 runs, 2962 s of CPU and 410 s on eight processors, on the sizes of commit d4b268b. Its rows are in `doc/xo_core_band_search.csv`. The largest least code at each edge came at ss, and signoff's extraction set the codes of the two lower bands.
 
 | edge | least code, ours | least code, signoff's extraction | at |
 | --- | --- | --- | --- |
 | 1.2 V | 43 | 44 | ss, -30 C |
-| 1.35 V | 22 | 22 | ss, -30 C |
-| 1.65 V | 14 | 14 | ss, 125 C |
-| 1.8 V | 13 | 13 | ss, 125 C |
+| 1.35 V | 22 | 23 | ss, -30 C |
+| 1.65 V | 15 | 15 | ss, 125 C |
+| 1.8 V | 13 | 14 | ss, 125 C |
 
 ### Between the edges
 
-`make bands` runs the band codes at every edge and at the middle of every band, at ss, tt and ff and at -30, 0, 27, 85 and 125 C, on both extractions. On an edge between two bands it runs both codes. Its run on the sources of this commit, with 160 NRB fingers, took 210 runs, 4913 s of CPU and 743 s on seven workers, and wrote `doc/xo_core_bands.csv`. Every one of its 270 figures holds 5, and `tests/test_sizing.py` holds the file to the published codes. At a fixed code the allowance rises with the supply, so each band is weakest at its low edge, and the middles keep more in hand.
+`make bands` runs the band codes at every edge and at the middle of every band, at ss, tt and ff and at -30, 0, 27, 85 and 125 C, on both extractions. On an edge between two bands it runs both codes. Its run on the sizes of commit d4b268b took 210 runs, 2651 s of CPU and 894 s on three workers, and wrote `doc/xo_core_bands.csv`. Every one of its 270 figures holds 5, and `tests/test_sizing.py` holds the file to the published codes. At a fixed code the allowance rises with the supply, so each band is weakest at its low edge, and the middles keep more in hand.
 
 | band | code | least at the middle, ours | least at the middle, signoff's extraction | at |
 | --- | --- | --- | --- | --- |
-| 1.2 V to 1.35 V | 44 | 7.557 | 7.444 | ss, 1.275 V, -30 C |
-| 1.35 V to 1.65 V | 22 | 7.061 | 7.006 | ss, 1.5 V, 125 C |
-| 1.65 V to 1.8 V | 14 | 5.441 | 5.404 | ss, 1.725 V, 125 C |
+| 1.2 V to 1.35 V | 44 | 7.558 | 7.436 | ss, 1.275 V, -30 C |
+| 1.35 V to 1.65 V | 23 | 6.980 | 6.899 | ss, 1.5 V, 125 C |
+| 1.65 V to 1.8 V | 15 | 5.498 | 5.437 | ss, 1.725 V, 125 C |
 
-Before the bands, the rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, which were 44, 16 and 13, and allowance_supply ran at those three supplies alone. `signoff sim` of the rn bench on commit 8da1819 then read 3.709 at ss, 1.35 V, -30 C with code 16 and 4.841 at ss, 1.65 V, 125 C with code 13, and the band bench gives the same 3.709 at code 16. The same eight points at ss with the band codes, from the run of `make bands` above, are these.
+The eight points at ss on the inner edges, from the same run, are these.
 
 | vdd | code | extraction | -30 C | 0 C | 27 C | 85 C | 125 C |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1.35 V | 44 | ours | 10.125 | 10.999 | 11.444 | 11.799 | 11.710 |
-| 1.35 V | 44 | signoff's | 9.971 | 10.831 | 11.268 | 11.628 | 11.597 |
-| 1.35 V | 22 | ours | 5.085 | 5.536 | 5.770 | 6.003 | 6.035 |
-| 1.35 V | 22 | signoff's | 5.006 | 5.451 | 5.681 | 5.918 | 5.989 |
-| 1.65 V | 22 | ours | 9.503 | 9.170 | 8.876 | 8.330 | 7.964 |
-| 1.65 V | 22 | signoff's | 9.354 | 9.026 | 8.738 | 8.212 | 7.900 |
-| 1.65 V | 14 | ours | 6.075 | 5.861 | 5.673 | 5.359 | 5.174 |
-| 1.65 V | 14 | signoff's | 5.978 | 5.767 | 5.583 | 5.281 | 5.138 |
+| 1.35 V | 44 | ours | 10.000 | 10.761 | 11.118 | 11.291 | 11.139 |
+| 1.35 V | 44 | signoff's | 9.837 | 10.586 | 10.936 | 11.110 | 10.995 |
+| 1.35 V | 23 | ours | 5.251 | 5.661 | 5.856 | 5.970 | 5.943 |
+| 1.35 V | 23 | signoff's | 5.163 | 5.568 | 5.759 | 5.875 | 5.876 |
+| 1.65 V | 23 | ours | 9.606 | 9.232 | 8.904 | 8.259 | 7.889 |
+| 1.65 V | 23 | signoff's | 9.446 | 9.079 | 8.757 | 8.126 | 7.795 |
+| 1.65 V | 15 | ours | 6.296 | 6.048 | 5.832 | 5.420 | 5.222 |
+| 1.65 V | 15 | signoff's | 6.189 | 5.946 | 5.733 | 5.332 | 5.164 |
 
-Our extraction reads 0.7% to 1.6% above signoff's at the least points. With 160 NRB fingers the middle band keeps 0.1% in hand at ss, 1.35 V, -30 C on signoff's extraction, and 1.7% on ours, which is the one that signoff judges. The middle band's code went from 16 to 22. In proportion to the fingers that is about 38% more bias current at 1.5 V. The power bench now measures the steady power at code 22 as 172.7 uW at tt, 1.5 V, 27 C, under the power row's 181 uW (Steady state and power).
+Our extraction reads 1.1% to 1.7% above signoff's at the least points. Before the bands, the rn bench gave each supply the code of the nearest of 1.2, 1.5 and 1.8 V, and on the hand sizes of commit 8da1819 allowance_supply read 3.709 at ss, 1.35 V, -30 C with the 1.5 V code 16, which is why the bands exist.
 
 ## Trim transfer
 
@@ -116,25 +160,25 @@ The trim code sets the bank's gm in binary steps, and the band search bisects ov
 
 A step of zero is a missing code, the limit of a monotonic trim, so 0.1 LSB keeps a tenth of an LSB inside it. A segment at half its fingers gives a step of (1 - 2^(k-1)) 255 / (255 - 2^(k-1)) LSB into bit k in an ideal bank, zero for segment 1 and negative above it, so every such copy fails. We bound no large step, because a step above one LSB only coarsens the trim at that code. The largest is at bit 0 when hot, 3.05 LSB at ff, 1.2 V, 125 C, where code 0 leaves the bank off and leakage sets the bias.
 
-`spawn-kick trim --bound 0.1` ran the bench at the corners' own points and the twelve points, on our extraction of the sources of this commit, 13 runs and 124.1 s of CPU.
+`spawn-kick trim` ran the bench at the corners' own points and the twelve points, on our extraction of the sizes of commit d4b268b, 13 runs and 75.7 s of CPU.
 
 | point | least step (LSB) | at bit | LSB (uS) |
 | --- | --- | --- | --- |
-| tt, 1.5 V, 27 C | 0.499 | 7 | 74.44 |
-| tt, 1.2 V, -30 C | 0.685 | 7 | 41.44 |
-| tt, 1.2 V, 125 C | 0.701 | 7 | 48.78 |
-| tt, 1.8 V, -30 C | 0.304 | 7 | 104.13 |
-| tt, 1.8 V, 125 C | 0.493 | 7 | 79.13 |
-| ss, 1.2 V, -30 C | 0.830 | 7 | 20.85 |
-| ss, 1.2 V, 125 C | 0.786 | 7 | 38.11 |
-| ss, 1.8 V, -30 C | 0.431 | 7 | 86.17 |
-| ss, 1.8 V, 125 C | 0.593 | 7 | 67.58 |
-| ff, 1.2 V, -30 C | 0.544 | 7 | 62.26 |
-| ff, 1.2 V, 125 C | 0.611 | 7 | 57.11 |
-| ff, 1.8 V, -30 C | 0.182 | 7 | 120.13 |
-| ff, 1.8 V, 125 C | 0.396 | 7 | 88.11 |
+| tt, 1.5 V, 27 C | 0.459 | 7 | 70.85 |
+| tt, 1.2 V, -30 C | 0.651 | 7 | 40.56 |
+| tt, 1.2 V, 125 C | 0.699 | 7 | 45.76 |
+| tt, 1.8 V, -30 C | 0.241 | 7 | 99.73 |
+| tt, 1.8 V, 125 C | 0.463 | 7 | 74.41 |
+| ss, 1.2 V, -30 C | 0.803 | 7 | 21.44 |
+| ss, 1.2 V, 125 C | 0.786 | 7 | 36.78 |
+| ss, 1.8 V, -30 C | 0.393 | 7 | 84.04 |
+| ss, 1.8 V, 125 C | 0.555 | 7 | 65.12 |
+| ff, 1.2 V, -30 C | 0.512 | 7 | 59.04 |
+| ff, 1.2 V, 125 C | 0.611 | 7 | 52.79 |
+| ff, 1.8 V, -30 C | 0.121 | 7 | 113.84 |
+| ff, 1.8 V, 125 C | 0.372 | 7 | 81.85 |
 
-The carry into bit 7 is the least everywhere. On the schematic it steps by about a full LSB, so the 128-finger segment loses 0.1% to 0.6% of its gm to the layout against the other seven, which at eight bits is up to most of an LSB. We have not traced which wiring does it. At ff, 1.8 V, -30 C the row keeps 0.082 LSB in hand.
+The carry into bit 7 is the least everywhere. On the schematic it steps by about a full LSB, so the 128-finger segment loses up to most of an LSB of its gm to the layout against the other seven. We have not traced which wiring does it. At ff, 1.8 V, -30 C the row keeps 0.021 LSB in hand, where the hand sizes kept 0.082, and two of the study's candidates with less power missed it there (Sizing by spawn-kick size).
 
 ![gm and allowance against code](xo_core_trim.png)
 
@@ -142,7 +186,7 @@ The plot and `doc/xo_core_trim.csv` come from `spawn-kick trim --every-code` at 
 
 ### Segments at half
 
-`tests/fault_segments.sh` copies the repository once per segment, halves that segment's fingers, builds every view and runs the trim bench at the same thirteen points on the copy's own extraction. Its report is `runs/trim-segments.md`. Segment 0 has one finger and cannot be halved, since the sizes refuse a segment of none.
+`tests/fault_segments.sh` copies the repository once per segment, halves that segment's fingers, builds every view and runs the trim bench at the same thirteen points on the copy's own extraction. Its report is `runs/trim-segments.md`, from the hand sizes on commit 5192025, and it has not run on the sizes of `make size`. Segment 0 has one finger and cannot be halved, since the sizes refuse a segment of none.
 
 | segment halved | least step (LSB) | at bit | at | row |
 | --- | --- | --- | --- | --- |
@@ -203,7 +247,7 @@ At the codes that were published then for 1.2, 1.5 and 1.8 V:
 | ff | 1.8 V | -30 C | 13 | 9.834 | 9.682 | 11.129 | -11.6% |
 | ff | 1.8 V | 125 C | 13 | 7.205 | 7.146 | 7.998 | -9.9% |
 
-The tables above come from the layout with 128 NRB fingers. The bank now has 160, sized to the start-up budget in the next section, which costs 0.6% of the allowance at ss, 1.2 V, -30 C and gives 245.1 Ohm with the NRB on there, against the peak of 760 Ohm that equation (2) allows with the stated loads.
+The tables above come from the hand sizes with 128 NRB fingers. The sizes of `make size` have 177, and the sign-off run below gives 266.6 Ohm with the NRB on at ss, 1.2 V, -30 C, against the peak of 760 Ohm that equation (2) allows with the stated loads.
 
 ## NRB and the start-up budget
 
@@ -214,14 +258,14 @@ The NRB bank is on from t_CI until the amplitude at Out reaches 0.9 of its stead
 | input | value | source |
 | --- | --- | --- |
 | \|i_M\|_CI | 89.84 uA at 1.2 V and 134.76 uA at 1.8 V | equation (11), second form, at the chirp_rate row's 2.88 MHz/us, less the 20% that the drivers may drain after the crossing |
-| \|i_M\|_ss | 2774 uA to 4225 uA | the power bench at each point's band code, below |
-| \|R_N\| needed | 230.99 Ohm (ss, 1.8 V, 125 C) to 239.41 Ohm (ff, 1.2 V, -30 C) | the inequality at each of the twelve points |
+| \|i_M\|_ss | 2772 uA to 4231 uA | the power bench at each point's band code, below |
+| \|R_N\| needed | 230.62 Ohm (ss, 1.8 V, 125 C) to 239.65 Ohm (ff, 1.2 V, -30 C) | the inequality at each of the twelve points |
 
 Our row nrb_rn takes the greatest of the twelve, rounded up, 240 Ohm, on the rn bench's NRB-on copy at the default code. `tests/test_power.py` holds the row's bound to this derivation from `doc/xo_core_power.csv`, the chirp_rate row and the limits. The growth takes the small-signal |R_N| all the way to 0.9 of the steady current, while the booster compresses as i_M grows, so the bound is necessary and not sufficient.
 
-The startup bench shows how far from sufficient. Its ladder at tt, 1.5 V, 27 C, at the band code with the NRB on, gives |R_N| of 496 Ohm at 0.15 mA, 251 Ohm at 1.15 mA, 63 Ohm at 2.60 mA and 9 Ohm at 3.89 mA, where the steady current is 3.51 mA, in the run of `make startup` that `doc/startup.md` names. Above about 2 mA the growth is several times slower than the small-signal figure promises, and no point that ran starts within 158 us (`doc/startup.md`). A larger NRB bank raises the large-signal |R_N| near the steady current, and its gates load `xin` at every code, so the trade belongs to the sizing of the bank with the startup bench in the loop.
+The startup bench shows how far from sufficient. On the hand sizes, its ladder at tt, 1.5 V, 27 C, at the band code with the NRB on, gives |R_N| of 496 Ohm at 0.15 mA, 251 Ohm at 1.15 mA, 63 Ohm at 2.60 mA and 9 Ohm at 3.89 mA, where the steady current is 3.51 mA, in the run of `make startup` that `doc/startup.md` names. Above about 2 mA the growth is several times slower than the small-signal figure promises, and no point that ran starts within 158 us (`doc/startup.md`). A larger NRB bank raises the large-signal |R_N| near the steady current, and its gates load `xin` at every code, so the trade belongs to the sizing of the bank with the startup bench in the loop.
 
-With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the bound. We ran the rn bench at the allowance_supply row's thirty points on copies of the design with other bank sizes, outside CI, each on its own extraction.
+With the hand sizes and 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the bound. We ran the rn bench at the allowance_supply row's thirty points on copies of the hand-sized design with other bank sizes, outside CI, each on its own extraction.
 
 | NRB fingers | least NRB-on \|R_N\| (Ohm) | least allowance | least allowance_supply |
 | --- | --- | --- | --- |
@@ -231,47 +275,47 @@ With 128 fingers the NRB bank gave 214.6 Ohm at ss, 1.2 V, -30 C and missed the 
 | 160 | 245.1 (ss, 1.2 V, -30 C) | 7.401 | 5.085 (ss, 1.35 V, -30 C) |
 | 192 | 273.7 (ss, 1.2 V, -30 C) | 7.354 | 5.052 (ss, 1.35 V, -30 C) |
 
-The copies at 64 and 80 fingers ran at the twelve points alone. The copies at 160 and 192 fingers ran before the benches turned off gmin stepping, and at tt, 1.65 V, -30 C both fell on the false op that Extracted netlist describes, so the 192 row leaves that point out and the 160 row gives signoff's run of the design as built. A disabled NRB finger still loads `xin` with its gates, so every finger added costs allowance at the band codes, where the margin is least. We took 160 fingers, which holds 240 Ohm with 2.1% in hand and keeps allowance_supply above 5 on signoff's own extraction too (see Supply bands). Both halvings fail the row, the draw's 64 of 128 fingers and 80 of 160, at the same point.
+The copies at 64 and 80 fingers ran at the twelve points alone. The copies at 160 and 192 fingers ran before the benches turned off gmin stepping, and at tt, 1.65 V, -30 C both fell on the false op that Extracted netlist describes, so the 192 row leaves that point out and the 160 row gives signoff's run of the design as built. A disabled NRB finger still loads `xin` with its gates, so every finger added costs allowance at the band codes, where the margin is least. The hand sizes took 160 fingers, which held 240 Ohm with 2.1% in hand and kept allowance_supply above 5 on signoff's own extraction too. `make size` now chooses the count with the other sizes. Both halvings fail the row, the draw's 64 of 128 fingers and 80 of 160, at the same point.
 
-The row holds the default code. A product that starts at its band's code has less. At the 1.2 V band's code 44 the rn bench gives 225.4 Ohm at ss, 1.2 V, -30 C, under 240, and this stands in `signoff/pending` until the startup bench shows which code a start-up needs.
+The row holds the default code. A product that starts at its band's code has less. On the hand sizes, at the 1.2 V band's code 44 the rn bench gave 225.4 Ohm at ss, 1.2 V, -30 C, under 240, and this stands in `signoff/pending` until the startup bench shows which code a start-up needs.
 
 ## Steady state and power
 
-The power bench (`benches/power.sp`) finds the steady amplitude by describing function. At a Q near 98,800 the motional current is a pure sine, so a sine current of amplitude I at xtal_fosc stands in for the motional branch, pushed into `xout` and drawn from `xin`, with C1, C2 and C3 in place and chirp_gen stopped on the pins with its own supply source. The NRB is off and the trim code is that of the supply's band, which at 1.5 V is the published code 22.
+The power bench (`benches/power.sp`) finds the steady amplitude by describing function. At a Q near 98,800 the motional current is a pure sine, so a sine current of amplitude I at xtal_fosc stands in for the motional branch, pushed into `xout` and drawn from `xin`, with C1, C2 and C3 in place and chirp_gen stopped on the pins with its own supply source. The NRB is off and the trim code is that of the supply's band, which at 1.5 V is the published code 23.
 
 - The bench reads each level of I over its last 20 whole cycles. The large-signal R_N(I) is twice the mean power that the source delivers into the pins over I^2, which is the in-phase fundamental of v(xout) - v(xin) over I.
 - The steady |i_M| is the I where -R_N(I) = R_M. The bench brackets it by doubling or halving from 2 mA, then takes six Newton steps in ln(I) with the bracket's chord as the slope, each level 60 cycles long after a first of 240. At tt that is eight levels.
 - One transient runs throughout, stopped after each level and resumed at the next, so each level starts from the self-bias of the one before. The self-bias settles with a time constant near 4 us at tt, so the last level lies within 10% of R_M of the root, or the bench prints nothing.
 - At that level it prints p_steady_uw (the mean power of both supply sources), im_ss_ua, a_ss_v (the fundamental's amplitude at `xin`, Out), drive_ss_uw (|i_M|^2 R_M / 2), i_chirp_off_ua (chirp_gen's mean supply current) and rn_ss_ohm. With its probe levels on, as in `make power`, it also reads R_N at 0.5, 0.8, 1.2 and 1.5 times the steady current.
 
-The locked stretch row power reads p_steady_uw at tt, 1.5 V, 27 C, where the bench gives 172.7 uW against 181 uW.
+The locked stretch row power reads p_steady_uw at tt, 1.5 V, 27 C, where the bench gives 174.7 uW against 181 uW.
 
 | figure | tt, 1.5 V, 27 C | worst point |
 | --- | --- | --- |
-| p_steady_uw | 172.7 | 406.4 (ff, 1.8 V, 125 C, code 14) |
-| im_ss_ua | 3508 | 2774, least (ss, 1.2 V, -30 C) |
-| a_ss_v | 0.801 | 0.961, greatest (ff, 1.8 V, -30 C) |
-| drive_ss_uw | 61.5 | 89.3, greatest (ff, 1.8 V, -30 C) |
-| i_chirp_off_ua | -0.004 | 0.384 (ff, 1.5 V, 125 C) |
+| p_steady_uw | 174.7 | 374.9 (ff, 1.8 V, 125 C, code 15) |
+| im_ss_ua | 3509 | 2772, least (ss, 1.2 V, -30 C) |
+| a_ss_v | 0.789 | 0.946, greatest (ff, 1.8 V, -30 C) |
+| drive_ss_uw | 61.6 | 89.5, greatest (ff, 1.8 V, -30 C) |
+| i_chirp_off_ua | 0.003 | 0.408 (ff, 1.8 V, 125 C) |
 
-These come from `make power` on the sources of this commit, 27 runs and 5170 s of CPU, which wrote `doc/xo_core_power.csv` with every point. The power row holds tt alone. At the 1.5 V code the steady power spans 134.3 uW (ss, -30 C) to 309.0 uW (ff, 125 C) over process and temperature. The 1.8 V band's code is set by ss, 1.65 V, 125 C, so at ff, 1.8 V the bank is far stronger than it needs and draws 278 uW to 406 uW. The drive level stays under the drive row's 200 uW everywhere. chirp_gen's mean current in the steady state is its leakage plus what the pins' swing pushes through its drivers' junctions, and the mean over whole cycles scatters by some nA about zero where the leakage is smaller.
+These come from `make power` on the sizes of commit d4b268b, 27 runs and 2671 s of CPU on three workers, which wrote `doc/xo_core_power.csv` with every point. The power row holds tt alone. At the 1.5 V code the steady power spans 136.6 uW (ss, -30 C) to 283.9 uW (ff, 125 C) over process and temperature. The 1.8 V band's code is set by ss, 1.65 V, 125 C, so at ff, 1.8 V the bank is far stronger than it needs and draws 284 uW to 375 uW. The drive level stays under the drive row's 200 uW everywhere. chirp_gen's mean current in the steady state is its leakage plus what the pins' swing pushes through its drivers' junctions, and the mean over whole cycles scatters by some nA about zero where the leakage is smaller.
 
 Large-signal R_N at tt, 1.5 V, 27 C:
 
 | I (uA) | fraction of \|i_M\|_ss | R_N (Ohm) |
 | --- | --- | --- |
-| 1754 | 0.5 | -60.6 |
-| 2806 | 0.8 | -28.4 |
-| 3508 | 1.0 | -10.0 |
-| 4209 | 1.2 | +4.6 |
-| 5262 | 1.5 | +22.4 |
+| 1755 | 0.5 | -58.1 |
+| 2807 | 0.8 | -26.9 |
+| 3509 | 1.0 | -10.0 |
+| 4211 | 1.2 | +3.2 |
+| 5264 | 1.5 | +19.1 |
 
-At small signal the same point and code give -95.8 Ohm, an allowance of 9.576 in `doc/xo_core_trim.csv`. Above the steady current R_N turns positive, as the pins swing past the rails and the junctions on them conduct.
+At small signal the same point and code give an allowance of 9.365 in `doc/xo_core_trim.csv`, -93.7 Ohm. Above the steady current R_N turns positive, as the pins swing past the rails and the junctions on them conduct.
 
 ### Checks of the bench
 
 - **Hand calculation.** On a core whose transconductance saturates as 60 uA tanh(v / 60 mV) (`tests/cases/xo_core_saturating.spice`), the describing function by quadrature and the two pins' equations with the stated loads give a steady current of 1923.8 uA and 0.4875 V at `xin`. The bench gives 1929.6 uA and 0.4885 V, and R_N at 0.8 times the steady current within 0.4%. `tests/test_power.py` holds these within 2% and 3%. A core that never reaches R_M, and a linear one that never compresses, print no steady state.
-- **Second method.** The stated crystal, started by its motional current at 0.8 and 1.2 times the steady current on the extracted core at tt, 1.5 V, 27 C, must grow from the first and decay from the second at (|R_N(I)| - R_M) / 2 L_M. A run of that check outside pytest on the sources of this commit, from the steady 3508 uA of `doc/xo_core_power.csv`, read 1929 1/s of growth from 2806 uA against 2296 1/s from R_N = -28.4 Ohm, and -2001 1/s from 4209 uA against -1821 1/s from R_N = +4.6 Ohm, ratios of 0.84 and 1.10, over 1.5 us to 8 us in 134 s of CPU. `tests/test_power.py` holds each within a factor of 1.5, which a swapped sign or a factor of 2 fails. The envelope bench starts from the small-signal self-bias and the bench reads R_N a few us after each jump of I, while the self-bias settles, which together explain the spread.
+- **Second method.** The stated crystal, started by its motional current at 0.8 and 1.2 times the steady current on the extracted core at tt, 1.5 V, 27 C, must grow from the first and decay from the second at (|R_N(I)| - R_M) / 2 L_M. `runs/power_envelope.py` on the sizes of commit d4b268b, from the steady 3509 uA of `doc/xo_core_power.csv`, read 1747 1/s of growth from 2807 uA against 2108 1/s from R_N = -26.9 Ohm, and -1848 1/s from 4211 uA against -1649 1/s from R_N = +3.2 Ohm, ratios of 0.83 and 1.12, over 1.5 us to 8 us in 75 s of CPU, and wrote `runs/power-envelope.csv`. `tests/test_power.py` holds each within a factor of 1.5, which a swapped sign or a factor of 2 fails. The envelope bench starts from the small-signal self-bias and the bench reads R_N a few us after each jump of I, while the self-bias settles, which together explain the spread.
 - **Time step.** At tt, 1.5 V, 27 C and 3.497 mA from the op, over 640 cycles, R_N read -9.931, -9.815, -9.777 and -9.775 Ohm at 32, 48, 64 and 128 points a cycle, and the supply current 114.36, 113.47, 113.26 and 113.20 uA, on the layout with 128 NRB fingers. The bench takes 48, which reads the power about 0.2% high.
 
 ## Sleep
@@ -283,7 +327,7 @@ The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` lo
 `layout/xo_core.tcl` draws the cell in Magic from the kit's device generators and writes `build/gds/xo_core.gds` and `build/lef/xo_core.lef`. It reads every size and finger count from `build/tcl/xo_core_sizes.tcl`, which `spawn-kick netlist` writes.
 
 - The segments stand in one row, largest first, then the NRB bank. Each segment is a column with, from bottom to top, the vss rail and its substrate taps, the nfet switch, the nfet inverter, a metal1 `xin` bus, the pfet inverter, the pfet switch, and the vdd rail with its n-well taps.
-- The nfet switch is shorter than its inverter finger for finger, since its L is 0.15 um against 0.35 um. Each switch is therefore drawn in pieces of up to eight fingers, each centred under its share of the inverter's fingers, so the source current of an inverter finger reaches its switch over a short stretch of the internal bus.
+- The nfet switch can be shorter than its inverter finger for finger, as its L of 0.27 um is against 0.39 um. Each switch is therefore drawn in pieces of up to eight fingers, each centred under its share of the inverter's fingers, so the source current of an inverter finger reaches its switch over a short stretch of the internal bus.
 - Each control inverter sits in the gap to the left of its column. `trimk` runs up on metal3 to its pin on the top edge.
 - `drv` runs on two metal2 buses, one over the nfet drains and one over the pfet drains, strapped in each gap, and up through stacks every 2 um to a metal4 strap over the middle of the row.
 - R1 is six bars folded in series inside a substrate guard ring tied to vss. R2 and the `xin` and `xout` pins are at the left end.
@@ -291,7 +335,7 @@ The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` lo
 
 ### Supply straps
 
-Each supply runs on every metal over the whole row, joined by continuous via rows. metal4 and metal5 carry almost all of the current along the row, and metal1 to metal3 take it down to the devices.
+The widths below are those of the hand sizes' layout. Each supply runs on every metal over the whole row, joined by continuous via rows. metal4 and metal5 carry almost all of the current along the row, and metal1 to metal3 take it down to the devices.
 
 | layer | vss | drv | vdd |
 | --- | --- | --- | --- |
@@ -341,22 +385,22 @@ The most loaded via4 carries 0.388 mA a cut on vss, 74% of its limit, under the 
 | trim0 | 0.025 | 1.26 | 1.34 | 2.60 |
 | nrb_en | 3.136 | 1.91 | 2.23 | 4.14 |
 
-The worst drop at the other points ranges from 0.12 mV (ss, 1.2 V, -30 C) to 4.16 mV (ff, 1.8 V, 27 C). The report in `build/reports/xo_core_supply.md` holds every point. With the NRB bank at 160 fingers, `make supply` on the sources of this commit puts the peak at 10.17 mA at the same point. The most loaded section is still vss metal5, at 1.77 mA/um and 82% of what the check allows, the most loaded via bin takes 76%, and the worst drop is 4.95 mV. Every point passes.
+The worst drop at the other points ranges from 0.12 mV (ss, 1.2 V, -30 C) to 4.16 mV (ff, 1.8 V, 27 C). The report in `build/reports/xo_core_supply.md` holds every point. With the NRB bank at 160 fingers of the hand sizes, `make supply` put the peak at 10.17 mA at the same point, with vss metal5 at 1.77 mA/um, 82% of what the check allows, the most loaded via bin at 76%, and a worst drop of 4.95 mV. On the sizes of commit d4b268b it puts the peak at 9.89 mA there. The most loaded section is still vss metal5, at 1.67 mA/um and 77%, the most loaded via bin takes 68%, and the worst drop is 5.2 mV, to trim7. Every point passes.
 
-The model leaves out the resistance across a strap and the contacts of each finger, and takes the currents from the schematic with an ideal supply. Two tests hold it to other figures. A metal1 strap with a uniform load drops I R / 2 from one end and I R / 8 from the middle, within 1%. On the built layout at ff, 1.8 V, -30 C, the spread of the vss drop along the row, from the segment nearest the pins to the farthest, is 1.46 mV in the model and 1.29 mV at the nfet switch sources in an op run of our flat extraction, which the test holds within 25%. The layout of commit 2da0034 fails the check, with 21.8 mA/um on its vdd metal1 rail against a limit of 2.10, and 734 mV of drop to the NRB bank at ff, 1.8 V, -30 C.
+The model leaves out the resistance across a strap and the contacts of each finger, and takes the currents from the schematic with an ideal supply. Two tests hold it to other figures. A metal1 strap with a uniform load drops I R / 2 from one end and I R / 8 from the middle, within 1%. On the layout of the sizes of commit d4b268b at ff, 1.8 V, -30 C, the spread of the vss drop along the row, from the segment nearest the pins to the farthest, is 1.89 mV in the model and 1.63 mV at the nfet switch sources in an op run of our flat extraction, which the test holds within 25%. The layout of commit 2da0034 fails the check, with 21.8 mA/um on its vdd metal1 rail against a limit of 2.10, and 734 mV of drop to the NRB bank at ff, 1.8 V, -30 C.
 
 ### Size
 
-| figure | value |
-| --- | --- |
-| size | 323.8 um by 8.2 um |
-| area (xo_core.area_um2) | 2682 um² |
-| wiring capacitance | 1748 fF |
-| wiring on `xin` | 280.3 fF |
-| wiring on `xout` | 4.3 fF |
-| wiring on `drv` | 322.8 fF |
+| figure | sizes of commit d4b268b | hand sizes |
+| --- | --- | --- |
+| size | 350.3 um by 8.2 um | 323.8 um by 8.2 um |
+| area (xo_core.area_um2) | 2879 um² | 2682 um² |
+| wiring capacitance | 1869 fF | 1748 fF |
+| wiring on `xin` | | 280.3 fF |
+| wiring on `xout` | | 4.3 fF |
+| wiring on `drv` | | 322.8 fF |
 
-The straps lie over the row, so the area is that of the row. The NRB bank's 32 more fingers made the row 20.5 um longer. The area is the figure that signoff printed for the sources of this commit, and the capacitances are sums over our reduced extraction of the same sources, which keeps each net's total. The per-net figures count every capacitor that touches the net. Most of the rise from 824 fF in the first layout is the supply straps' capacitance to the substrate and the bank. The capacitance that the core puts on `xin` comes from the two-port check of equation (2) on the schematic, so it holds the devices but not the wiring. At xtal_fosc, with NRB off and the core self-biased, it is 442.5 fF at tt, 1.5 V, 27 C and 416.0 fF at ss, 1.2 V, -30 C for code 64, and it rises from 348 fF at code 4 to 745 fF at code 255 at tt, since an enabled segment's gates sit over a conducting channel. These figures come from `make analyse` and `make plot-rn` on commit be7b511, and `doc/analysis.md` gives the rest.
+The straps lie over the row, so the area is that of the row. The area and the wiring capacitance are the figures that signoff printed, and the hand sizes' per-net figures are sums over our reduced extraction of those sources, which keeps each net's total. The per-net figures count every capacitor that touches the net, and we have not summed them on the new sizes. Most of the rise from 824 fF in the first layout is the supply straps' capacitance to the substrate and the bank. The capacitance that the core's devices put on `xin` comes from the two-port check of equation (2) on the schematic (Sizing by spawn-kick size), so it holds the devices but not the wiring. With the hand sizes it rose from 348 fF at code 4 to 745 fF at code 255 at tt, since an enabled segment's gates sit over a conducting channel, in `make plot-rn` on commit be7b511, and `doc/analysis.md` gives the rest.
 
 ## Extracted netlist
 
@@ -368,7 +412,7 @@ The benches run on our own extraction with wire resistance, which signoff takes 
 - Eliminating a net's inner nodes joins every pair of its kept nodes, mostly through megohms beside paths of a few ohms, and those cliques cost more in the factoring of the matrix than the devices do. `spawn-kick reduce` leaves out a resistor that carries under a thousandth of the conductance at both of its nodes. No node loses more than that share of its conductance, so none is cut loose.
 - signoff checks that this netlist matches the schematic and holds Magic's wiring capacitance.
 
-With the NRB bank at 160 fingers, Magic's flat netlist holds 1678 transistors and 42586 wire resistors. The merged one holds 54 transistors and the same wiring. The reduced one, which the benches sign off on, holds the same 54 transistors and seven resistor devices, with 1282 wire resistors and 215 capacitors, where the reduction kept 2168 before it left out the weak resistors. These counts come from `make build` on the sources of this commit. Leaving out the 886 weak resistors moved allowance_supply at ss, 1.35 V, -30 C from 5.08466 to 5.08427 and the NRB-on |R_N| from 421.977 to 421.971 Ohm, when we ran signoff's rn deck of the CI run of commit c891e1f at that point on both netlists outside CI. In a 2.5 us transient of both cells with the crystal at tt, 1.5 V, 27 C it cut the analysis time by 29%, from 19.4 s to 13.8 s, most of it in the factoring of the matrix. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
+On the sizes of commit d4b268b, with 177 NRB fingers, Magic's flat netlist holds 46989 wire resistors. The merged netlist holds 54 transistors and seven resistor devices, and the reduced one, which the benches sign off on, keeps them with 1337 wire resistors and 224 capacitors. These counts come from `make build` on that commit. On the hand sizes with 160 fingers the flat netlist held 42586 wire resistors and the reduced one 1282, where the reduction kept 2168 before it left out the weak resistors. Leaving out the 886 weak resistors moved allowance_supply at ss, 1.35 V, -30 C from 5.08466 to 5.08427 and the NRB-on |R_N| from 421.977 to 421.971 Ohm, when we ran signoff's rn deck of the CI run of commit c891e1f at that point on both netlists outside CI. In a 2.5 us transient of both cells with the crystal at tt, 1.5 V, 27 C it cut the analysis time by 29%, from 19.4 s to 13.8 s, most of it in the factoring of the matrix. In a run of the rn bench at the limits' three corners on the layout with 128 NRB fingers, outside CI, it gave the same allowance, allowance_supply, NRB-on |R_N| and reactance on the merged and the reduced netlists to five figures, and its analysis took 0.4 to 0.6 s against 6 to 10 s. A transient step costs about 4 ms against 41 ms, which is what makes the power bench possible.
 
 On the reduced netlist, ngspice's dynamic gmin stepping once ended on a false op, at tt, 1.65 V, -30 C in the rn bench: `xin` at -0.63 V, `xout` at 1.99 V and 9.3 mA flowing from vss into vdd. With the pins held at those voltages both netlists draw the same 2.3 mA into `xin`, so they agree at DC and the point is no solution of either. The rn, band and power benches therefore set `.option gminsteps=0`, so that after plain Newton ngspice steps the sources, and all thirty points of allowance_supply then gave the figures of the merged netlist. Where source stepping fails too, ngspice falls back on a transient op. That settles in the rn and band benches, whose slowest node is R1 with the pins' 12 pF, and the band bench's six such runs in `make bands` matched the rn bench to four figures. The trim bench holds its pins through 1 F, where a transient op never settles, so it keeps gmin stepping. With it off, its run at tt, 1.8 V, -30 C read gm at code 1 as 0.071 mS against 0.118 mS, and signoff noted the fallback.
 
@@ -421,29 +465,31 @@ The largest change is 128 parts per million, at ss, 1.2 V, -30 C, and the others
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic's full rules |
 | lvs | 61 devices and 13 ports match |
-| pex | 1748 fF of wiring in our own extraction, 42586 wire resistors before the reduction and 1282 after |
-| lef | 13 pins, all metal under a PIN or OBS, 323.775 by 8.225 um |
+| pex | 1869 fF and 1337 resistors of wiring in our own extraction |
+| lef | 13 pins, all metal under a PIN or OBS, 350.275 by 8.16 um |
 | rebuilt | `lef/xo_core.lef` equals the built LEF |
-| spec | allowance 7.401 at ss, 1.2 V, -30 C, allowance_supply 5.085 at ss, 1.35 V, -30 C, nrb_rn 245.07 Ohm at ss, 1.2 V, -30 C and trim_step 0.182 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch rows power at 172.7 uW, startup at 195.7 to 230.0 us against 158 (missed), drive at 79.3 uW and spread at 8.06% |
+| spec | allowance 7.542 at ss, 1.2 V, -30 C, allowance_supply 5.190 at ss, 1.2 V, -30 C, nrb_rn 266.6 Ohm at ss, 1.2 V, -30 C and trim_step 0.121 LSB at ff, 1.8 V, -30 C at worst, with chirp_gen's schematic on the pins, and the stretch rows power at 174.7 uW, startup at 194.1 to 240.5 us against 158 (missed), drive at 80.8 uW and spread at 8.15% |
 | `make supply` | current density and IR drop pass at all 27 points |
 
-These come from `signoff run` and `make supply` outside CI, on the sources of this commit except the startup rows, which come from the runs of `doc/startup.md` at the corners' own points, on the benches of commit 3c774d4. The CI run is in `doc/budget.md`.
+These come from `signoff run` outside CI on eight cores, on the sizes of commit d4b268b, which ended in SIGNOFF OPEN with every row that holds chirp_gen's schematic met but window_kept, and from `make supply` on the same sizes. The CI run is in `doc/budget.md`.
 
 ## Faults
 
 | fault | patch | must fail | result |
 | --- | --- | --- | --- |
-| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.719 (ss, 1.2 V, -30 C) |
+| Inv1 narrowed | `tests/faults/inv1_narrowed.patch` keeps 32 of the 64 fingers of segment 6 | spec:allowance | caught at 3.791 (ss, 1.2 V, -30 C) |
 | Out shorted to X1 | `tests/faults/xin_short_xout.patch` adds a metal1 strap from R2's `xout` plate to the `xin` wire | lvs | caught, the ports xin and xout are shorted |
 | a cut spacing in the bank | `tests/faults/bank_cut_spacing.patch` puts an extra mcon 0.03 um from a gate contact in segment 7 | drc | caught by ct.2 in the KLayout deck |
-| segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | caught at -84.41 LSB (tt, 1.8 V, -30 C), all twelve points under 0.1 |
+| segment 7 halved | `tests/faults/segment7_halved.patch` keeps 64 of the 128 fingers of segment 7 | spec:trim_step | caught at -84.47 LSB (ff, 1.8 V, -30 C), all twelve points under 0.1 |
 
-The results are from the CI run on commit f7ffb5b, on two cores. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -8.4 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
+The results are from signoff's run on the sizes of commit d4b268b, on eight cores, where all six faults were caught. The Inv1 and segment faults' builds remake every view. A seeded draw of six mutations on a copy of commit 2da0034, scored outside CI, left four that no row caught. Two halved the NRB bank, one segment 4 and one segment 7. The rows nrb_rn and trim_step now catch all four. The NRB bank at half gives 148.6 Ohm at ss, 1.2 V, -30 C against the nrb_rn row's 240 (NRB and the start-up budget), and segments 4 and 7 at half give least steps of -8.4 and -84.4 LSB against the trim_step row's 0.1 (Segments at half). The two layout faults' builds remake the netlists and the layout but not the extraction, because Magic's resistance extraction crashes on a layout whose ports are shorted, and drc and lvs read the GDS alone.
 
 ## Not yet done
 
 - Resistor and capacitor corners are not crossed with the transistor corners. That study runs outside CI.
 - The supply-rail check takes its currents from the bias point with an ideal supply. The power bench now gives the average current while the core oscillates, which at every point lies under the bias current at code 255 with the NRB on that the check uses. The startup bench does not yet print the supply current while the NRB is on.
-- The NRB row holds the default code. At the 1.2 V band's code the NRB-on |R_N| is 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240. The startup bench runs at the band code and takes 222.6 us there, and no point that ran meets 158 us at the band code with this bank (NRB and the start-up budget).
+- The NRB row holds the default code. On the hand sizes, at the 1.2 V band's code the NRB-on |R_N| was 225.4 Ohm at ss, 1.2 V, -30 C, under the row's 240, and we have not run that case on the new sizes. The startup bench runs at the band code and takes 208.5 us there on the new sizes, and no point that ran meets 158 us (NRB and the start-up budget).
 - The trim row reads the major carries alone at most points. `spawn-kick trim --every-code` runs every code at tt, 1.5 V, 27 C only.
-- The carry into bit 7 keeps 0.182 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses up to 0.6% of its gm to the layout. We have not traced which wiring does it.
+- The carry into bit 7 keeps 0.121 LSB at ff, 1.8 V, -30 C against the trim row's 0.1, because the 128-finger segment loses gm to the layout. We have not traced which wiring does it.
+- The sizes of `make size` draw more power on the layout than the hand sizes (Sizing by spawn-kick size). The study's guard, its layout step and its objective are open in `signoff/pending`.
+- `doc/startup.md`, the segment copies of Segments at half and the rn copies with other NRB counts hold the hand sizes and have not run on the new sizes.
