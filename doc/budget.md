@@ -53,7 +53,7 @@ The chirp bench's long form and the envelope runs of the power check now run onc
 
 ## Sizing
 
-`make size` runs outside CI. The plan gives it 15 minutes on eight cores, study and band search together. We ran it once on the sources of commit 019e6d7 on the eight cores of a machine where another band search held four cores for its first minute, timed by `/usr/bin/time -v`, from an empty study.
+`make size` runs outside CI. The plan gives it 15 minutes on eight cores, study and band search together. We ran it first on the sources of commit 019e6d7 on the eight cores of a machine where another band search held four cores for its first minute, timed by `/usr/bin/time -v`, from an empty study.
 
 | part | runs | wall | CPU |
 | --- | --- | --- | --- |
@@ -63,7 +63,7 @@ The chirp bench's long form and the envelope runs of the power check now run onc
 | build with the new codes | 1 | about 50 s | |
 | whole, first run | | 20 min 23 s | 6892 s user and system |
 
-It missed the 15 minutes by 5 min 23 s, and `size:time` in `signoff/pending` says so. That run had no layout step. The second run, with the Makefile and tool that commit d4b268b holds, resumed the full study without a new trial, took six candidates through a build and the trim bench at 13 points, five of which missed or could not be drawn, and searched the band codes again in 72 runs, 2962 s of CPU and 410 s. It took 11 min 10 s in all, so the layout step cost about 4 minutes, and a whole run from an empty study would take about 24 minutes. A code deck loads the kit's models in about 3.5 s and then takes about 1.5 s a candidate for its five supplies, and a power deck about 6 s a candidate. Before the decks destroyed their plots as they went, a batch of eight took 94 s in one code deck against 15 s after, with the same figures to every printed digit.
+It missed the 15 minutes by 5 min 23 s, and `size:time` in `signoff/pending` says so. That run had no layout step. The second run, with the Makefile and tool that commit d4b268b holds, resumed the full study without a new trial, took six candidates through a build and the trim bench at 13 points, five of which missed or could not be drawn, and searched the band codes again in 72 runs, 2962 s of CPU and 410 s. It took 11 min 10 s in all, so the layout step cost about 4 minutes. From the two runs we estimate a run from an empty study with the layout step at about 24 minutes. A code deck loads the kit's models in about 3.5 s and then takes about 1.5 s a candidate for its five supplies, and a power deck about 6 s a candidate. Before the decks destroyed their plots as they went, a batch of eight took 94 s in one code deck against 15 s after, with the same figures to every printed digit.
 
 ## Benches
 
