@@ -21,7 +21,7 @@ Findings of the first review
      - Spread at every corner and a chirp bench that simulated 40 us of a running ring came to 109 to 200 CPU-minutes.
      - serious
      - Spread runs at tt alone in CI, Monte Carlo at the typical corner, the chirp and start-up benches take short forms, and transients stop at the 90% crossing.
-     - ``.ci/run`` timed on all cores and on two (``taskset -c 0,1``), figures in ``doc/budget.md``. xo_core's part and chirp_gen's schematic with the chirp bench exist so far. The run took 8 min 16 s on two cores on commit d1ec7f6, 20 min 44 s on commit baa1c5a, 30 min 38 s on commit 0a0d7de, with the supply bands, and 31 min 32 s on commit f7ffb5b, with the power and trim benches. With the startup, spread and precharge benches and the start-up bench's test the runs of this issue's commits were on course to end a few minutes over the hour, as ``doc/budget.md`` tells, so this finding is open again. With the chirp window resolved, the run of commit 6b6558e on two cores of an idle machine took 1:24:07. The window at trtol 20, the chirp bench's early halt and signoff running from the start with the unit tests beside it brought the run of commit 1d60ecc on two cores of an idle machine to 50:23, green.
+     - ``.ci/run`` timed on all cores and on two (``taskset -c 0,1``), figures in ``doc/budget.md``. xo_core's part and chirp_gen's schematic with the chirp bench exist so far. The run took 8 min 16 s on two cores on commit d1ec7f6, 20 min 44 s on commit baa1c5a, 30 min 38 s on commit 0a0d7de, with the supply bands, and 31 min 32 s on commit f7ffb5b, with the power and trim benches. With the startup, spread and precharge benches and the start-up bench's test the runs of this issue's commits were on course to end a few minutes over the hour, as ``doc/budget.md`` tells, so this finding is open again. With the chirp window resolved, the run of commit 6b6558e on two cores of an idle machine took 1:24:07. The window at trtol 20, the chirp bench's early halt and signoff running from the start with the unit tests beside it brought the run of commit 1d60ecc on two cores of an idle machine to 50:23, green, and the run of commit 6654de9, with the sizes of ``make size``, took 30:57, green.
    * - 2
      - the chirp bench cannot run the sweep without the ring
      - ``ci_en`` starts both the discharge and the ring, and the cell is substituted whole, so no transient shows the sweep alone.
