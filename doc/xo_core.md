@@ -320,7 +320,7 @@ At small signal the same point and code give an allowance of 9.365 in `doc/xo_co
 
 ## Sleep
 
-The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` low, where every segment's switches are open and only leakage flows. The sleep bench (`benches/sleep.sp`) prints that current as the stretch row sleep_current. It lies between 0.6 nA (ss, 1.2 V, -30 C) and 134 nA (ff, 1.8 V, 125 C) on the extracted core. Asleep, `xin` and `xout` drift to vdd, so on waking R1 must first pull `xin` back to the trip point. The precharge of the chirp injector before `ci_en` rises, and the wake-up time from sleep, belong to chirp_gen.
+The cell has no enable of its own. It sleeps with every trim bit and `nrb_en` low, where every segment's switches are open and only leakage flows. The sleep bench (`benches/sleep.sp`) prints that current as the stretch row sleep_current. On the sizes of commit d4b268b it lies between 0.6 nA and 56 nA on the extracted core in signoff's run, where the hand sizes gave 0.6 nA (ss, 1.2 V, -30 C) to 134 nA (ff, 1.8 V, 125 C). Asleep, `xin` and `xout` drift to vdd, so on waking R1 must first pull `xin` back to the trip point. The precharge of the chirp injector before `ci_en` rises, and the wake-up time from sleep, belong to chirp_gen.
 
 ## Layout
 
