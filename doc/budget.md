@@ -32,7 +32,7 @@ On commit 1d60ecc, with the chirp bench halting each transient past its edges, t
 
 On commit f41f8ae, which adds the sizing tool's batch decks, evaluator and search with their tests, the clean-clone run on two cores of an otherwise idle machine ended green, SIGNOFF OPEN with exit 0 and 6 of 6 faults caught, in 55:23 by `/usr/bin/time -v`. Spec took 2421 s and faults 312 s. pytest ran 799 tests and 3 xfails in 3240 s beside signoff and ended last, 4.6 minutes under the hour. The clone sat one folder below the locked files, so signoff printed the lock check as not applicable, and `signoff run --only lock` in the same clone with the locked files beside it passed 2 of 2. The project's own CI run of that commit failed after 1741 s, on the start-up bench's comparison of the crossing's current with the resolved window, which read 173.7 uA there against 166.6 uA (Start-up, `signoff/pending`).
 
-On commit 6654de9, with the sizes of `make size`, the clean-clone run on two cores (`taskset -c 0,1`), beside the locked files, with an empty HOME and CI=true, ended green, SIGNOFF OPEN with exit 0, the lock check 2 of 2 and 6 of 6 faults caught, in 30:57 by `/usr/bin/time -v`, with 59 minutes of user CPU. Spec took 1129 s and faults 172 s. pytest ran 813 tests and 3 xfails in 1805 s beside signoff, and its longest test was the rn bench's comparison of the merged and reduced extractions, 1314 s. The machine was otherwise idle. This run took 24 minutes less than that of commit f41f8ae, with the same benches and about 20 more tests. We have not found what made the difference, and the two runs may not have had the same machine. The same run on commit 636e96e, which changed only documents, failed after 29:22 in the start-up bench's test, whose short form at tt put its marks at Out and from i_M 5.2% apart against the test's 5%, and that comparison is now a listed miss (`startup:out_against_im` in `signoff/pending`).
+On commit 6654de9, with the sizes of `make size`, the clean-clone run on two cores (`taskset -c 0,1`), beside the locked files, with an empty HOME and CI=true, ended green, SIGNOFF OPEN with exit 0, the lock check 2 of 2 and 6 of 6 faults caught, in 30:57 by `/usr/bin/time -v`, with 59 minutes of user CPU. Spec took 1129 s and faults 172 s. pytest ran 813 tests and 3 xfails in 1805 s beside signoff, and its longest test was the rn bench's comparison of the merged and reduced extractions, 1314 s. The machine was otherwise idle. This run took 24 minutes less than that of commit f41f8ae, with the same benches and about 20 more tests. We have not found what made the difference, and the two runs may not have had the same machine. The same run on commit 636e96e, which changed only documents, failed after 29:22 in the start-up bench's test, whose short form at tt put its marks at Out and from i_M 5.2% apart against the test's 5%, and that comparison is now a listed miss (`startup:out_against_im` in `signoff/pending`). The run of commit 1b5b06d, with that change, ended green in 32:34, SIGNOFF OPEN with exit 0, the lock check 2 of 2 and 6 of 6 faults caught, with 62 minutes of user CPU. Spec took 1442 s and faults 187 s, and pytest ran 813 tests and 3 xfails in 1901 s.
 
 The run includes creating the virtual environment and installing the tool, NumPy, SciPy and KLayout's module with pip. On commit 2da0034, before the supply straps and the extraction with wire resistance, the same run took 3 min 2 s.
 
