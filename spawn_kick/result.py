@@ -1,4 +1,4 @@
-import re
+import tomllib
 from pathlib import Path
 
 from .sizing import SizingError, r1_length, with_sizes
@@ -28,10 +28,13 @@ def sizes_text(text, values, codes, segments, body_range, study, storage, trial)
 
 def set_codes(text, codes):
     """The band codes of [xo_core.bands] set to codes, in place."""
-    pattern = re.compile(r"(?m)^(\[xo_core\.bands\]\n(?:(?!\[)[^\n]*\n)*?codes\s*=\s*)\[[^\]\n]*\]")
-    if not pattern.search(text):
+    try:
+        bands = tomllib.loads(text).get("xo_core", {}).get("bands", {})
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"sizing.toml cannot be read ({error})") from None
+    if not isinstance(bands.get("codes"), list):
         raise SizingError("sizing.toml has no codes in [xo_core.bands] to set")
-    return pattern.sub(lambda match: match.group(1) + "[" + ", ".join(str(code) for code in codes) + "]", text, count=1)
+    return with_sizes(text, {"xo_core.bands.codes": [int(code) for code in codes]})
 
 
 # REPORT

@@ -36,6 +36,11 @@ def test_garbled_codes_line_fails():
         result.set_codes("[xo_core.bands]\nedges = [1.2, 1.8]\ncodes = 44\n", [9])
 
 
+def test_unreadable_sizes_fail():
+    with pytest.raises(sizing.SizingError, match="sizing.toml cannot be read"):
+        result.set_codes("[xo_core.bands]\ncodes = [44, 22\n", [9])
+
+
 # FIRST LINE
 def test_written_sizes_name_their_study(request, tmp_path):
     text = (request.config.rootpath / SIZES).read_text()
