@@ -177,7 +177,7 @@ The start-up part of the plan was reviewed once more after the first start-up me
      - a shorter chirp window fails chirp_end
      - On an RC sweep the rate only falls after the crossing, so a window cut to 30 us ends the chirp near 35 MHz.
      - serious
-     - t_CI stays at 40 us, the latest time at which the sweep reaches 19.6 MHz, and the chirp bench reads f_end at the t_CI of ``benches/wake.cir``.
+     - t_CI stays at 40 us. At ss, 1.8 V, 125 C the full transient has not reached 19.6 MHz by then, so chirp_end fails there. The chirp bench reads f_end at the t_CI of ``benches/wake.cir``.
      - The row chirp_end at every corner in ``signoff run``. The passive extremes and mismatch samples wait on finding 15.
    * - 17
      - the chirp_rate bound is too loose

@@ -2,7 +2,7 @@
 
 spawn-kick sizes a Pierce crystal oscillator with chirp injection and a negative-resistance booster on SKY130, and this repository holds the oscillator it sizes. The design follows the chirp-injection paper (Variation-Tolerant Quick-Start-Up CMOS Crystal Oscillator With Chirp Injection and Negative Resistance Booster, sections II and III) for a 39.25 MHz crystal. The block wakes duty-cycled radios faster than a plain Pierce oscillator can.
 
-Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with its trimmed inverter bank and booster, and `chirp_gen` is the chirp injector. Every size lives in `design/sizing.toml`. chirp_gen has a schematic and the chirp bench (`benches/chirp.sp`) but no layout yet, so its rows are held on the schematic. `doc/chirp_gen.md` gives its design and figures.
+Two cells sit between the crystal pins. `xo_core` is the Pierce amplifier with its trimmed inverter bank and booster, and `chirp_gen` is the chirp injector. Every size lives in `design/sizing.toml`. chirp_gen has a schematic and the chirp bench (`benches/chirp.sp`) but no layout yet, so its rows are held on the schematic. xo_core's hand-over views so far are its LEF alone; the symbol and the Verilog-A model are not built. `doc/chirp_gen.md` gives its design and figures.
 
 ## What it needs
 

@@ -58,7 +58,7 @@ The rate at the crossing is then about 39.25 MHz times the exponent over the cur
 | 61 | 5 | 2.80 (ff, 1.8 V, -30 C) | 19.2 (ss, 1.8 V, 125 C) |
 | 62 | 4 | 2.98 (ff, 1.8 V, -30 C) | 18.4 (ss, 1.8 V, 125 C) |
 
-Both settings with five fingers meet the two bounds. We kept 61 by 61 um, whose rate margin is 2.8% against 0.7% at 60 um, for an end margin of 1.8%. These scans ran before the hold devices of the standby were added. With them f_start moved by -2.4% to +2.6%, f_end by -2.1% to -1.1% and dfdt by -1.3% to +12.8% (ss, 1.8 V, 125 C, from 1.92 to 2.17 MHz/us), and the worst of each row stayed within its bound (results below).
+Both settings with five fingers meet the two bounds. We kept 61 by 61 um, whose rate margin in the scan was 2.8% against 0.7% at 60 um. These scans ran before the hold devices of the standby were added. With them f_start moved by -2.4% to +2.6%, f_end by -2.1% to -1.1% and dfdt by -1.3% to +12.8% (ss, 1.8 V, 125 C, from 1.92 to 2.17 MHz/us), and in the short form the worst of each row stayed within its bound (results below).
 
 ## chirp_rate
 
@@ -117,7 +117,7 @@ Measured with `benches/chirp.sp` on the schematic of the sizes in this commit, o
 | ff | 125 | 1.2 | 116.8 | 18.21 | 2.31 | 14.23 | 0.3495 | 14.1 |
 | ff | 125 | 1.8 | 177.6 | 21.14 | 2.52 | 14.24 | 0.3892 | 16.5 |
 
-Every point meets chirp_start, chirp_end, chirp_cross, chirp_rate and chirp_standby. signoff's own run of the bench in CI on commit ffb8cfe printed the same worst figures, and 30 mismatch samples at tt crossed by 24.75 us at the latest. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`. The CPU column is the bench before its early halt, which reads the same figures in less time (next section).
+Every point meets chirp_start, chirp_cross, chirp_rate and chirp_standby. The f_end column is the short form's, which reads the end low, and at ss, 1.8 V, 125 C the full transient fails chirp_end. signoff's own run of the bench in CI on commit ffb8cfe printed the same worst figures, and 30 mismatch samples at tt crossed by 24.75 us at the latest. The runs at the crossings that the specification's ranges allow are in `runs/crossings-chirp.md`. The CPU column is the bench before its early halt, which reads the same figures in less time (next section).
 
 ## Bench run time
 
@@ -195,7 +195,8 @@ With the three-stage ring the same comparison had turned the impedance positive 
 
 ## Open points
 
-- The margins at the signoff corners are small, 2.9% on chirp_rate (tt, 1.8 V, -30 C) and 2.9% on chirp_end (ss, 1.8 V, 125 C), and the passive crossings in `runs/crossings-chirp.md` miss both. A trim of R_CNT or C_CNT would close them.
+- chirp_end fails at ss, 1.8 V, 125 C in the full 40 us transient of the schematic, where the sweep has not come down to 19.6 MHz when `ci_en` falls. The short form reads the end low there in two ways. Its integral of the grid slopes leaves V_CNT at 40 us below the transient's, and at the same V_CNT a ring kicked from its op runs slower than the swept ring, whose bias lines lag the falling current on their MIM capacitors. The long form runs only at tt and reads no f_end, so no test holds the short form's f_end against a transient.
+- The margin on chirp_rate at the signoff corners is small, 2.9% (tt, 1.8 V, -30 C). The passive crossings in `runs/crossings-chirp.md` miss both chirp_rate and chirp_end, and a trim of R_CNT or C_CNT would close them.
 - dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
 - The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail. Near 0.5 to 0.6 V the running ring is 2 to 4% faster than the kicked one. Reading the fourth period after the kick in place of the second, in a copy of the bench, moved t_cross at tt only to 21.36 us and raised f_end by 1% to 2% (19.24 MHz at ss, 1.8 V, 125 C), so the settling of the bias lines explains part of the gap and not all of it.
 - The chirp bench still reloads the circuit before every run, about 0.1 s each here, because only a reset changes the `.ic` of V_CNT. With its early halt it takes 16.8 s of CPU at ff, 1.8 V, -30 C against the budget of 20 s, and under 10 s at the other points we timed.

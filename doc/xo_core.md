@@ -98,6 +98,8 @@ A product runs from one supply rail, and the rail moves within its tolerance. We
 | 1.35 V to 1.65 V | 23 | 00010111 | 5.251 | 5.163 | ss, 1.35 V, -30 C |
 | 1.65 V to 1.8 V | 15 | 00001111 | 5.222 | 5.164 | ss, 1.65 V, 125 C |
 
+The codes hold only when C1 and C2 are the whole capacitance from each pin to ground outside the two cells, with pad, ESD, package and board included.
+
 The middle band is a 1.5 V rail at ±10%, the usual tolerance of a regulated core rail, so a product on such a rail sets one code for all of it. The outer bands take the rest of the range. Each is 0.15 V wide, which holds a rail of 1.275 V at ±5.8% or of 1.725 V at ±4.3%. Narrower bands would give a known supply a smaller code, but a 1.5 V rail at ±10% would then cross several bands, and a code chosen for one of them is not held over the others.
 
 A band's code holds at both of its edges, so a supply on the edge between two bands may take either code. There the rn bench runs both codes, and allowance_supply is the lesser. Our own row allowance_supply holds every band's code at 1.2, 1.35, 1.5, 1.65 and 1.8 V and at -30 and 125 C in `signoff run`, so a change that takes away the margin anywhere in a band fails CI.
