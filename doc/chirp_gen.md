@@ -195,7 +195,7 @@ With the three-stage ring the same comparison had turned the impedance positive 
 
 ## Open points
 
-- chirp_end fails at ss, 1.8 V, 125 C in the full 40 us transient of the schematic, where the sweep has not come down to 19.6 MHz when `ci_en` falls. The short form reads the end low there in two ways. Its integral of the grid slopes leaves V_CNT at 40 us below the transient's, and at the same V_CNT a ring kicked from its op runs slower than the swept ring, whose bias lines lag the falling current on their MIM capacitors. The long form runs only at tt and reads no f_end, so no test holds the short form's f_end against a transient.
+- chirp_end fails at ss, 1.8 V, 125 C in the full 40 us transient of the schematic, where the sweep has not come down to 19.6 MHz when `ci_en` falls. The short form reads the end low there in two ways. Its integral of the grid slopes leaves V_CNT at 40 us below the transient's, and its kicked ring runs slower than the swept one, as for t_cross below. The long form runs only at tt and reads no f_end, so no test holds the short form's f_end against a transient.
 - The margin on chirp_rate at the signoff corners is small, 2.9% (tt, 1.8 V, -30 C). The passive crossings in `runs/crossings-chirp.md` miss both chirp_rate and chirp_end, and a trim of R_CNT or C_CNT would close them.
 - dfdt comes from a parabola through three grid points and scatters with where the crossing falls on the grid. Adding the hold devices moved f_start by at most 2.6% but dfdt by up to 12.8%, so the rate margin of 2.9% is inside that scatter. At tt the long form's own slope of the running ring reads 2.36 MHz/us against the short form's 2.25, and `tests/test_chirp_bench.py` holds the two within 10%.
 - The short form's t_cross reads 21.18 us at tt against the long form's 22.07 us, 4.0% early and over the 3% that the plan sets. V_CNT(40 us) agrees within 0.9%. The test stays in as a strict xfail. Near 0.5 to 0.6 V the running ring is 2 to 4% faster than the kicked one. Reading the fourth period after the kick in place of the second, in a copy of the bench, moved t_cross at tt only to 21.36 us and raised f_end by 1% to 2% (19.24 MHz at ss, 1.8 V, 125 C), so the settling of the bias lines explains part of the gap and not all of it.

@@ -21,4 +21,4 @@ The table below was printed by `python3 runs/crossings_chirp.py` on the sizes of
 - With low passives and a cold ring the sweep rate at 39.25 MHz is 3.31 MHz/us (ss, 1.2 V), 3.30 MHz/us (ss, 1.8 V) and 3.68 MHz/us (ff, 1.8 V), over the chirp_rate bound of 2.88.
 - With high passives, ss, 1.8 V and 125 C the sweep ends at 24.8 MHz, over the chirp_end bound of 19.6. With ff at the same point it ends at 19.0 MHz.
 
-The passive corners alone move tau by about 26% either way. At the signoff corners the rate keeps a margin of 2.9%, and the end already fails at ss, 1.8 V, 125 C in the full 40 us transient, where the chirp bench reads it low. No single C_CNT or starve ratio closes both, because a shorter tau raises the rate and a longer one raises the end. The mend is a trim of R_CNT or C_CNT set once per part, which is not built. Both misses are listed in `signoff/pending` as `chirp_gen:crossings`, and no crossing is kept as a corner of our own yet.
+The passive corners alone move tau by about 26% either way. At the signoff corners the rate keeps 2.9% in hand, and chirp_end already fails at one point (`doc/chirp_gen.md`, Open points). No single C_CNT or starve ratio closes both, because a shorter tau raises the rate and a longer one raises the end. The mend is a trim of R_CNT or C_CNT set once per part, which is not built. Both misses are listed in `signoff/pending` as `chirp_gen:crossings`, and no crossing is kept as a corner of our own yet.
